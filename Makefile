@@ -1,0 +1,35 @@
+# passram: the main job is the whole macro at the typical corner; `make test` is what CI runs.
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all macro generated check-generated test pytest signoff setup corners clean
+
+all: macro
+
+macro: generated
+	$(SIGNOFF) sim signoff/passram.toml macro --corner tt
+
+generated:
+	$(PYTHON) netlist/levels.py
+	$(PYTHON) benches/stimulus.py
+
+check-generated: generated
+	git diff --exit-code -- netlist benches/stimulus
+
+test: check-generated pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+setup:
+	$(PYTHON) -m pip install -r requirements.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+passram access: write 1, read 1, write 0, read 0, write 1, read 1 on bit 0 of row 15, column 0
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/stimulus/access.sp
+
+* supplies
+VVDD VDD 0 {vdd}
+VVDDA VDDA 0 {vdd}
+
+* power-up with the access flop set, the cell and Q at 0
+.ic v(xmac.xctl.acc)={vdd} v(xmac.xctl.we_s)={vdd}
+.ic v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=0 v(q0)=0 v(xmac.xarr.xbit0.xol.qk)={vdd}
+
+.options method=gear reltol=1e-3 rshunt=1e12
+.tran 20p {tstop} 0 0.5n
+.include $ROOT/benches/access_measure.sp
+.end
+

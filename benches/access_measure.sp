@@ -1,0 +1,109 @@
+* passram access measurements, shared by the access, shortclock and powerup benches
+.control
+set num_threads=1
+save v(clk) v(q0) v(vdd) v(xmac.sae) v(xmac.pch_n) v(xmac.done0) v(xmac.wl15) v(xmac.xctl.acc)
++ v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb) v(xmac.xarr.xbit0.xslice.xcol.xc15.q)
+run
+meas tran vdd_level find v(vdd) at=2.9n
+let half = vdd_level / 2
+let high = 0.9 * vdd_level
+let low = 0.1 * vdd_level
+
+* power-up: the flop must be clear before the first edge
+meas tran powerup_access_v find v(xmac.xctl.acc) at=2.5n
+
+* reads in cycles 1, 3 and 5, edges at 11, 27 and 43 ns
+meas tran clk1 when v(clk)=$&half rise=2
+meas tran clk3 when v(clk)=$&half rise=4
+meas tran clk5 when v(clk)=$&half rise=6
+meas tran q1 when v(q0)=$&high rise=last from=11n to=19n
+meas tran q3 when v(q0)=$&low fall=last from=27n to=35n
+meas tran q5 when v(q0)=$&high rise=last from=43n to=48n
+let read1_a = q1 - clk1
+let read0 = q3 - clk3
+let read1_b = q5 - clk5
+let access_read1 = read1_a
+if read1_b gt access_read1
+  let access_read1 = read1_b
+end
+let access_worst = access_read1
+if read0 gt access_worst
+  let access_worst = read0
+end
+let access_ns = access_worst * 1e9
+let access_read0_ns = read0 * 1e9
+let access_read1_ns = access_read1 * 1e9
+echo "access_ns = $&access_ns"
+echo "access_read0_ns = $&access_read0_ns"
+echo "access_read1_ns = $&access_read1_ns"
+
+* read data, sampled 7 ns after each read edge
+meas tran level1 find v(q0) at=18n
+meas tran level3 find v(q0) at=34n
+meas tran level5 find v(q0) at=48n
+let read_errors = (level1 lt half) + (level3 gt half) + (level5 lt half)
+echo "read_errors = $&read_errors"
+
+* split at SBL/SBLB when SAE rises
+meas tran sae1 when v(xmac.sae)=$&half rise=1 from=11n to=19n
+meas tran sae3 when v(xmac.sae)=$&half rise=1 from=27n to=35n
+meas tran sae5 when v(xmac.sae)=$&half rise=1 from=43n to=48n
+meas tran sbl1 find v(xmac.xarr.xbit0.sbl) at=$&sae1
+meas tran sblb1 find v(xmac.xarr.xbit0.sblb) at=$&sae1
+meas tran sbl3 find v(xmac.xarr.xbit0.sbl) at=$&sae3
+meas tran sblb3 find v(xmac.xarr.xbit0.sblb) at=$&sae3
+meas tran sbl5 find v(xmac.xarr.xbit0.sbl) at=$&sae5
+meas tran sblb5 find v(xmac.xarr.xbit0.sblb) at=$&sae5
+let split1 = (sbl1 - sblb1) * 1000
+let split3 = (sblb3 - sbl3) * 1000
+let split5 = (sbl5 - sblb5) * 1000
+let split_min = split1
+if split3 lt split_min
+  let split_min = split3
+end
+if split5 lt split_min
+  let split_min = split5
+end
+let split_max = split1
+if split3 gt split_max
+  let split_max = split3
+end
+if split5 gt split_max
+  let split_max = split5
+end
+echo "split_min_mv = $&split_min"
+echo "split_max_mv = $&split_max"
+
+* sense done against the precharge edge that follows it
+meas tran done1 when v(xmac.done0)=$&half rise=1 from=11n to=19n
+meas tran done3 when v(xmac.done0)=$&half rise=1 from=27n to=35n
+meas tran pch1 when v(xmac.pch_n)=$&half fall=1 from=11n to=19n
+meas tran pch3 when v(xmac.pch_n)=$&half fall=1 from=27n to=35n
+let decide1 = (done1 - sae1) * 1e12
+let decide3 = (done3 - sae3) * 1e12
+let precharge1 = (pch1 - done1) * 1e12
+let precharge3 = (pch3 - done3) * 1e12
+let sense_done_ps = decide1
+if decide3 gt sense_done_ps
+  let sense_done_ps = decide3
+end
+let precharge_after_done_ps = precharge1
+if precharge3 lt precharge_after_done_ps
+  let precharge_after_done_ps = precharge3
+end
+echo "sense_done_ps = $&sense_done_ps"
+echo "precharge_after_done_ps = $&precharge_after_done_ps"
+
+* writes in cycles 2 and 4: the cell flips before the wordline falls
+meas tran flip2 when v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=$&half fall=1 from=19n to=27n
+meas tran wl2 when v(xmac.wl15)=$&half fall=1 from=19n to=27n
+meas tran flip4 when v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=$&half rise=1 from=35n to=43n
+meas tran wl4 when v(xmac.wl15)=$&half fall=1 from=35n to=43n
+let margin2 = (wl2 - flip2) * 1e9
+let margin4 = (wl4 - flip4) * 1e9
+let write_margin_ns = margin2
+if margin4 lt write_margin_ns
+  let write_margin_ns = margin4
+end
+echo "write_margin_ns = $&write_margin_ns"
+.endc

@@ -1,0 +1,103 @@
+passram read path block check: precharge recovery, decision and Q delay
+
+.param cline=25f
+.param iread=4.4u isplit=16.5u
+.param tedge=50p
+
+VDD vdd 0 {vdd}
+
+* controls through 1 kohm, read cycles of 2.5 ns
+* PCH_N rises at 0.6 ns, SAE and RSEL_N rise at 1.3 ns, and all return at 2.25 ns.
+VPCH pch_src 0 pulse(0 {vdd} 0.6n {tedge} {tedge} 1.6n 2.5n)
+RPCH pch_src pch_n 1k
+VSAE sae_src 0 pulse(0 {vdd} 1.3n {tedge} {tedge} 0.9n 2.5n)
+RSAE sae_src sae 1k
+VRSEL rsel_src 0 pulse(0 {vdd} 1.3n {tedge} {tedge} 0.9n 2.5n)
+RRSEL rsel_src rsel_n 1k
+
+* read path: reads of 0, 1, 0 with a 50 mV split
+CBL bl 0 {cline}
+CBLB blb 0 {cline}
+XPCHB bl blb pch_n vdd precharge
+IBL bl 0 pwl(0.7n 0 0.75n {iread} 1.1n {iread} 1.15n 0 5.7n 0 5.75n {iread} 6.1n {iread} 6.15n 0)
+IBLB blb 0 pwl(3.2n 0 3.25n {iread} 3.6n {iread} 3.65n 0)
+XMUX0 bl blb sbl sblb vdd vdd rsel_n 0 vdd 0 colmux
+XMUX1 vdd vdd sbl sblb vdd vdd vdd 0 vdd 0 colmux
+XMUX2 vdd vdd sbl sblb vdd vdd vdd 0 vdd 0 colmux
+XMUX3 vdd vdd sbl sblb vdd vdd vdd 0 vdd 0 colmux
+XPCHS sbl sblb pch_n vdd precharge
+XSA sbl sblb sae out outb vdd 0 sense_amp
+XOL out outb q done vdd 0 output_latch
+CQ q 0 20f
+CDONE done 0 5f
+
+* recovery after a read, 300 mV split
+CRL rbl 0 {cline}
+CRLB rblb 0 {cline}
+XPCHR rbl rblb pch_n vdd precharge
+IRLB rblb 0 pwl(0.7n 0 0.75n {isplit} 1.2n {isplit} 1.25n 0)
+
+* recovery after a write, one line pulled to 0 V by a write driver
+CWL wbl 0 {cline}
+CWLB wblb 0 {cline}
+XPCHW wbl wblb pch_n vdd precharge
+VWP wp_src 0 pwl(0 0 0.7n 0 0.75n {vdd} 2.1n {vdd} 2.15n 0)
+RWP wp_src wp 1k
+XWD wblb wp 0 0 sg13_lv_nmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vdd) v(pch_n) v(sae) v(outb) v(out) v(q) v(done) v(rbl) v(rblb) v(wbl) v(wblb) v(sbl) v(sblb)
+tran 5p 7.5n
+let vfull = @vdd[dc]
+let vhalf = vfull / 2
+let vnear = vfull - 0.02
+let vlow = 0.1 * vfull
+let vhigh = 0.9 * vfull
+
+* precharge recovery from PCH_N falling at 2.3 ns, on the lower line of each pair
+* The equalizer first pulls the high line down, so each pair is judged on min(a, b) = (a + b - |a - b|) / 2.
+let read_low = (v(rbl) + v(rblb) - abs(v(rbl) - v(rblb))) / 2
+let write_low = (v(wbl) + v(wblb) - abs(v(wbl) - v(wblb))) / 2
+let sense_low = (v(sbl) + v(sblb) - abs(v(sbl) - v(sblb))) / 2
+meas tran t_pch when v(pch_n)=$&vhalf fall=1
+meas tran t_read when read_low=$&vnear rise=last
+meas tran t_write when write_low=$&vnear rise=last
+meas tran t_sense when sense_low=$&vnear rise=1 from=$&t_pch
+meas tran v_rblb_before find v(rblb) at=2.2n
+meas tran v_wblb_before find v(wblb) at=2.2n
+let read_recover_ps = 1e12 * (t_read - t_pch)
+let write_recover_ps = 1e12 * (t_write - t_pch)
+let sense_recover_ps = 1e12 * (t_sense - t_pch)
+let read_split_mv = 1000 * (vfull - v_rblb_before)
+let write_low_mv = 1000 * v_wblb_before
+
+* second read (1) and third read (0), from SAE at 50%
+meas tran t_sae1 when v(sae)=$&vhalf rise=2
+meas tran t_outb1 when v(outb)=$&vhalf fall=1 from=$&t_sae1
+meas tran t_q1 when v(q)=$&vhigh rise=1 from=$&t_sae1
+meas tran t_done1 when v(done)=$&vhalf rise=1 from=$&t_sae1
+meas tran t_sae0 when v(sae)=$&vhalf rise=3
+meas tran t_out0 when v(out)=$&vhalf fall=1 from=$&t_sae0
+meas tran t_q0 when v(q)=$&vlow fall=1 from=$&t_sae0
+let decide1_ps = 1e12 * (t_outb1 - t_sae1)
+let decide0_ps = 1e12 * (t_out0 - t_sae0)
+let q1_ps = 1e12 * (t_q1 - t_sae1)
+let q0_ps = 1e12 * (t_q0 - t_sae0)
+let done_ps = 1e12 * (t_done1 - t_sae1)
+
+echo "read_split_mv = $&read_split_mv"
+echo "read_recover_ps = $&read_recover_ps"
+echo "write_low_mv = $&write_low_mv"
+echo "write_recover_ps = $&write_recover_ps"
+echo "sense_recover_ps = $&sense_recover_ps"
+echo "decide1_ps = $&decide1_ps"
+echo "decide0_ps = $&decide0_ps"
+echo "q1_ps = $&q1_ps"
+echo "q0_ps = $&q0_ps"
+echo "done_ps = $&done_ps"
+quit 0
+.endc
+.end

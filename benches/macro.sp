@@ -1,0 +1,25 @@
+passram macro: checkerboard and its inverse over all 64 words at 125 MHz
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/stimulus/checkerboard.sp
+
+* supplies
+VVDD VDD 0 {vdd}
+VVDDA VDDA 0 {vdd}
+
+.options method=gear reltol=1e-3 rshunt=1e12
+.tran 50p {tstop} 0 1n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(q0) v(q1) v(q2) v(q3) v(clk) v(vdd)
+run
+rusage totaltime
+let half = v(vdd)[0] / 2
+meas tran clock_period trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=3
+let clock_mhz = 1e-6 / clock_period
+echo "clock_mhz = $&clock_mhz"
+wrdata q.txt v(q0) v(q1) v(q2) v(q3)
+.endc
+.end

@@ -1,0 +1,30 @@
+passram power: sixteen cycles alternating write and read at 125 MHz
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/stimulus/alternating.sp
+
+* supplies
+VVDD VDD 0 {vdd}
+VVDDA VDDA 0 {vdd}
+
+.options method=gear reltol=1e-3 rshunt=1e12
+.tran 50p {tstop} 0 1n
+
+.control
+set num_threads=1
+save v(clk) v(vdd) v(q0) i(vvdd) i(vvdda)
+run
+let half = v(vdd)[0] / 2
+
+* average over the sixteen cycles, first edge to the edge after the last
+meas tran first_edge when v(clk)=$&half rise=1
+meas tran last_edge when v(clk)=$&half rise=16
+let span = (last_edge - first_edge) * 16 / 15
+let window_end = first_edge + span
+meas tran charge_vdd integ i(vvdd) from=$&first_edge to=$&window_end
+meas tran charge_vdda integ i(vvdda) from=$&first_edge to=$&window_end
+let idd_ma = -(charge_vdd + charge_vdda) / span * 1000
+let energy_pj = -(charge_vdd + charge_vdda) * v(vdd)[0] / 16 * 1e12
+echo "idd_ma = $&idd_ma"
+echo "energy_per_cycle_pj = $&energy_pj"
+.endc
+.end

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases through it. A second reading of the plan added cases
+C1 to C4. Each row gives the failing case, its severity, the fix that is now
+in the design, and the bench or test that covers it with its result. Results
+name their run. "Schematic" means the transistor netlists of ``netlist/``
+with estimated wire loads, simulated by ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - The access latch was reset only by SAE, so the macro hung after the
+       first write and a latch that powered up set was never cleared.
+     - serious
+     - END, from the replica detect on every access, clears the access flop
+       asynchronously. SAE is RDONE on reads, through its own buffer.
+     - macro bench at tt (writes then reads, row write_read_typical); access
+       bench starts with the flop set by ``.ic`` (row powerup_flop_clear) and
+       reads correctly afterwards (row access_read_data). RESULT_R1
+   * - R2
+     - The write window was as short as a read, so a weak cell was not
+       flipped and precharge could return before the wordline fell.
+     - serious
+     - END on a write waits for RDONE delayed by a write extension. The write
+       pulse and WSEL are held until the far end of the dummy wordline is
+       low, and precharge returns only after WSEL is off.
+     - access bench, write_margin_ns, the time from the cell flipping to the
+       wordline falling (row write_before_wordline_off, at least 0.1 ns).
+       RESULT_R2
+   * - R3
+     - RBL carried less load than a bitline and RWL led the real wordline, so
+       the split at SAE did not track the column.
+     - serious
+     - RBL carries a read PMOS held on with the sense input load behind it
+       and a write mux drain. RWL is driven by copies of the PA gate and row
+       driver into 32 access-gate loads, with the replica cells at its end.
+     - access bench, split at SBL/SBLB when SAE rises (rows
+       read_split_nominal_min and _max). RESULT_R3
+   * - R4
+     - Precharge returned while the read mux was open and the sense
+       amplifier was still deciding.
+     - serious
+     - The read mux closes at RDONE. The precharge hold is cleared only when
+       ACCESS and RWL are low and all four done gates have fired (or a
+       timeout after RWL falls).
+     - access bench, precharge_after_done_ps (row sense_before_precharge) and
+       sense_done_ps. RESULT_R4
+   * - R5
+     - The N-curve extractor would refuse the bench's own curves, because C
+       lies at the end of a sweep that stops at the supply.
+     - serious
+     - The sweep runs from -0.1 V to the supply plus 0.1 V.
+     - tests/test_ncurve.py (crossing on and next to the last sample); the
+       ncurve bench found three crossings in every sample. RESULT_R5
+   * - R6
+     - The whole-macro run is longer than a run's default time-out.
+     - serious
+     - A 16-cycle run was timed first, the gates are our own compact ones,
+       and the macro bench's ``minutes`` is set from the measured time.
+     - README, macro CPU time. RESULT_R6
+   * - R7
+     - CI would take too long, and faults on macro rows would rerun the
+       macro at every corner.
+     - serious
+     - No fault targets a macro or mismatch row.
+     - wall time of .ci/run, recorded in the README. RESULT_R7
+   * - R8
+     - The split reaches the sense amplifier through the read PMOS, smaller
+       than on the bitline.
+     - moderate
+     - The split is budgeted and measured at SBL/SBLB.
+     - as R3
+   * - R9
+     - Reading the value already on Q gives no edge or an early one.
+     - moderate
+     - The access sequence makes every read move Q to the other rail, the
+       last crossing before the next edge is taken, and a missing measure
+       voids the run.
+     - access bench. RESULT_R9
+   * - R10
+     - Judging each sample on the worse half makes mean minus 4 sigma
+       lenient.
+     - moderate
+     - One fixed half (QB swept) is judged, the other printed beside it.
+     - ncurve bench. RESULT_R10
+   * - R11
+     - Latches transparent while CLK is low opened while the wordline was up
+       after a short clock high time.
+     - moderate
+     - The input latches open only while CLK, ACCESS, RDONE and the
+       precharge hold are all low.
+     - shortclock bench, clock high time 0.5 ns (row short_clock_read_data).
+       RESULT_R11
+   * - R12
+     - A threshold-only model would not match the mismatch run.
+     - moderate
+     - The model will add mobility, width and length terms.
+     - not run yet: the error model is not built.
+   * - R13
+     - The model's wordline-to-SAE step was taken from the near end.
+     - moderate
+     - Measured from the far end of the real wordline.
+     - not run yet: the error model is not built.
+   * - R14
+     - Inconsistent precharge and Q-valid numbers in the plan.
+     - moderate
+     - 0.5 ns after a read and 1.0 ns after a write; Q valid 0.6 ns after
+       SAE at ss.
+     - benches/blocks/readpath.sp, doc/sense_amp.rst. RESULT_R14
+   * - C1
+     - A write with a short clock high time ended after CLK fell, so the
+       latches reopened while the wordline, driver and WSEL were still on.
+     - serious
+     - As R11. The hold on precharge keeps the latches closed until the
+       write has fully ended.
+     - shortclock bench at every corner (row short_clock_read_data).
+       RESULT_C1
+   * - C2
+     - SBL/SBLB were never precharged, so each read started with the last
+       read's split.
+     - serious
+     - A precharge cell on SBL/SBLB in every slice, driven by PCH_N.
+     - access bench reads 1, 0, 1 in turn (nominal cell). The case with a
+       cell 4 sigma weak in read current is not run yet. RESULT_C2
+   * - C3
+     - Precharge waited for a sense decision that cannot happen after
+       power-up with discharged bitlines.
+     - serious
+     - The precharge hold is also cleared by a timeout after RWL falls, longer
+       than the slowest decision.
+     - powerup bench, supplies from 0 V with every node discharged (row
+       powerup_read_data). RESULT_C3
+   * - C4
+     - No run shows that a weak cell can be written, and the WTV rows cannot
+       show it because the bitlines stay at the supply.
+     - serious
+     - Not built yet: a column write at every corner with a cell shifted to
+       its 4 sigma write-worst point, with the macro's own write pulse.
+     - not run yet, listed in signoff/pending.

@@ -1,0 +1,1 @@
+"""passram design scripts and measurements."""

@@ -1,0 +1,80 @@
+"""Cycle sequences that the macro and access benches drive."""
+from dataclasses import dataclass
+
+WORDS = 64
+BITS = 4
+
+
+@dataclass(frozen=True)
+class Cycle:
+    write: bool
+    address: int
+    data: int = 0     # written word, or the word a read must return
+
+
+def checkerboard_word(address, inverse=False):
+    """Bit b of word (row r, column c) is (r + c + b) mod 2, so neighbours differ in each bit's block."""
+    row, column = address >> 2, address & 3
+    word = 0
+    for b in range(BITS):
+        if (row + column + b + int(inverse)) % 2:
+            word |= 1 << b
+    return word
+
+
+def checkerboard():
+    """Write the checkerboard to all words, read all back, then the same with its inverse."""
+    cycles = []
+    for inverse in (False, True):
+        for address in range(WORDS):
+            cycles.append(Cycle(True, address, checkerboard_word(address, inverse)))
+        for address in range(WORDS):
+            cycles.append(Cycle(False, address, checkerboard_word(address, inverse)))
+    return cycles
+
+
+def access():
+    """Row 15, column 0: each read moves Q to the other rail."""
+    address = 15 << 2
+    cycles = []
+    for word in (0xF, 0x0, 0xF):
+        cycles.append(Cycle(True, address, word))
+        cycles.append(Cycle(False, address, word))
+    return cycles
+
+
+def first(count, cycles):
+    """The first count cycles, for a short timing run."""
+    return cycles[:count]
+
+
+def short():
+    """Eight writes and eight reads, for timing the macro run."""
+    words = [checkerboard_word(address) for address in range(8)]
+    return [Cycle(True, a, w) for a, w in enumerate(words)] + [Cycle(False, a, w) for a, w in enumerate(words)]
+
+
+def alternating():
+    """Sixteen cycles, each write followed by a read of the same word, over eight spread words."""
+    cycles = []
+    for k in range(8):
+        address = (9 * k + 5) % WORDS
+        word = checkerboard_word(address, inverse=bool(k % 2))
+        cycles += [Cycle(True, address, word), Cycle(False, address, word)]
+    return cycles
+
+
+@dataclass(frozen=True)
+class Timing:
+    start_ns: float = 3.0      # first rising edge, after the power-up precharge
+    period_ns: float = 8.0     # 125 MHz
+    high_ns: float = 4.0
+    setup_ns: float = 2.0      # inputs move this long before the rising edge
+    sample_ns: float = 7.0     # Q is read this long after a read's rising edge
+    edge_ns: float = 0.05
+
+    def edge(self, k):
+        return self.start_ns + k * self.period_ns
+
+
+SEQUENCES = {"checkerboard": checkerboard, "access": access, "short": short, "alternating": alternating}
