@@ -4,21 +4,21 @@ set num_threads=1
 save v(clk) v(q0) v(vdd) v(xmac.sae) v(xmac.pch_n) v(xmac.done0) v(xmac.wl15) v(xmac.xctl.acc)
 + v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb) v(xmac.xarr.xbit0.xslice.xcol.xc15.q)
 run
-meas tran vdd_level find v(vdd) at=2.9n
+meas tran vdd_level find v(vdd) at=4.9n
 let half = vdd_level / 2
 let high = 0.9 * vdd_level
 let low = 0.1 * vdd_level
 
 * power-up: the flop must be clear before the first edge
-meas tran powerup_access_v find v(xmac.xctl.acc) at=2.5n
+meas tran powerup_access_v find v(xmac.xctl.acc) at=4.5n
 
-* reads in cycles 1, 3 and 5, edges at 11, 27 and 43 ns
+* reads in cycles 1, 3 and 5, edges at 13, 29 and 45 ns
 meas tran clk1 when v(clk)=$&half rise=2
 meas tran clk3 when v(clk)=$&half rise=4
 meas tran clk5 when v(clk)=$&half rise=6
-meas tran q1 when v(q0)=$&high rise=last from=11n to=19n
-meas tran q3 when v(q0)=$&low fall=last from=27n to=35n
-meas tran q5 when v(q0)=$&high rise=last from=43n to=48n
+meas tran q1 when v(q0)=$&high rise=last from=13n to=21n
+meas tran q3 when v(q0)=$&low fall=last from=29n to=37n
+meas tran q5 when v(q0)=$&high rise=last from=45n to=53n
 let read1_a = q1 - clk1
 let read0 = q3 - clk3
 let read1_b = q5 - clk5
@@ -38,16 +38,16 @@ echo "access_read0_ns = $&access_read0_ns"
 echo "access_read1_ns = $&access_read1_ns"
 
 * read data, sampled 7 ns after each read edge
-meas tran level1 find v(q0) at=18n
-meas tran level3 find v(q0) at=34n
-meas tran level5 find v(q0) at=48n
+meas tran level1 find v(q0) at=20n
+meas tran level3 find v(q0) at=36n
+meas tran level5 find v(q0) at=52n
 let read_errors = (level1 lt half) + (level3 gt half) + (level5 lt half)
 echo "read_errors = $&read_errors"
 
 * split at SBL/SBLB when SAE rises
-meas tran sae1 when v(xmac.sae)=$&half rise=1 from=11n to=19n
-meas tran sae3 when v(xmac.sae)=$&half rise=1 from=27n to=35n
-meas tran sae5 when v(xmac.sae)=$&half rise=1 from=43n to=48n
+meas tran sae1 when v(xmac.sae)=$&half rise=1 from=13n to=21n
+meas tran sae3 when v(xmac.sae)=$&half rise=1 from=29n to=37n
+meas tran sae5 when v(xmac.sae)=$&half rise=1 from=45n to=53n
 meas tran sbl1 find v(xmac.xarr.xbit0.sbl) at=$&sae1
 meas tran sblb1 find v(xmac.xarr.xbit0.sblb) at=$&sae1
 meas tran sbl3 find v(xmac.xarr.xbit0.sbl) at=$&sae3
@@ -75,10 +75,10 @@ echo "split_min_mv = $&split_min"
 echo "split_max_mv = $&split_max"
 
 * sense done against the precharge edge that follows it
-meas tran done1 when v(xmac.done0)=$&half rise=1 from=11n to=19n
-meas tran done3 when v(xmac.done0)=$&half rise=1 from=27n to=35n
-meas tran pch1 when v(xmac.pch_n)=$&half fall=1 from=11n to=19n
-meas tran pch3 when v(xmac.pch_n)=$&half fall=1 from=27n to=35n
+meas tran done1 when v(xmac.done0)=$&half rise=1 from=13n to=21n
+meas tran done3 when v(xmac.done0)=$&half rise=1 from=29n to=37n
+meas tran pch1 when v(xmac.pch_n)=$&half fall=1 from=13n to=21n
+meas tran pch3 when v(xmac.pch_n)=$&half fall=1 from=29n to=37n
 let decide1 = (done1 - sae1) * 1e12
 let decide3 = (done3 - sae3) * 1e12
 let precharge1 = (pch1 - done1) * 1e12
@@ -95,10 +95,10 @@ echo "sense_done_ps = $&sense_done_ps"
 echo "precharge_after_done_ps = $&precharge_after_done_ps"
 
 * writes in cycles 2 and 4: the cell flips before the wordline falls
-meas tran flip2 when v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=$&half fall=1 from=19n to=27n
-meas tran wl2 when v(xmac.wl15)=$&half fall=1 from=19n to=27n
-meas tran flip4 when v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=$&half rise=1 from=35n to=43n
-meas tran wl4 when v(xmac.wl15)=$&half fall=1 from=35n to=43n
+meas tran flip2 when v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=$&half fall=1 from=21n to=29n
+meas tran wl2 when v(xmac.wl15)=$&half fall=1 from=21n to=29n
+meas tran flip4 when v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=$&half rise=1 from=37n to=45n
+meas tran wl4 when v(xmac.wl15)=$&half fall=1 from=37n to=45n
 let margin2 = (wl2 - flip2) * 1e9
 let margin4 = (wl4 - flip4) * 1e9
 let write_margin_ns = margin2

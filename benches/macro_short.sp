@@ -6,7 +6,10 @@ passram macro: eight writes and eight reads, for timing the run at 125 MHz
 VVDD VDD 0 {vdd}
 VVDDA VDDA 0 {vdd}
 
-.options method=gear reltol=1e-3 rshunt=1e12
+* the access flop starts clear, so that the operating point does not leave it halfway
+.ic v(xmac.xctl.acc)=0
+
+.options method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl4=100
 .tran 50p {tstop} 0 1n
 
 .control

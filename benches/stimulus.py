@@ -21,18 +21,14 @@ def levels(cycle):
 
 
 def waves(cycles, timing):
-    """Per pin, a list of (time in ns, level 0 or 1) where the level changes."""
+    """Per pin, a list of (time in ns, level 0 or 1) where the level changes; every pin starts low."""
     events = {pin: [(0.0, 0)] for pin in PINS}
-    first = levels(cycles[0])
-    for pin, value in first.items():
-        events[pin] = [(0.0, value)]
     for k, cycle in enumerate(cycles):
         edge = timing.edge(k)
         events["CLK"] += [(edge, 1), (edge + timing.high_ns, 0)]
-        if k:
-            for pin, value in levels(cycle).items():
-                if events[pin][-1][1] != value:
-                    events[pin].append((edge - timing.setup_ns, value))
+        for pin, value in levels(cycle).items():
+            if events[pin][-1][1] != value:
+                events[pin].append((edge - timing.setup_ns, value))
     idle = timing.edge(len(cycles) - 1) + timing.high_ns + 1.0
     events["CE"].append((idle, 0))
     return events

@@ -66,7 +66,7 @@ def alternating():
 
 @dataclass(frozen=True)
 class Timing:
-    start_ns: float = 3.0      # first rising edge, after the power-up precharge
+    start_ns: float = 5.0      # first rising edge, after the power-up recovery
     period_ns: float = 8.0     # 125 MHz
     high_ns: float = 4.0
     setup_ns: float = 2.0      # inputs move this long before the rising edge

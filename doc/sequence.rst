@@ -1,0 +1,79 @@
+Access sequence and control
+===========================
+
+Every access is timed inside the macro. The rising clock edge sets the access
+flop, the flop's output ACCESS starts the wordline and the replica wordline
+together, and the replica bitline decides when the access ends. The clock's
+high time plays no part once the edge has been taken.
+
+Signals
+-------
+
+All gates are static CMOS in ``netlist/control.sp``. ``+`` is OR, ``&`` is
+AND, ``!`` is NOT.
+
+==========  ==========================================================  ============================================
+Signal      Logic                                                       Meaning
+==========  ==========================================================  ============================================
+ACCESS      flop, D = CE, clocked by CLK, cleared while END is high     an access is running
+LE          !CLK & !ACCESS & !RDONE & !PRE_OFF                          input latches transparent
+WLEN        ACCESS                                                      gates the PA lines and the dummy row
+RDONE       RBL below the detect inverter's threshold                   the replica has tracked a read
+END         RDONE & (!WEL + RDONE delayed)                              clears ACCESS; on writes after the extension
+SAE         RDONE & !WEL                                                sense enable, reads only
+RDEN        ACCESS & !WEL & !RDONE                                      read mux open, closes as SAE rises
+WPULSE      WEL & (ACCESS + RWL)                                        write driver on until the wordline is down
+WREN        WEL & (ACCESS + RWL + WPULSE)                               WSEL, off after the write driver
+TIMEOUT     RWL low for about three long-channel gate delays            for power-up and a sense that cannot split
+READY       !ACCESS & !RWL & !WREN & (WEL + SDONE + TIMEOUT)            the access is over
+PRE_OFF     set by ACCESS, cleared by READY                             holds precharge off
+PCH_N       ACCESS + PRE_OFF                                            precharge off while high
+==========  ==========================================================  ============================================
+
+WEL is the latched WE, SDONE is the AND of the four output latches' DONE, and
+RWL is the replica wordline, whose far end carries the replica cells.
+
+Read
+----
+
+The edge sets ACCESS. PCH_N rises two gates later, taken from the flop
+output ahead of the WLEN buffer, so the bitlines are released before the
+wordline rises. RDEN opens the selected column's read PMOS. The addressed
+wordline and RWL rise together. Five replica cells pull RBL down five times
+faster than a real cell pulls its bitline, and when RBL crosses half the
+supply RDONE rises. SAE rises, RDEN falls so that the read mux closes, and END
+clears ACCESS so that the wordline falls. Once all four sense amplifiers have
+split and RWL is low, READY clears the precharge hold and precharge returns.
+RBL recovers, RDONE falls, SAE falls and resets the sense amplifiers, whose
+outputs go high together, so the output latches keep Q. END falls and the
+input latches open again if CLK is low.
+
+Write
+-----
+
+The edge sets ACCESS, and WPULSE and WREN turn on the write driver and the
+selected column's WSEL. RDONE rises as on a read, but SAE stays low and END
+waits for the delayed RDONE, which gives the cell about twice the replica
+delay with the wordline up. After ACCESS clears, the events follow in a fixed
+order: the wordline and RWL fall, WPULSE falls once RWL is low, WREN and WSEL
+fall after WPULSE, and READY returns precharge only after WREN is low. Q keeps
+the last read data.
+
+Power-up
+--------
+
+The macro starts idle from any state. If ACCESS powers up set, the replica
+trips and END clears it. If RBL powers up low, RDONE and END are high and hold
+ACCESS clear. The sense amplifiers cannot split with their inputs near 0 V, so
+READY is given by TIMEOUT once RWL has been low long enough, and precharge
+restores every bitline and RBL. The powerup bench ramps both supplies from
+0 V in 2 ns with every node discharged and then runs the access sequence.
+Recovery takes about 3 ns at ss, so the first access may start 5 ns after the
+supplies are valid. Q is undefined until the first read.
+
+Timing figures
+--------------
+
+The access bench prints the sequence's own figures (split at SAE, decision
+to precharge, write flip to wordline off). Their values at each corner are in
+the README's table of results.
