@@ -3,18 +3,24 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all macro generated check-generated test pytest signoff setup corners clean
+.PHONY: all macro macro16 generated check-generated test pytest signoff setup corners clean
 
 all: macro
 
 macro: generated
 	$(SIGNOFF) sim signoff/passram.toml macro --corner tt
 
+macro16: generated
+	$(SIGNOFF) sim signoff/passram.toml macro16 --corner tt
+
 generated:
 	$(PYTHON) netlist/levels.py
 	$(PYTHON) benches/stimulus.py
 
-check-generated: generated
+check-macro16: generated
+	$(SIGNOFF) sim signoff/passram.toml macro16 --corner tt
+
+generated: generated
 	git diff --exit-code -- netlist benches/stimulus
 
 test: check-generated pytest signoff

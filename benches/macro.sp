@@ -20,9 +20,12 @@ save v(q0) v(q1) v(q2) v(q3) v(clk) v(vdd)
 run
 rusage totaltime
 let half = v(vdd)[0] / 2
+let clock_period = -1
 meas tran clock_period trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=3
-let clock_mhz = 1e-6 / clock_period
-echo "clock_mhz = $&clock_mhz"
+if clock_period gt 0
+  let clock_mhz = 1e-6 / clock_period
+  echo "clock_mhz = $&clock_mhz"
+end
 wrdata q.txt v(q0) v(q1) v(q2) v(q3)
 .endc
 .end

@@ -19,15 +19,19 @@ run
 let half = v(vdd)[0] / 2
 
 * average over the sixteen cycles, first edge to the edge after the last
+let first_edge = -1
+let last_edge = -1
 meas tran first_edge when v(clk)=$&half rise=1
 meas tran last_edge when v(clk)=$&half rise=16
-let span = (last_edge - first_edge) * 16 / 15
-let window_end = first_edge + span
-meas tran charge_vdd integ i(vvdd) from=$&first_edge to=$&window_end
-meas tran charge_vdda integ i(vvdda) from=$&first_edge to=$&window_end
-let idd_ma = -(charge_vdd + charge_vdda) / span * 1000
-let energy_pj = -(charge_vdd + charge_vdda) * v(vdd)[0] / 16 * 1e12
-echo "idd_ma = $&idd_ma"
-echo "energy_per_cycle_pj = $&energy_pj"
+if (first_edge gt 0) and (last_edge gt first_edge)
+  let span = (last_edge - first_edge) * 16 / 15
+  let window_end = first_edge + span
+  meas tran charge_vdd integ i(vvdd) from=$&first_edge to=$&window_end
+  meas tran charge_vdda integ i(vvdda) from=$&first_edge to=$&window_end
+  let idd_ma = -(charge_vdd + charge_vdda) / span * 1000
+  let energy_pj = -(charge_vdd + charge_vdda) * v(vdd)[0] / 16 * 1e12
+  echo "idd_ma = $&idd_ma"
+  echo "energy_per_cycle_pj = $&energy_pj"
+end
 .endc
 .end
