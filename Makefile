@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all macro macro16 generated check-generated test pytest signoff setup corners clean
+.PHONY: all macro macro16 generated check-generated test pytest signoff setup clean
 
 all: macro
 
@@ -17,10 +17,7 @@ generated:
 	$(PYTHON) netlist/levels.py
 	$(PYTHON) benches/stimulus.py
 
-check-macro16: generated
-	$(SIGNOFF) sim signoff/passram.toml macro16 --corner tt
-
-generated: generated
+check-generated: generated
 	git diff --exit-code -- netlist benches/stimulus
 
 test: check-generated pytest signoff
