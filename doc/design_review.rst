@@ -129,8 +129,10 @@ with estimated wire loads, simulated by ``signoff sim``.
        read's split.
      - serious
      - A precharge cell on SBL/SBLB in every slice, driven by PCH_N.
-     - access bench reads 1, 0, 1 in turn (nominal cell). The case with a
-       cell 4 sigma weak in read current is not run yet. RESULT_C2
+     - weakread bench: the cell of row 15, column 0, bit 0 at its 4 sigma
+       read-current-worst point, read as 0 right after a read of 1 and as 1
+       right after a read of 0 (rows weak_cell_split, at least 100 mV, and
+       weak_cell_read_data). RESULT_C2
    * - C3
      - Precharge waited for a sense decision that cannot happen after
        power-up with discharged bitlines.
@@ -143,6 +145,9 @@ with estimated wire loads, simulated by ``signoff sim``.
      - No run shows that a weak cell can be written, and the WTV rows cannot
        show it because the bitlines stay at the supply.
      - serious
-     - Not built yet: a column write at every corner with a cell shifted to
-       its 4 sigma write-worst point, with the macro's own write pulse.
-     - not run yet, listed in signoff/pending.
+     - The write extension and the write-end order of R2 give the weak cell
+       its window. The weak-cell case is now a bench of its own.
+     - weakwrite bench: the cell of row 15, column 0, bit 0 at its 4 sigma
+       write-worst point from the gradient of its write trip voltage, written
+       0 and then 1 by the whole macro at every corner (rows weak_cell_write,
+       flip before the wordline falls, and weak_cell_write_data). RESULT_C4

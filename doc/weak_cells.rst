@@ -1,0 +1,51 @@
+Weak-cell benches
+=================
+
+The N-curve rows show that a cell holds its data, but not that the macro can
+write a weak cell or read it with enough split. The WTV rows cannot show the
+first, because WTV is taken with both bitlines at the supply, so the access
+device never has to overpower the pull-up. Two command benches therefore put
+one cell of the macro at its most likely failing point and run the access
+sequence on it.
+
+Worst point
+-----------
+
+The worst point is found on the lone cell (``benches/weak_cell.sp``), whose
+six devices are the bit cell's own with a DC source in series with each gate.
+A positive source value weakens its device by that much threshold. One figure
+of the cell is taken nominally and with each device weakened by one threshold
+sigma in turn (3.9 mV um for NMOS and 2.2 mV um for PMOS over the square root
+of the gate area, which gives 27.9 mV for PG, 16.1 mV for PD and 15.8 mV for
+PU). With g the change of the figure for each one-sigma step, the point
+
+    shift_d = -4 sigma_d g_d / |g|
+
+is 4 sigma from the nominal cell in the direction that lowers the figure
+fastest. Its mirror image, with the two halves of the cell exchanged, is the
+worst point for the other data value.
+
+=========  =======================================================  ==================
+Bench      Figure of the lone cell                                  Macro check
+=========  =======================================================  ==================
+weakwrite  write trip: BL level, swept down with WL and BLB at the  the cell flips 0 and 1 before the
+           supply, at which Q falls through half the supply          wordline falls, and reads back
+weakread   read current out of BL with Q at 0 and WL, BL, BLB at    split at SBL/SBLB when SAE rises,
+           the supply                                               read right after the opposite value
+=========  =======================================================  ==================
+
+The shifted cell replaces the cell of row 15 in column 0 of bit 0, in the
+variant levels that ``netlist/levels.py`` writes to ``netlist/weak.sp``. The
+access sequence writes 1, reads 1, writes 0, reads 0, writes 1 and reads 1,
+once with the point for the 0 side and once with its mirror image.
+
+For writing, the access device on the side being pulled down dominates: at
+ss the worst point weakens it by 101 mV, strengthens its pull-up by 18 mV,
+and weakens the other access device by 28 mV. For reading, the access device
+and pull-down of the discharging side take almost all of it (110 mV and
+11 mV at ss).
+
+Results
+-------
+
+RESULTS_WEAK

@@ -1,0 +1,253 @@
+"""Weak-cell benches: one cell of the macro at its 4 sigma worst point for writing or reading.
+
+A figure of the lone cell is taken with each device weakened by one threshold sigma in turn,
+and the point 4 sigma away along the gradient that lowers the figure most is the most likely
+failing cell. For writing, the figure is the write trip voltage: the bitline level, swept down
+with the wordline and the other bitline at the supply, at which the cell flips. For reading, it
+is the read current out of the bitline. The macro then runs the access sequence with that cell
+at row 15, column 0 of bit 0, once with the point for the 0 side and once with its mirror image.
+
+  write: the time from the flip to the wordline falling, for writing 0 and writing 1
+  read:  the split at SBL/SBLB when SAE rises, for a read of 0 right after a read of 1 and
+         a read of 1 right after a read of 0
+
+Run as a signoff command bench (python3 -m passram.weakcell write|read): it reads
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, and exits non-zero when a
+simulation or a measure fails.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DEVICES = ("pul", "pdl", "pgl", "pur", "pdr", "pgr")
+MIRROR = {"pul": "pur", "pdl": "pdr", "pgl": "pgr", "pur": "pul", "pdr": "pdl", "pgr": "pgl"}
+CELL = "xmac.xarr.xbit0.xslice.xcol.xc15"
+
+# threshold sigma of each device, from the kit's coefficients over sqrt(W L)
+NMOS_MV_UM = 3.9
+PMOS_MV_UM = 2.2
+SIZES_UM = {"pu": (0.15, 0.13), "pd": (0.45, 0.13), "pg": (0.15, 0.13)}
+SIGMA_PER_UNIT = 4.0
+
+
+class WeakCellError(RuntimeError):
+    pass
+
+
+def sigma_v(device):
+    width, length = SIZES_UM[device[:2]]
+    coefficient = PMOS_MV_UM if device.startswith("pu") else NMOS_MV_UM
+    return coefficient / math.sqrt(width * length) * 1e-3
+
+
+def worst_point(figures_by_device, nominal, sigmas, distance=SIGMA_PER_UNIT):
+    """Shifts (V) that lower a figure most for a given distance in sigma units.
+
+    figures_by_device[d] is the figure with device d weakened by sigmas[d]; the gradient in
+    sigma units is that less the nominal figure, and the worst point is -distance times its
+    unit vector.
+    """
+    gradient = {d: figures_by_device[d] - nominal for d in figures_by_device}
+    norm = math.sqrt(sum(g * g for g in gradient.values()))
+    if norm == 0:
+        raise WeakCellError("the figure does not move with any device")
+    return {d: -distance * gradient[d] / norm * sigmas[d] for d in figures_by_device}
+
+
+def mirrored(shifts):
+    return {MIRROR[d]: value for d, value in shifts.items()}
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+def run(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    stopped = any(text in output for text in ("Timestep too small", "aborted", "could not be simulated"))
+    if result.returncode != 0 or stopped:
+        raise WeakCellError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+    return figures(result.stdout)
+
+
+def includes(paths):
+    return "".join(f".include {path}\n" for path in paths)
+
+
+def cell_deck(header, netlist, vdd, sigmas, mode):
+    """Lone cell figures: nominal, then each device weakened by one sigma."""
+    cases = [("nominal", None)] + [(d, d) for d in DEVICES]
+    lines = [f"passram {mode} figure of the lone bit cell",
+             includes([header, netlist, ROOT / "benches" / "weak_cell.sp"])]
+    lines.append(".param " + " ".join(f"cell_{d}=0" for d in DEVICES))
+    lines.append("XCELL CBL CBLB CWL VDDA 0 bitcell_shifted " + " ".join(f"{d}={{cell_{d}}}" for d in DEVICES))
+    lines += ["VDDA VDDA 0 {vdd}", "VCBL CBL 0 {vdd}", "VCBLB CBLB 0 {vdd}", "VCWL CWL 0 {vdd}"]
+
+    # write: Q holds 1 while BL is swept down; read: Q holds 0 and BL sinks the read current
+    if mode == "write":
+        lines.append(".nodeset v(xcell.q)={vdd} v(xcell.qb)=0")
+    else:
+        lines.append(".nodeset v(xcell.q)=0 v(xcell.qb)={vdd}")
+    lines += [".control", "set num_threads=1"]
+    for label, device in cases:
+        for d in DEVICES:
+            value = sigmas[d] if d == device else 0.0
+            lines.append(f"alterparam cell_{d}={value:.6g}")
+        lines += ["reset", f"let cell_{label} = -1"]
+        if mode == "write":
+            lines += [f"dc VCBL {vdd:.4f} 0 -1m",
+                      f"meas dc cell_{label} when v(xcell.q)={vdd / 2:.4f} fall=1"]
+        else:
+            lines += ["op", f"let cell_{label} = -i(vcbl)"]
+        lines.append(f'echo "cell_{label} = $&cell_{label}"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def macro_deck(header, netlist, runs):
+    """The access sequence once for each (shifts, measure lines) run."""
+    levels = [ROOT / "netlist" / f"{name}.sp" for name in ("column", "slice", "bit", "weak")]
+    lines = ["passram weak-cell access sequence through the macro",
+             includes([header, netlist, ROOT / "benches" / "weak_cell.sp"] + levels
+                      + [ROOT / "benches" / "stimulus" / "access.sp"])]
+    lines.append(".param " + " ".join(f"weak_{d}=0" for d in DEVICES))
+    lines += ["VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}",
+              "XMAC CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 passram_weak",
+              "CQ0 Q0 0 20f", "CQ1 Q1 0 20f", "CQ2 Q2 0 20f", "CQ3 Q3 0 20f",
+              ".ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}",
+              f".ic v({CELL}.q)=0 v({CELL}.qb)={{vdd}}",
+              ".options method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl4=100",
+              ".tran 20p {tstop} 0 0.5n", ".control", "set num_threads=1",
+              f"save v(vdd) v(q0) v(xmac.wl15) v(xmac.sae) v({CELL}.q)"
+              " v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb)"]
+    for shifts, measures in runs:
+        for d in DEVICES:
+            lines.append(f"alterparam weak_{d}={shifts[d]:.6g}")
+        lines += ["reset", "run", "let half = v(vdd)[0] / 2"] + measures
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(name, expression):
+    """A measure that starts at -1 and is echoed, so that a miss shows as -1."""
+    return [f"let {name} = -1", f"meas tran {name} {expression}", f'echo "{name} = $&{name}"']
+
+
+def edge(cycle):
+    return 5 + 8 * cycle
+
+
+def write_runs(worst0, worst1):
+    """Cycle 2 writes 0 over a 1, cycle 4 writes 1 over a 0; the read after each is sampled."""
+    runs = []
+    for label, shifts, cycle, direction in (("write0", worst0, 2, "fall"), ("write1", worst1, 4, "rise")):
+        start = edge(cycle)
+        lines = measure(f"flip_{label}", f"when v({CELL}.q)=$&half {direction}=1 from={start}n to={start + 8}n")
+        lines += measure(f"wl_{label}", f"when v(xmac.wl15)=$&half fall=1 from={start}n to={start + 8}n")
+        lines += measure(f"level_{label}", f"find v(q0) at={start + 15}n")
+        runs.append((shifts, lines))
+    return runs
+
+
+def read_runs(worst0, worst1):
+    """Cycle 3 reads 0 after a read of 1, cycle 5 reads 1 after a read of 0."""
+    runs = []
+    for label, shifts, cycle in (("read0", worst0, 3), ("read1", worst1, 5)):
+        start = edge(cycle)
+        lines = measure(f"sae_{label}", f"when v(xmac.sae)=$&half rise=1 from={start}n to={start + 8}n")
+        lines += [f"let sbl_{label} = -1", f"let sblb_{label} = -1", f"if sae_{label} gt 0",
+                  f"  meas tran sbl_{label} find v(xmac.xarr.xbit0.sbl) at=$&sae_{label}",
+                  f"  meas tran sblb_{label} find v(xmac.xarr.xbit0.sblb) at=$&sae_{label}", "end",
+                  f'echo "sbl_{label} = $&sbl_{label}"', f'echo "sblb_{label} = $&sblb_{label}"']
+        lines += measure(f"level_{label}", f"find v(q0) at={start + 7}n")
+        runs.append((shifts, lines))
+    return runs
+
+
+def lone_cell(header, netlist, vdd, sigmas, mode, folder):
+    values = run(cell_deck(header, netlist, vdd, sigmas, mode), folder, f"cell_{mode}")
+    labels = ["nominal"] + list(DEVICES)
+    if any(values.get(f"cell_{label}", -1) <= 0 for label in labels):
+        raise WeakCellError(f"the lone cell's {mode} figure was not found in every case")
+    worst0 = worst_point({d: values[f"cell_{d}"] for d in DEVICES}, values["cell_nominal"], sigmas)
+    shift = SIGMA_PER_UNIT * math.sqrt(sum((values[f"cell_{d}"] - values["cell_nominal"]) ** 2 for d in DEVICES))
+    return values["cell_nominal"], shift, worst0
+
+
+def write_figures(result, vdd):
+    margins = []
+    for label in ("write0", "write1"):
+        flip, wordline = result.get(f"flip_{label}", -1), result.get(f"wl_{label}", -1)
+        if flip <= 0 or wordline <= 0:
+            raise WeakCellError(f"the weak cell did not flip on {label}")
+        margins.append((wordline - flip) * 1e9)
+    level0, level1 = result.get("level_write0", -1), result.get("level_write1", -1)
+    if level0 < -0.5 or level1 < -0.5:
+        raise WeakCellError("a read after a weak write was not sampled")
+    errors = int(level0 > vdd / 2) + int(level1 < vdd / 2)
+    return {"weak_write0_margin_ns": margins[0], "weak_write1_margin_ns": margins[1],
+            "weak_write_margin_ns": min(margins), "weak_read_errors": errors}
+
+
+def read_figures(result, vdd):
+    splits = {}
+    for label, low, high in (("read0", "sbl", "sblb"), ("read1", "sblb", "sbl")):
+        if result.get(f"sae_{label}", -1) <= 0 or result.get(f"sbl_{label}", -1) < 0 \
+                or result.get(f"sblb_{label}", -1) < 0:
+            raise WeakCellError(f"no split was measured on {label}")
+        splits[label] = (result[f"{high}_{label}"] - result[f"{low}_{label}"]) * 1e3
+    level0, level1 = result.get("level_read0", -1), result.get("level_read1", -1)
+    if level0 < -0.5 or level1 < -0.5:
+        raise WeakCellError("a weak-cell read was not sampled")
+    errors = int(level0 > vdd / 2) + int(level1 < vdd / 2)
+    return {"weak_read0_split_mv": splits["read0"], "weak_read1_split_mv": splits["read1"],
+            "weak_split_mv": min(splits.values()), "weak_read_errors": errors}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in (["write"], ["read"]):
+        print("usage: python3 -m passram.weakcell write|read", file=sys.stderr)
+        return 2
+    mode = argv[0]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    sigmas = {d: sigma_v(d) for d in DEVICES}
+    try:
+        nominal, shift, worst0 = lone_cell(header, netlist, vdd, sigmas, mode, folder)
+        runs = (write_runs if mode == "write" else read_runs)(worst0, mirrored(worst0))
+        result = run(macro_deck(header, netlist, runs), folder, f"macro_{mode}")
+        values = (write_figures if mode == "write" else read_figures)(result, vdd)
+    except WeakCellError as error:
+        print(f"weakcell: {error}", file=sys.stderr)
+        return 1
+    unit = "v" if mode == "write" else "a"
+    print(f"cell_nominal_{unit} = {nominal:.6g}")
+    print(f"cell_shift_{unit} = {-shift:.6g}")
+    for d in DEVICES:
+        print(f"worst_{d}_mv = {worst0[d] * 1e3:.4g}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

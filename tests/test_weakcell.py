@@ -1,0 +1,111 @@
+"""Tests of the worst-point arithmetic and the figures of the weak-cell benches."""
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from passram import weakcell
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_sigma_from_the_kit_coefficients():
+    # 3.9 mV um / sqrt(0.15 um * 0.13 um) = 27.93 mV; 2.2 mV um over the same area = 15.75 mV
+    assert weakcell.sigma_v("pgl") == pytest.approx(27.93e-3, rel=1e-3)
+    assert weakcell.sigma_v("pdr") == pytest.approx(3.9e-3 / math.sqrt(0.45 * 0.13), rel=1e-6)
+    assert weakcell.sigma_v("pur") == pytest.approx(15.75e-3, rel=1e-3)
+
+
+def test_worst_point_follows_the_gradient():
+    # weakening pgl by one sigma lowers the trip by 30 mV, weakening pul raises it by 40 mV:
+    # the unit gradient is (-0.6, 0.8), so the 4 sigma point is pgl +2.4 sigma, pul -3.2 sigma
+    sigmas = {"pgl": 0.02, "pul": 0.01}
+    shifts = weakcell.worst_point({"pgl": 0.170, "pul": 0.240}, 0.200, sigmas)
+    assert shifts["pgl"] == pytest.approx(2.4 * 0.02)
+    assert shifts["pul"] == pytest.approx(-3.2 * 0.01)
+    # the same gradient entered in the other order gives the same point
+    swapped = weakcell.worst_point({"pul": 0.240, "pgl": 0.170}, 0.200, sigmas)
+    assert swapped == pytest.approx(shifts)
+
+
+def test_worst_point_lies_at_four_sigma():
+    sigmas = {d: 0.01 * (k + 1) for k, d in enumerate(weakcell.DEVICES)}
+    trips = {d: 0.2 + 0.003 * (k - 2) for k, d in enumerate(weakcell.DEVICES)}
+    shifts = weakcell.worst_point(trips, 0.2, sigmas)
+    distance = math.sqrt(sum((shifts[d] / sigmas[d]) ** 2 for d in weakcell.DEVICES))
+    assert distance == pytest.approx(4.0)
+    # every device moves against its own effect on the trip voltage
+    for d in weakcell.DEVICES:
+        assert shifts[d] * (trips[d] - 0.2) <= 0
+
+
+def test_flat_trip_fails():
+    with pytest.raises(weakcell.WeakCellError):
+        weakcell.worst_point({"pgl": 0.2, "pul": 0.2}, 0.2, {"pgl": 0.02, "pul": 0.01})
+
+
+def test_mirror_swaps_the_halves():
+    shifts = {"pul": 1.0, "pdl": 2.0, "pgl": 3.0, "pur": 4.0, "pdr": 5.0, "pgr": 6.0}
+    assert weakcell.mirrored(shifts) == {"pur": 1.0, "pdr": 2.0, "pgr": 3.0, "pul": 4.0, "pdl": 5.0, "pgl": 6.0}
+
+
+def test_figures_parser_ignores_other_lines():
+    text = "trip_nominal        =  2.4e-01\nnoise line\ntrip_pgl = bad\nflip_write0 = 1.5e-08\n"
+    assert weakcell.figures(text) == {"trip_nominal": 0.24, "flip_write0": 1.5e-08}
+
+
+def test_shifted_cell_has_the_bit_cell_devices():
+    cell = (ROOT / "netlist" / "bitcell.sp").read_text()
+    shifted = (ROOT / "benches" / "weak_cell.sp").read_text()
+    sizes = lambda text: sorted(re.findall(r"^(XP\w+) .*?(sg13_lv_\wmos w=\S+ l=\S+ as=\S+ ad=\S+ ps=\S+ pd=\S+)",
+                                           text, re.M))
+    assert sizes(cell) == sizes(shifted)
+    assert len(sizes(cell)) == 6
+
+
+def test_write_figures_take_the_smaller_margin():
+    result = {"flip_write0": 21.5e-9, "wl_write0": 22.3e-9, "flip_write1": 37.4e-9, "wl_write1": 37.9e-9,
+              "level_write0": 0.0, "level_write1": 1.2}
+    values = weakcell.write_figures(result, 1.2)
+    assert values["weak_write0_margin_ns"] == pytest.approx(0.8)
+    assert values["weak_write1_margin_ns"] == pytest.approx(0.5)
+    assert values["weak_write_margin_ns"] == pytest.approx(0.5)
+    assert values["weak_read_errors"] == 0
+    # the other way round
+    result["flip_write0"], result["flip_write1"] = 21.9e-9, 37.0e-9
+    assert weakcell.write_figures(result, 1.2)["weak_write_margin_ns"] == pytest.approx(0.4)
+
+
+def test_write_figures_fail_without_a_flip():
+    result = {"flip_write0": -1, "wl_write0": 22.3e-9, "flip_write1": 37.4e-9, "wl_write1": 37.9e-9,
+              "level_write0": 0.0, "level_write1": 1.2}
+    with pytest.raises(weakcell.WeakCellError):
+        weakcell.write_figures(result, 1.2)
+
+
+def test_read_figures_sign_and_worst():
+    # read 0: SBL below SBLB by 120 mV; read 1: SBLB below SBL by 90 mV
+    result = {"sae_read0": 30e-9, "sbl_read0": 1.00, "sblb_read0": 1.12, "level_read0": 0.0,
+              "sae_read1": 46e-9, "sbl_read1": 1.11, "sblb_read1": 1.02, "level_read1": 1.2}
+    values = weakcell.read_figures(result, 1.2)
+    assert values["weak_read0_split_mv"] == pytest.approx(120)
+    assert values["weak_read1_split_mv"] == pytest.approx(90)
+    assert values["weak_split_mv"] == pytest.approx(90)
+    assert values["weak_read_errors"] == 0
+    # a split of the wrong sign comes out negative, and a wrong level is counted
+    result["sbl_read1"], result["sblb_read1"], result["level_read1"] = 1.02, 1.11, 0.0
+    values = weakcell.read_figures(result, 1.2)
+    assert values["weak_split_mv"] == pytest.approx(-90)
+    assert values["weak_read_errors"] == 1
+
+
+def test_read_figures_fail_without_sae():
+    result = {"sae_read0": -1, "sbl_read0": -1, "sblb_read0": -1, "level_read0": 0.0,
+              "sae_read1": 46e-9, "sbl_read1": 1.11, "sblb_read1": 1.02, "level_read1": 1.2}
+    with pytest.raises(weakcell.WeakCellError):
+        weakcell.read_figures(result, 1.2)
+
+
+def test_usage():
+    assert weakcell.main(["both"]) == 2
