@@ -10,7 +10,7 @@ VVDDA VDDA 0 {vdd}
 .ic v(xmac.xctl.acc)=0
 
 .options method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl4=100
-.tran 50p {tstop} 0 1n
+.tran 20p {tstop} 0 0.5n
 
 .control
 set num_threads=1
