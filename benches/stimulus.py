@@ -10,6 +10,7 @@ from passram.pattern import SEQUENCES, Timing  # noqa: E402
 
 HERE = Path(__file__).resolve().parent / "stimulus"
 SOURCE_OHMS = 200     # pin driver impedance
+PIN_FF = 10           # driver output and wire capacitance at each pin
 PINS = ["CLK", "CE", "WE"] + [f"A{k}" for k in range(6)] + [f"D{b}" for b in range(4)]
 
 
@@ -77,6 +78,7 @@ def write(name):
     for pin in PINS:
         text.append(f"V{pin} {pin}_DRV 0 PWL(" + pwl(events[pin], timing.edge_ns) + ")")
         text.append(f"R{pin} {pin}_DRV {pin} {SOURCE_OHMS}")
+        text.append(f"C{pin} {pin} 0 {PIN_FF}f")
     (HERE / f"{name}.sp").write_text("\n".join(text) + "\n")
 
 
