@@ -1,21 +1,24 @@
-Whole-macro run stopped on the first clock edge
-===============================================
+Whole-macro runs stopped with "timestep too small"
+==================================================
 
 Symptom
   The first 16-cycle macro run at tt stopped 0.6 ns after the first rising
   edge with "Timestep too small ... trouble with node clk", with gear
-  integration at reltol 1e-3 and also at 1e-4 and with trapezoidal
-  integration (``signoff sim`` of benches/macro_short.sp, schematic).
+  integration at reltol 1e-3 and 1e-4 and with trapezoidal integration. Later,
+  with every node given a path to ground, the same message still stopped
+  about one run in five at random places, nearly always naming the CLK pin or
+  CLK_N (``signoff sim`` of the power, weakread and weakwrite benches,
+  schematic, at tt, ff and sf).
 
 Cause
-  Not isolated. The run failed in the same place with every integration
-  setting tried, and passed once every node had a high-resistance path to
-  ground, which points at nodes with no DC path of their own (inner nodes of
-  off devices and floating write lines between accesses).
+  Not fully isolated. The pins were driven through 200 ohm into a few fF of
+  gate, a node with a time constant near 1 ps, and every failure named the
+  clock pin or the node right behind it.
 
 Fix
-  ``rshunt`` of 1 Tohm to ground on every node let the same run through all
-  16 cycles with no bit error. The whole-macro benches now use 1 Gohm and an
-  ``itl4`` of 100, which also carried the power-up ramp from 0 V through at
-  every corner. At 1.2 V that is 1.2 nA a node, far below any current the
-  benches judge; the leakage bench does not use it.
+  Each driven pin now carries 10 fF for its driver's output and wire
+  capacitance, written with the stimulus by ``benches/stimulus.py``, and every
+  whole-macro bench runs with ``rshunt`` of 1 Gohm (1.2 nA a node at 1.2 V),
+  ``itl4`` of 100 and a 20 ps step with at most 0.5 ns. A weakread run that
+  had stopped at 3.5 ns ran through with the pin capacitance alone. The
+  leakage bench does not use ``rshunt``.
