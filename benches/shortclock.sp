@@ -10,7 +10,7 @@ VVDDA VDDA 0 {vdd}
 .ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 .ic v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=0 v(q0)=0 v(xmac.xarr.xbit0.xol.qk)={vdd}
 
-.options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100
+.options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 vntol=1e-5
 .tran 20p {tstop} 0 0.5n
 .include $ROOT/benches/access_measure.sp
 .end
