@@ -1,6 +1,7 @@
 passram macro: eight writes and eight reads, for timing the run at 125 MHz
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/stimulus/short.sp
+.include $ROOT/benches/stimulus/macro_state.sp
 
 * supplies
 VVDD VDD 0 {vdd}
@@ -9,7 +10,7 @@ VVDDA VDDA 0 {vdd}
 * the access flop starts clear, so that the operating point does not leave it halfway
 .ic v(xmac.xctl.acc)=0
 
-.options method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl4=100 vntol=1e-5
+.options method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 
 .control

@@ -6,7 +6,7 @@ passram powerup: supplies ramp from 0 V with every node discharged, then the acc
 VVDD VDD 0 PWL(0 0 2n {vdd})
 VVDDA VDDA 0 PWL(0 0 2n {vdd})
 
-.options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 vntol=1e-5
+.options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n uic
 .include $ROOT/benches/access_measure.sp
 .end

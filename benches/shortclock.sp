@@ -1,6 +1,7 @@
 passram shortclock: the access sequence with a clock high time of 0.5 ns
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/stimulus/access_short_high.sp
+.include $ROOT/benches/stimulus/macro_state.sp
 
 * supplies
 VVDD VDD 0 {vdd}
@@ -10,7 +11,7 @@ VVDDA VDDA 0 {vdd}
 .ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 .ic v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=0 v(q0)=0 v(xmac.xarr.xbit0.xol.qk)={vdd}
 
-.options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 vntol=1e-5
+.options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 .include $ROOT/benches/access_measure.sp
 .end

@@ -125,14 +125,15 @@ def macro_deck(header, netlist, runs):
     levels = [ROOT / "netlist" / f"{name}.sp" for name in ("column", "slice", "bit", "weak")]
     lines = ["passram weak-cell access sequence through the macro",
              includes([header, netlist, ROOT / "benches" / "weak_cell.sp"] + levels
-                      + [ROOT / "benches" / "stimulus" / "access.sp"])]
+                      + [ROOT / "benches" / "stimulus" / "access.sp",
+                         ROOT / "benches" / "stimulus" / "macro_state.sp"])]
     lines.append(".param " + " ".join(f"weak_{d}=0" for d in DEVICES))
     lines += ["VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}",
               "XMAC CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 passram_weak",
               "CQ0 Q0 0 20f", "CQ1 Q1 0 20f", "CQ2 Q2 0 20f", "CQ3 Q3 0 20f",
               ".ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}",
               f".ic v({CELL}.q)=0 v({CELL}.qb)={{vdd}}",
-              ".options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 vntol=1e-5",
+              ".options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
               ".tran 20p {tstop} 0 0.5n", ".control", "set num_threads=1",
               f"save v(vdd) v(q0) v(xmac.wl15) v(xmac.sae) v({CELL}.q)"
               " v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb)"]
