@@ -116,7 +116,9 @@ Results
 -------
 
 The chosen cell, ``netlist/bitcell.sp``, run through ``benches/ncurve.sp``
-with 30 mismatch samples at each corner, from the schematic:
+with 30 mismatch samples at each corner, from the schematic (the CI run of
+commit 2660367, ``signoff run``; the read current is the nominal cell's, as
+the weakread bench of the same run printed it):
 
 ======  =========  ==========  ================  =========  ==========  ===============  ===========
 Corner  SVNM mean  SVNM sigma  SVNM mean - 4s    WTV mean   WTV sigma   WTV mean - 4s    iread

@@ -25,7 +25,7 @@ with estimated wire loads, simulated by ``signoff sim``.
        asynchronously. SAE is RDONE on reads, through its own buffer.
      - macro bench at tt (writes then reads, row write_read_typical); access
        bench starts with the flop set by ``.ic`` (row powerup_flop_clear) and
-       reads correctly afterwards (row access_read_data). RESULT_R1
+       reads correctly afterwards (row access_read_data). Met at every corner (CI run of commit 2660367, schematic): the macro bench read 512 of 512 bits back without error at tt, ss, ff, sf and fs; ACCESS was at most 0.11 mV 2.5 ns after the start (limit 0.1 V) and every read of the access sequence was right.
    * - R2
      - The write window was as short as a read, so a weak cell was not
        flipped and precharge could return before the wordline fell.
@@ -35,7 +35,7 @@ with estimated wire loads, simulated by ``signoff sim``.
        low, and precharge returns only after WSEL is off.
      - access bench, write_margin_ns, the time from the cell flipping to the
        wordline falling (row write_before_wordline_off, at least 0.1 ns).
-       RESULT_R2
+       Met (CI run of commit 2660367, schematic): the cell flipped 0.713 ns (tt), 1.187 (ss), 0.472 (ff), 0.768 (sf) and 0.996 ns (fs) before the wordline fell.
    * - R3
      - RBL carried less load than a bitline and RWL led the real wordline, so
        the split at SAE did not track the column.
@@ -44,7 +44,7 @@ with estimated wire loads, simulated by ``signoff sim``.
        and a write mux drain. RWL is driven by copies of the PA gate and row
        driver into 32 access-gate loads, with the replica cells at its end.
      - access bench, split at SBL/SBLB when SAE rises (rows
-       read_split_nominal_min and _max). RESULT_R3
+       read_split_nominal_min and _max). Met (CI run of commit 2660367, schematic): the split ran from 145.5 mV (fs) to 290.5 mV (ff); tt 200.7 to 209.0, ss 193.8 to 200.1, sf 234.2 to 236.5 mV.
    * - R4
      - Precharge returned while the read mux was open and the sense
        amplifier was still deciding.
@@ -53,26 +53,26 @@ with estimated wire loads, simulated by ``signoff sim``.
        ACCESS and RWL are low and all four done gates have fired (or a
        timeout after RWL falls).
      - access bench, precharge_after_done_ps (row sense_before_precharge) and
-       sense_done_ps. RESULT_R4
+       sense_done_ps. Met (CI run of commit 2660367, schematic): PCH_N fell, turning precharge back on, 1078 ps after bit 0's done gate fired at ss, and at least 457 ps after it (ff) at every corner; bit 0's done gate fired 301 ps after SAE at ss.
    * - R5
      - The N-curve extractor would refuse the bench's own curves, because C
        lies at the end of a sweep that stops at the supply.
      - serious
      - The sweep runs from -0.1 V to the supply plus 0.1 V.
      - tests/test_ncurve.py (crossing on and next to the last sample); the
-       ncurve bench found three crossings in every sample. RESULT_R5
+       ncurve bench found three crossings in every sample. Met: the tests pass in CI, and in the CI run of commit 2660367 (schematic) every one of the 30 samples at each of the five corners gave three crossings and its figures.
    * - R6
      - The whole-macro run is longer than a run's default time-out.
      - serious
      - A 16-cycle run was timed first, the gates are our own compact ones,
        and the macro bench's ``minutes`` is set from the measured time.
-     - README, macro CPU time. RESULT_R6
+     - README, macro CPU time. Measured, aim missed: the 16-cycle run took 245 CPU s at tt (make macro16, schematic); the full run took 56 to 63 minutes of wall time a corner, with the CPU time within 2 % of it, in the CI run of commit 2660367, against the aim of 25 CPU minutes. The bench's ``minutes`` is 90.
    * - R7
      - CI would take too long, and faults on macro rows would rerun the
        macro at every corner.
      - serious
      - No fault targets a macro or mismatch row.
-     - wall time of .ci/run, recorded in the README. RESULT_R7
+     - wall time of .ci/run, recorded in the README. Measured: ``make test`` took 81 minutes (4836 s) in the CI run of commit 2660367, against the 30 minutes CI aims at; the macro runs set the length.
    * - R8
      - The split reaches the sense amplifier through the read PMOS, smaller
        than on the bitline.
@@ -85,13 +85,13 @@ with estimated wire loads, simulated by ``signoff sim``.
      - The access sequence makes every read move Q to the other rail, the
        last crossing before the next edge is taken, and a missing measure
        voids the run.
-     - access bench. RESULT_R9
+     - access bench. Met (CI run of commit 2660367, schematic): both reads are measured at every corner and the worse is taken; read of 0 and read of 1 at tt 1.015 and 1.062 ns, at ss 1.627 and 1.695 ns.
    * - R10
      - Judging each sample on the worse half makes mean minus 4 sigma
        lenient.
      - moderate
      - One fixed half (QB swept) is judged, the other printed beside it.
-     - ncurve bench. RESULT_R10
+     - ncurve bench. Run (CI run of commit 2660367, schematic): SVNM mean - 4 sigma of the judged half 0.351 V (tt), 0.299 (ss), 0.394 (ff), 0.401 (sf), 0.186 V (fs), all above 0.12 V.
    * - R11
      - Latches transparent while CLK is low opened while the wordline was up
        after a short clock high time.
@@ -99,7 +99,7 @@ with estimated wire loads, simulated by ``signoff sim``.
      - The input latches open only while CLK, ACCESS, RDONE and the
        precharge hold are all low.
      - shortclock bench, clock high time 0.5 ns (row short_clock_read_data).
-       RESULT_R11
+       Met (CI run of commit 2660367, schematic): no wrong read at any corner; access time at ss 1.700 ns.
    * - R12
      - A threshold-only model would not match the mismatch run.
      - moderate
@@ -115,7 +115,7 @@ with estimated wire loads, simulated by ``signoff sim``.
      - moderate
      - 0.5 ns after a read and 1.0 ns after a write; Q valid 0.6 ns after
        SAE at ss.
-     - benches/blocks/readpath.sp, doc/sense_amp.rst. RESULT_R14
+     - benches/blocks/readpath.sp, doc/sense_amp.rst. Q of a read of 1 was valid 590 ps after SAE at ss against 600 ps, and precharge recovered 681 ps after a write at ss against 1.0 ns (readpath block bench, schematic, tt, ss and sf, see doc/sense_amp.rst); that bench has not been rerun on commit 2660367.
    * - C1
      - A write with a short clock high time ended after CLK fell, so the
        latches reopened while the wordline, driver and WSEL were still on.
@@ -123,7 +123,7 @@ with estimated wire loads, simulated by ``signoff sim``.
      - As R11. The hold on precharge keeps the latches closed until the
        write has fully ended.
      - shortclock bench at every corner (row short_clock_read_data).
-       RESULT_C1
+       Met (CI run of commit 2660367, schematic): no wrong read at any corner.
    * - C2
      - SBL/SBLB were never precharged, so each read started with the last
        read's split.
@@ -132,7 +132,7 @@ with estimated wire loads, simulated by ``signoff sim``.
      - weakread bench: the cell of row 15, column 0, bit 0 at its 4 sigma
        read-current-worst point, read as 0 right after a read of 1 and as 1
        right after a read of 0 (rows weak_cell_split, at least 100 mV, and
-       weak_cell_read_data). RESULT_C2
+       weak_cell_read_data). Met (CI run of commit 2660367, schematic): split 188.2 mV (tt), 174.9 (ss), 263.3 (ff), 199.2 (sf), 137.8 mV (fs), the smaller of the two reads, and no wrong read; details in doc/weak_cells.rst.
    * - C3
      - Precharge waited for a sense decision that cannot happen after
        power-up with discharged bitlines.
@@ -140,7 +140,7 @@ with estimated wire loads, simulated by ``signoff sim``.
      - The precharge hold is also cleared by a timeout after RWL falls, longer
        than the slowest decision.
      - powerup bench, supplies from 0 V with every node discharged (row
-       powerup_read_data). RESULT_C3
+       powerup_read_data). Met (CI run of commit 2660367, schematic): the access sequence read back without error at every corner after the supplies ramped from 0 V.
    * - C4
      - No run shows that a weak cell can be written, and the WTV rows cannot
        show it because the bitlines stay at the supply.
@@ -150,4 +150,4 @@ with estimated wire loads, simulated by ``signoff sim``.
      - weakwrite bench: the cell of row 15, column 0, bit 0 at its 4 sigma
        write-worst point from the gradient of its write trip voltage, written
        0 and then 1 by the whole macro at every corner (rows weak_cell_write,
-       flip before the wordline falls, and weak_cell_write_data). RESULT_C4
+       flip before the wordline falls, and weak_cell_write_data). Met (CI run of commit 2660367, schematic): the weak cell flipped both ways, at least 0.697 ns (tt), 1.153 (ss), 0.465 (ff), 0.730 (sf) and 0.980 ns (fs) before the wordline fell, and read back right; details in doc/weak_cells.rst.

@@ -69,7 +69,9 @@ Results
 -------
 
 Offset and decision time, from the sense bench on the schematic, 30 mismatch
-samples at each corner (``signoff sim`` with a scratch configuration, ``-j 2``).
+samples at each corner (``signoff sim`` with a scratch configuration, ``-j 2``);
+the CI run of commit 2660367 (``signoff run``, schematic) gave the same
+figures.
 
 ======  ================  ================  ===================
 Corner  offset sigma, mV  offset range, mV  decision, 50 mV, ps
