@@ -2,13 +2,13 @@
 .control
 set num_threads=1
 save v(clk) v(q0) v(vdd) v(xmac.sae) v(xmac.pch_n) v(xmac.done0) v(xmac.wl15) v(xmac.xctl.acc)
-+ v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb) v(xmac.xarr.xbit0.xslice.xcol.xc15.q)
++ v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb) v(xmac.xarr.xbit0.xslice.xc15.q)
++ v(xmac.xarr.xbit0.bl0) v(xmac.xarr.xbit0.blb0)
 run
 
 * Every measure starts at -1. A measure that finds nothing keeps that value, and a figure
 * that rests on it is then not printed at all, so the run cannot pass on it.
 let vdd_level = -1
-let powerup_access_v = -1
 let clk1 = -1
 let clk3 = -1
 let clk5 = -1
@@ -29,17 +29,14 @@ let flip2 = -1
 let wl2 = -1
 let flip4 = -1
 let wl4 = -1
+let wloff1 = -1
+let wloff3 = -1
+let wloff5 = -1
 
 meas tran vdd_level find v(vdd) at=4.9n
 let half = vdd_level / 2
 let high = 0.9 * vdd_level
 let low = 0.1 * vdd_level
-
-* power-up: the flop must be clear before the first edge
-meas tran powerup_access_v find v(xmac.xctl.acc) at=4.5n
-if vdd_level gt 0
-  echo "powerup_access_v = $&powerup_access_v"
-end
 
 * reads in cycles 1, 3 and 5, edges at 13, 29 and 45 ns
 meas tran clk1 when v(clk)=$&half rise=2
@@ -110,6 +107,38 @@ if (sae1 gt 0) and (sae3 gt 0) and (sae5 gt 0)
   echo "split_max_mv = $&split_max"
 end
 
+* bitline swing when the wordline falls, against the split that the read needed
+meas tran wloff1 when v(xmac.wl15)=$&half fall=1 from=13n to=21n
+meas tran wloff3 when v(xmac.wl15)=$&half fall=1 from=29n to=37n
+meas tran wloff5 when v(xmac.wl15)=$&half fall=1 from=45n to=53n
+if (wloff1 gt 0) and (wloff3 gt 0) and (wloff5 gt 0) and (sae1 gt 0) and (sae3 gt 0) and (sae5 gt 0)
+  meas tran blb_off1 find v(xmac.xarr.xbit0.blb0) at=$&wloff1
+  meas tran bl_off3 find v(xmac.xarr.xbit0.bl0) at=$&wloff3
+  meas tran blb_off5 find v(xmac.xarr.xbit0.blb0) at=$&wloff5
+  let swing1 = (vdd_level - blb_off1) * 1000
+  let swing3 = (vdd_level - bl_off3) * 1000
+  let swing5 = (vdd_level - blb_off5) * 1000
+  let bitline_swing_mv = swing1
+  if swing3 gt bitline_swing_mv
+    let bitline_swing_mv = swing3
+  end
+  if swing5 gt bitline_swing_mv
+    let bitline_swing_mv = swing5
+  end
+  let ratio1 = swing1 / split1
+  let ratio3 = swing3 / split3
+  let ratio5 = swing5 / split5
+  let swing_over_split = ratio1
+  if ratio3 gt swing_over_split
+    let swing_over_split = ratio3
+  end
+  if ratio5 gt swing_over_split
+    let swing_over_split = ratio5
+  end
+  echo "bitline_swing_mv = $&bitline_swing_mv"
+  echo "swing_over_split = $&swing_over_split"
+end
+
 * sense done against the precharge edge that follows it
 meas tran done1 when v(xmac.done0)=$&half rise=1 from=13n to=21n
 meas tran done3 when v(xmac.done0)=$&half rise=1 from=29n to=37n
@@ -133,9 +162,9 @@ if (sae1 gt 0) and (sae3 gt 0) and (done1 gt 0) and (done3 gt 0) and (pch1 gt 0)
 end
 
 * writes in cycles 2 and 4: the cell flips before the wordline falls
-meas tran flip2 when v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=$&half fall=1 from=21n to=29n
+meas tran flip2 when v(xmac.xarr.xbit0.xslice.xc15.q)=$&half fall=1 from=21n to=29n
 meas tran wl2 when v(xmac.wl15)=$&half fall=1 from=21n to=29n
-meas tran flip4 when v(xmac.xarr.xbit0.xslice.xcol.xc15.q)=$&half rise=1 from=37n to=45n
+meas tran flip4 when v(xmac.xarr.xbit0.xslice.xc15.q)=$&half rise=1 from=37n to=45n
 meas tran wl4 when v(xmac.wl15)=$&half fall=1 from=37n to=45n
 if (flip2 gt 0) and (wl2 gt 0) and (flip4 gt 0) and (wl4 gt 0)
   let margin2 = (wl2 - flip2) * 1e9
@@ -146,4 +175,5 @@ if (flip2 gt 0) and (wl2 gt 0) and (flip4 gt 0) and (wl4 gt 0)
   end
   echo "write_margin_ns = $&write_margin_ns"
 end
+rusage all
 .endc

@@ -1,4 +1,4 @@
-passram powerup: supplies ramp from 0 V with every node discharged, then the access sequence
+passram powerup: supplies ramp from 0 V with the access flop set, then the access sequence
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/stimulus/access.sp
 
@@ -6,7 +6,23 @@ passram powerup: supplies ramp from 0 V with every node discharged, then the acc
 VVDD VDD 0 PWL(0 0 2n {vdd})
 VVDDA VDDA 0 PWL(0 0 2n {vdd})
 
+* The access flop is pushed to power up set, the hardest start: ACCESS fires a wordline
+* and the replica with the bitlines still discharged. The source is zero after the ramp.
+IACC 0 xmac.xctl.acc PWL(0 0 0.2n 30u 2n 30u 2.2n 0)
+
 .options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n uic
 .include $ROOT/benches/access_measure.sp
+
+* the flop powered up set and was clear before the first edge
+.control
+let powerup_access_peak_v = -1
+let powerup_access_v = -1
+meas tran powerup_access_peak_v max v(xmac.xctl.acc) from=0 to=4n
+meas tran powerup_access_v find v(xmac.xctl.acc) at=4.5n
+echo "powerup_access_peak_v = $&powerup_access_peak_v"
+if (vdd_level gt 0) and (powerup_access_peak_v gt half)
+  echo "powerup_access_v = $&powerup_access_v"
+end
+.endc
 .end

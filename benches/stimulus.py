@@ -100,7 +100,7 @@ def write_leakage_state():
 
 def macro_cell(bit, column, row):
     """Instance path of a bit cell in the macro: column 0 of each bit sits in its slice."""
-    where = "xslice.xcol" if column == 0 else f"xcol{column}"
+    where = "xslice" if column == 0 else f"xcol{column}"
     return f"xmac.xarr.xbit{bit}.{where}.xc{row}"
 
 

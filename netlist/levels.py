@@ -1,4 +1,7 @@
-"""Write the regular levels above the leaf blocks: column, slice, bit, array and macro.
+"""Write the regular levels above the leaf blocks: column, bit, array and macro.
+
+The slice (netlist/slice.sp) is a drawn leaf and hand-written; only its weak-cell
+variant, slice_weak, is written here.
 
 Run from the project root: python3 netlist/levels.py. The outputs are generated files.
 """
@@ -140,6 +143,8 @@ def macro(suffix=""):
 def main():
     levels = [("column", column), ("slice", slice_), ("bit", bit), ("array", array), ("macro", macro)]
     for name, build in levels:
+        if name == "slice":
+            continue
         text = HEADER + f"* passram {name} level\n" + "\n".join(build()) + "\n"
         (HERE / f"{name}.sp").write_text(text)
     weak = [HEADER + "* passram levels with one shifted cell, for the weak-cell benches"]
