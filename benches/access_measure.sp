@@ -2,7 +2,7 @@
 .control
 set num_threads=1
 save v(clk) v(q0) v(vdd) v(xmac.sae) v(xmac.pch_n) v(xmac.done0) v(xmac.wl15) v(xmac.xctl.acc)
-+ v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb) v(xmac.xarr.xbit0.xslice.xc15.q)
++ v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb) v($cell_q)
 + v(xmac.xarr.xbit0.bl0) v(xmac.xarr.xbit0.blb0)
 run
 
@@ -162,9 +162,9 @@ if (sae1 gt 0) and (sae3 gt 0) and (done1 gt 0) and (done3 gt 0) and (pch1 gt 0)
 end
 
 * writes in cycles 2 and 4: the cell flips before the wordline falls
-meas tran flip2 when v(xmac.xarr.xbit0.xslice.xc15.q)=$&half fall=1 from=21n to=29n
+meas tran flip2 when v($cell_q)=$&half fall=1 from=21n to=29n
 meas tran wl2 when v(xmac.wl15)=$&half fall=1 from=21n to=29n
-meas tran flip4 when v(xmac.xarr.xbit0.xslice.xc15.q)=$&half rise=1 from=37n to=45n
+meas tran flip4 when v($cell_q)=$&half rise=1 from=37n to=45n
 meas tran wl4 when v(xmac.wl15)=$&half fall=1 from=37n to=45n
 if (flip2 gt 0) and (wl2 gt 0) and (flip4 gt 0) and (wl4 gt 0)
   let margin2 = (wl2 - flip2) * 1e9

@@ -12,6 +12,7 @@ IACC 0 xmac.xctl.acc PWL(0 0 0.2n 30u 2n 30u 2.2n 0)
 
 .options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n uic
+.include $ROOT/benches/stimulus/probes.sp
 .include $ROOT/benches/access_measure.sp
 
 * the flop powered up set and was clear before the first edge

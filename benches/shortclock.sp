@@ -7,11 +7,11 @@ passram shortclock: the access sequence with a clock high time of 0.5 ns
 VVDD VDD 0 {vdd}
 VVDDA VDDA 0 {vdd}
 
-* the cell and Q start at 0, so that every write and read moves them
-.ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
-.ic v(xmac.xarr.xbit0.xslice.xc15.q)=0 v(q0)=0 v(xmac.xarr.xbit0.xol.qk)={vdd}
+* idle, the probed cell and Q at 0, so that every write and read moves them
+.include $ROOT/benches/stimulus/access_state.sp
 
 .options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
+.include $ROOT/benches/stimulus/probes.sp
 .include $ROOT/benches/access_measure.sp
 .end

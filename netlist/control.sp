@@ -1,6 +1,6 @@
 * passram control: access flop, input latches and the access sequence
 .subckt control CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 RDONE RWL DONE0 DONE1 DONE2 DONE3
-+ AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 WLEN PCH_N SAE RDEN WREN WPULSE VDD VSS
++ AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 WLEN PCH_N SAE RDEN WREN WPULSE WLOFF VDD VSS
 
 * clock complement
 XNCK CLK_N CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -186,6 +186,15 @@ XPSE0 SAE_N RDONE VDD VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.
 XPSE1 SAE_N WEL_N VDD VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNSEI SAE SAE_N VSS VSS sg13_lv_nmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u $ 14 um of sense amplifier gates and 60 um of wire
 XPSEI SAE SAE_N VDD VDD sg13_lv_pmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
+
+* wordline off on reads, in parallel with the sense enable
+* Its own gate keeps the large WLOFF buffer off the SAE path, whose delay sets the split.
+XNWF0 WF_0 RDONE VSS VSS sg13_lv_nmos w=2.00u l=0.13u as=0.680p ad=0.380p ps=4.68u pd=4.38u $ drives the WLOFF buffer
+XNWF1 WLOFF_N WEL_N WF_0 VSS sg13_lv_nmos w=2.00u l=0.13u as=0.380p ad=0.680p ps=4.38u pd=4.68u $ matches XNWF0 in the stack
+XPWF0 WLOFF_N RDONE VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ slow return is harmless
+XPWF1 WLOFF_N WEL_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPWO WLOFF WLOFF_N VDD VDD sg13_lv_pmos w=12.00u l=0.13u as=4.080p ad=4.080p ps=24.68u pd=24.68u $ 16 row driver NORs, about 180 fF with the wire
+XNWO WLOFF WLOFF_N VSS VSS sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
 
 * read mux enable, closed at RDONE
 XNRD0 RDEN ACC_N VSS VSS sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u $ 14 um of decoder gates, falls fast at RDONE

@@ -17,8 +17,9 @@ XPL2 VDD PA VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XNL3 VSS PA VSS VSS sg13_lv_nmos w=3.00u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XPL3 VDD PA VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* row driver copy with PB held selected
-XRD PA VDD RWL VDD VSS row_driver
+* row driver copy with PB held selected and WLOFF idle, so that RWL rises as a wordline
+* and falls only with WLEN, after every real wordline
+XRD PA VDD VSS RWL VDD VSS row_driver
 
 * gate load of the 32 access devices on a real wordline
 XNG0 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ bit cell access device

@@ -22,10 +22,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from passram.nets import PROBED_CELL, cell_net
+
 ROOT = Path(__file__).resolve().parents[1]
 DEVICES = ("pul", "pdl", "pgl", "pur", "pdr", "pgr")
 MIRROR = {"pul": "pur", "pdl": "pdr", "pgl": "pgr", "pur": "pul", "pdr": "pdl", "pgr": "pgl"}
-CELL = "xmac.xarr.xbit0.xslice.xcol.xc15"
+CELL_Q = cell_net(*PROBED_CELL, "q", weak=True)
+CELL_QB = cell_net(*PROBED_CELL, "qb", weak=True)
 
 # threshold sigma of each device, from the kit's coefficients over sqrt(W L)
 NMOS_MV_UM = 3.9
@@ -80,7 +83,8 @@ def run(deck, folder, name):
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    stopped = any(text in output for text in ("Timestep too small", "aborted", "could not be simulated"))
+    stopped = any(text in output for text in ("Timestep too small", "aborted", "could not be simulated",
+                                              "IC on non-existent node"))
     if result.returncode != 0 or stopped:
         raise WeakCellError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return figures(result.stdout)
@@ -126,16 +130,16 @@ def macro_deck(header, netlist, runs):
     lines = ["passram weak-cell access sequence through the macro",
              includes([header, netlist, ROOT / "benches" / "weak_cell.sp"] + levels
                       + [ROOT / "benches" / "stimulus" / "access.sp",
-                         ROOT / "benches" / "stimulus" / "macro_state.sp"])]
+                         ROOT / "benches" / "stimulus" / "macro_state_weak.sp"])]
     lines.append(".param " + " ".join(f"weak_{d}=0" for d in DEVICES))
     lines += ["VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}",
               "XMAC CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 passram_weak",
               "CQ0 Q0 0 20f", "CQ1 Q1 0 20f", "CQ2 Q2 0 20f", "CQ3 Q3 0 20f",
               ".ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}",
-              f".ic v({CELL}.q)=0 v({CELL}.qb)={{vdd}}",
+              f".ic v({CELL_Q})=0 v({CELL_QB})={{vdd}}",
               ".options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
               ".tran 20p {tstop} 0 0.5n", ".control", "set num_threads=1",
-              f"save v(vdd) v(q0) v(xmac.wl15) v(xmac.sae) v({CELL}.q)"
+              f"save v(vdd) v(q0) v(xmac.wl15) v(xmac.sae) v({CELL_Q})"
               " v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb)"]
     for shifts, measures in runs:
         for d in DEVICES:
@@ -159,7 +163,7 @@ def write_runs(worst0, worst1):
     runs = []
     for label, shifts, cycle, direction in (("write0", worst0, 2, "fall"), ("write1", worst1, 4, "rise")):
         start = edge(cycle)
-        lines = measure(f"flip_{label}", f"when v({CELL}.q)=$&half {direction}=1 from={start}n to={start + 8}n")
+        lines = measure(f"flip_{label}", f"when v({CELL_Q})=$&half {direction}=1 from={start}n to={start + 8}n")
         lines += measure(f"wl_{label}", f"when v(xmac.wl15)=$&half fall=1 from={start}n to={start + 8}n")
         lines += measure(f"level_{label}", f"find v(q0) at={start + 15}n")
         runs.append((shifts, lines))

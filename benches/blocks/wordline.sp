@@ -35,22 +35,22 @@ CPB2 pb2 0 8f
 CPB3 pb3 0 8f
 
 * all 16 row drivers, row = 4 * j + i
-XR0 pa0 pb0 wl0 vdd vss row_driver
-XR1 pa1 pb0 wl1 vdd vss row_driver
-XR2 pa2 pb0 wl2 vdd vss row_driver
-XR3 pa3 pb0 wl3 vdd vss row_driver
-XR4 pa0 pb1 wl4 vdd vss row_driver
-XR5 pa1 pb1 wl5 vdd vss row_driver
-XR6 pa2 pb1 wl6 vdd vss row_driver
-XR7 pa3 pb1 wl7 vdd vss row_driver
-XR8 pa0 pb2 wl8 vdd vss row_driver
-XR9 pa1 pb2 wl9 vdd vss row_driver
-XR10 pa2 pb2 wl10 vdd vss row_driver
-XR11 pa3 pb2 wl11 vdd vss row_driver
-XR12 pa0 pb3 wl12 vdd vss row_driver
-XR13 pa1 pb3 wl13 vdd vss row_driver
-XR14 pa2 pb3 wl14 vdd vss row_driver
-XR15 pa3 pb3 wl15 vdd vss row_driver
+XR0 pa0 pb0 vss wl0 vdd vss row_driver
+XR1 pa1 pb0 vss wl1 vdd vss row_driver
+XR2 pa2 pb0 vss wl2 vdd vss row_driver
+XR3 pa3 pb0 vss wl3 vdd vss row_driver
+XR4 pa0 pb1 vss wl4 vdd vss row_driver
+XR5 pa1 pb1 vss wl5 vdd vss row_driver
+XR6 pa2 pb1 vss wl6 vdd vss row_driver
+XR7 pa3 pb1 vss wl7 vdd vss row_driver
+XR8 pa0 pb2 vss wl8 vdd vss row_driver
+XR9 pa1 pb2 vss wl9 vdd vss row_driver
+XR10 pa2 pb2 vss wl10 vdd vss row_driver
+XR11 pa3 pb2 vss wl11 vdd vss row_driver
+XR12 pa0 pb3 vss wl12 vdd vss row_driver
+XR13 pa1 pb3 vss wl13 vdd vss row_driver
+XR14 pa2 pb3 vss wl14 vdd vss row_driver
+XR15 pa3 pb3 vss wl15 vdd vss row_driver
 
 * unselected wordlines, lumped wordline estimate
 CWL1 wl1 0 20f

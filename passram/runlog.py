@@ -1,0 +1,32 @@
+"""Fail a bench run whose ngspice log shows that an initial condition missed its net.
+
+ngspice only warns of an .ic on a node that does not exist and goes on, which leaves the
+latch that it was meant to set at its metastable point.
+"""
+import os
+import sys
+from pathlib import Path
+
+MISSED = ("IC on non-existent node", ".ic syntax error")
+
+
+def missed_conditions(text):
+    return [line.strip() for line in text.splitlines() if any(mark in line for mark in MISSED)]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    log = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    if not log.is_file():
+        print(f"runlog: no log at {log}", file=sys.stderr)
+        return 1
+    missed = missed_conditions(log.read_text(errors="replace"))
+    if missed:
+        print(f"runlog: {len(missed)} initial conditions missed their nets, first: {missed[0]}", file=sys.stderr)
+        return 1
+    print("missed_initial_conditions = 0")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
