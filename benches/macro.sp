@@ -10,7 +10,7 @@ VVDDA VDDA 0 {vdd}
 * the access flop starts clear, so that the operating point does not leave it halfway
 .ic v(xmac.xctl.acc)=0
 
-.options method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl4=100
+.options method=trap reltol=1e-3 rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 
 .control
@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(clk) v(vdd)
 run
-rusage totaltime
+rusage all
 let half = v(vdd)[0] / 2
 let clock_period = -1
 meas tran clock_period trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=3

@@ -180,20 +180,20 @@ XNEI END END_N VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u
 XPEI END END_N VDD VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * sense enable on reads
-XNSE0 SE_0 RDONE VSS VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNSE1 SAE_N WEL_N SE_0 VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNSE0 SE_0 RDONE VSS VSS sg13_lv_nmos w=1.60u l=0.13u as=0.544p ad=0.304p ps=3.88u pd=3.58u $ SAE_N falls fast, the sense time sets the split
+XNSE1 SAE_N WEL_N SE_0 VSS sg13_lv_nmos w=1.60u l=0.13u as=0.304p ad=0.544p ps=3.58u pd=3.88u $ matches XNSE0 in the stack
 XPSE0 SAE_N RDONE VDD VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XPSE1 SAE_N WEL_N VDD VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNSEI SAE SAE_N VSS VSS sg13_lv_nmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u $ 14 um of sense amplifier gates and 60 um of wire
-XPSEI SAE SAE_N VDD VDD sg13_lv_pmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
+XNSEI SAE SAE_N VSS VSS sg13_lv_nmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u $ 14 um of sense amplifier gates and 60 um of wire
+XPSEI SAE SAE_N VDD VDD sg13_lv_pmos w=5.00u l=0.13u as=1.700p ad=1.700p ps=10.68u pd=10.68u $ rising edge starts the decision
 
 * wordline off on reads, in parallel with the sense enable
 * Its own gate keeps the large WLOFF buffer off the SAE path, whose delay sets the split.
-XNWF0 WF_0 RDONE VSS VSS sg13_lv_nmos w=2.00u l=0.13u as=0.680p ad=0.380p ps=4.68u pd=4.38u $ drives the WLOFF buffer
-XNWF1 WLOFF_N WEL_N WF_0 VSS sg13_lv_nmos w=2.00u l=0.13u as=0.380p ad=0.680p ps=4.38u pd=4.68u $ matches XNWF0 in the stack
+XNWF0 WF_0 RDONE VSS VSS sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=0.570p ps=6.68u pd=6.38u $ drives the WLOFF buffer
+XNWF1 WLOFF_N WEL_N WF_0 VSS sg13_lv_nmos w=3.00u l=0.13u as=0.570p ad=1.020p ps=6.38u pd=6.68u $ matches XNWF0 in the stack
 XPWF0 WLOFF_N RDONE VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ slow return is harmless
 XPWF1 WLOFF_N WEL_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPWO WLOFF WLOFF_N VDD VDD sg13_lv_pmos w=12.00u l=0.13u as=4.080p ad=4.080p ps=24.68u pd=24.68u $ 16 row driver NORs, about 180 fF with the wire
+XPWO WLOFF WLOFF_N VDD VDD sg13_lv_pmos w=16.00u l=0.13u as=5.440p ad=5.440p ps=32.68u pd=32.68u $ 16 row driver NORs, about 180 fF with the wire
 XNWO WLOFF WLOFF_N VSS VSS sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
 
 * read mux enable, closed at RDONE

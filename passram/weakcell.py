@@ -137,7 +137,7 @@ def macro_deck(header, netlist, runs):
               "CQ0 Q0 0 20f", "CQ1 Q1 0 20f", "CQ2 Q2 0 20f", "CQ3 Q3 0 20f",
               ".ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}",
               f".ic v({CELL_Q})=0 v({CELL_QB})={{vdd}}",
-              ".options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
+              ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
               ".tran 20p {tstop} 0 0.5n", ".control", "set num_threads=1",
               f"save v(vdd) v(q0) v(xmac.wl15) v(xmac.sae) v({CELL_Q})"
               " v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb)"]

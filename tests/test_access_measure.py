@@ -13,13 +13,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 MEASURE = ROOT / "benches" / "access_measure.sp"
+PROBES = ROOT / "benches" / "stimulus" / "probes.sp"
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 
 
 def figures(case, tmp_path):
     deck = tmp_path / "deck.sp"
-    deck.write_text(f"access measurement test\n.include {CASES / case}\n.tran 5p 54n\n.include {MEASURE}\n.end\n")
+    deck.write_text(f"access measurement test\n.include {CASES / case}\n.tran 5p 54n\n"
+                    f".include {PROBES}\n.include {MEASURE}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     values = {}
     for line in result.stdout.splitlines():
@@ -39,6 +41,8 @@ def test_read0_slowest(tmp_path):
     assert values["sense_done_ps"] == pytest.approx(180, abs=3)
     assert values["precharge_after_done_ps"] == pytest.approx(300, abs=3)
     assert values["write_margin_ns"] == pytest.approx(0.5, abs=0.003)
+    assert values["bitline_swing_mv"] == pytest.approx(450, abs=2)
+    assert values["swing_over_split"] == pytest.approx(3.0, abs=0.03)
     assert values["read_errors"] == 0
 
 
@@ -52,6 +56,8 @@ def test_read1_slowest(tmp_path):
     assert values["sense_done_ps"] == pytest.approx(200, abs=3)
     assert values["precharge_after_done_ps"] == pytest.approx(250, abs=3)
     assert values["write_margin_ns"] == pytest.approx(0.3, abs=0.003)
+    assert values["bitline_swing_mv"] == pytest.approx(500, abs=2)
+    assert values["swing_over_split"] == pytest.approx(500 / 120, abs=0.03)
     assert values["read_errors"] == 0
 
 
