@@ -38,7 +38,7 @@ signoff:
 	done
 
 # outside CI: each block's shortest bench at the crossings of the ranges, two runs at a time
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py
 
 setup:

@@ -116,7 +116,7 @@ def write_access_state():
     (HERE / "access_state.sp").write_text("\n".join(text) + "\n")
 
 
-def write_macro_state(weak=False):
+def write_macro_state():
     """Initial state of every cell of the macro: the inverse checkerboard.
 
     Without it the operating point leaves each symmetric cell at its metastable
@@ -132,10 +132,9 @@ def write_macro_state(weak=False):
             for row in range(16):
                 level = checkerboard_word(row << 2 | column, inverse=True) >> bit & 1
                 q, qb = ("{vdd}", "0") if level else ("0", "{vdd}")
-                text.append(f".ic v({cell_net(bit, column, row, 'q', weak)})={q}"
-                            f" v({cell_net(bit, column, row, 'qb', weak)})={qb}")
-    name = "macro_state_weak.sp" if weak else "macro_state.sp"
-    (HERE / name).write_text("\n".join(text) + "\n")
+                text.append(f".ic v({cell_net(bit, column, row, 'q')})={q}"
+                            f" v({cell_net(bit, column, row, 'qb')})={qb}")
+    (HERE / "macro_state.sp").write_text("\n".join(text) + "\n")
 
 
 if __name__ == "__main__":
@@ -143,6 +142,5 @@ if __name__ == "__main__":
         write(stimulus)
     write_leakage_state()
     write_macro_state()
-    write_macro_state(weak=True)
     write_access_state()
     write_probes()

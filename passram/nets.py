@@ -7,16 +7,8 @@
 PROBED_CELL = (0, 0, 15)
 
 
-def cell_net(bit, column, row, node, weak=False):
-    """Net `node` (q or qb) of the cell in row `row`, column `column` of bit `bit`.
-
-    weak: the all-schematic levels of the weak-cell benches (netlist/weak.sp), where bit 0's
-    slice holds a column level and the other bits' slices are the hand-written schematic.
-    """
+def cell_net(bit, column, row, node):
+    """Net `node` (q or qb) of the cell in row `row`, column `column` of bit `bit`."""
     if column != 0:
         return f"xmac.xarr.xbit{bit}.xcol{column}.xc{row}.{node}"
-    if not weak:
-        return f"xmac.xarr.xbit{bit}.xslice.xc{row}_{node}"
-    if bit == 0:
-        return f"xmac.xarr.xbit0.xslice.xcol.xc{row}.{node}"
-    return f"xmac.xarr.xbit{bit}.xslice.xc{row}.{node}"
+    return f"xmac.xarr.xbit{bit}.xslice.xc{row}_{node}"

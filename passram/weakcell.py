@@ -11,6 +11,10 @@ at row 15, column 0 of bit 0, once with the point for the 0 side and once with i
   read:  the split at SBL/SBLB when SAE rises, for a read of 0 right after a read of 1 and
          a read of 1 right after a read of 0
 
+The macro runs on the extracted slice, as the access bench does. The cell of row 15 is shifted
+inside it: the slice's extracted subcircuit is copied as slice_weak with each of that cell's six
+gates reached through a DC source of its shift, as in benches/weak_cell.sp.
+
 Run as a signoff command bench (python3 -m passram.weakcell write|read): it reads
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, and exits non-zero when a
 simulation or a measure fails.
@@ -27,8 +31,9 @@ from passram.nets import PROBED_CELL, cell_net
 ROOT = Path(__file__).resolve().parents[1]
 DEVICES = ("pul", "pdl", "pgl", "pur", "pdr", "pgr")
 MIRROR = {"pul": "pur", "pdl": "pdr", "pgl": "pgr", "pur": "pul", "pdr": "pdl", "pgr": "pgl"}
-CELL_Q = cell_net(*PROBED_CELL, "q", weak=True)
-CELL_QB = cell_net(*PROBED_CELL, "qb", weak=True)
+CELL_Q = cell_net(*PROBED_CELL, "q")
+CELL_QB = cell_net(*PROBED_CELL, "qb")
+SHIFTED_ROW = PROBED_CELL[2]
 
 # threshold sigma of each device, from the kit's coefficients over sqrt(W L)
 NMOS_MV_UM = 3.9
@@ -124,13 +129,88 @@ def cell_deck(header, netlist, vdd, sigmas, mode):
     return "\n".join(lines) + "\n"
 
 
-def macro_deck(header, netlist, runs):
+def subcircuit(text, name):
+    """Lines of .subckt name ... .ends, with continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    start = next((k for k, line in enumerate(lines)
+                  if line.lower().startswith(".subckt ") and line.split()[1].lower() == name), None)
+    if start is None:
+        raise WeakCellError(f"the netlist defines no subcircuit {name}")
+    end = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise WeakCellError(f"subcircuit {name} has no .ends")
+    return lines[start:end + 1]
+
+
+def shifted_slice(text, row=SHIFTED_ROW):
+    """The extracted slice as slice_weak, the cell of `row` with its six gates shifted.
+
+    The cell's devices are found by their nets in the flat netlist: xcR_q and xcR_qb (R the
+    row) and WLR. A pull-up or pull-down has one storage node as drain or source and the
+    other as gate; an access device has WLR as gate. Each gate moves behind a DC source of
+    the shift, so that a positive shift weakens its device.
+    """
+    q, qb, wordline = f"xc{row}_q", f"xc{row}_qb", f"wl{row}"
+    lines = subcircuit(text, "slice")
+    header = lines[0].split()
+    header[1] = "slice_weak"
+    out = [" ".join(header) + " " + " ".join(f"{d}=0" for d in DEVICES)]
+    found = {}
+    for line in lines[1:-1]:
+        words = line.split()
+        if not words or not words[0].lower().startswith(("x", "m")) or len(words) < 6:
+            out.append(line)
+            continue
+        drain, gate, source, model = words[1].lower(), words[2].lower(), words[3].lower(), words[5].lower()
+        ends = {drain, source}
+        role = None
+        if "pmos" in model and gate == qb and q in ends:
+            role = "pul"
+        elif "pmos" in model and gate == q and qb in ends:
+            role = "pur"
+        elif "nmos" in model and gate == qb and q in ends:
+            role = "pdl"
+        elif "nmos" in model and gate == q and qb in ends:
+            role = "pdr"
+        elif "nmos" in model and gate == wordline and q in ends:
+            role = "pgl"
+        elif "nmos" in model and gate == wordline and qb in ends:
+            role = "pgr"
+        if role is None:
+            out.append(line)
+            continue
+        if role in found:
+            raise WeakCellError(f"cell {row} of the slice has two {role} devices")
+        found[role] = words[0]
+        shifted_gate = f"weak_gate_{role}"
+        words[2] = shifted_gate
+        out.append(" ".join(words))
+        # NMOS gates sit lower and PMOS gates higher by the shift
+        if role in ("pul", "pur"):
+            out.append(f"VWEAK_{role} {shifted_gate} {gate} {{{role}}}")
+        else:
+            out.append(f"VWEAK_{role} {gate} {shifted_gate} {{{role}}}")
+    missing = [d for d in DEVICES if d not in found]
+    if missing:
+        raise WeakCellError(f"cell {row} of the slice lacks " + ", ".join(missing))
+    out.append(".ends slice_weak")
+    return "\n".join(out) + "\n"
+
+
+def macro_deck(header, netlist, runs, folder):
     """The access sequence once for each (shifts, measure lines) run."""
-    levels = [ROOT / "netlist" / f"{name}.sp" for name in ("column", "slice", "bit", "weak")]
+    weak_slice = folder / "slice_weak.sp"
+    weak_slice.write_text(shifted_slice(Path(netlist).read_text()))
+    levels = [ROOT / "netlist" / f"{name}.sp" for name in ("column", "bit", "weak")]
     lines = ["passram weak-cell access sequence through the macro",
-             includes([header, netlist, ROOT / "benches" / "weak_cell.sp"] + levels
+             includes([header, netlist, weak_slice, ROOT / "benches" / "weak_cell.sp"] + levels
                       + [ROOT / "benches" / "stimulus" / "access.sp",
-                         ROOT / "benches" / "stimulus" / "macro_state_weak.sp"])]
+                         ROOT / "benches" / "stimulus" / "macro_state.sp"])]
     lines.append(".param " + " ".join(f"weak_{d}=0" for d in DEVICES))
     lines += ["VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}",
               "XMAC CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 passram_weak",
@@ -145,7 +225,7 @@ def macro_deck(header, netlist, runs):
         for d in DEVICES:
             lines.append(f"alterparam weak_{d}={shifts[d]:.6g}")
         lines += ["reset", "run", "let half = v(vdd)[0] / 2"] + measures
-    lines += [".endc", ".end"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -239,7 +319,7 @@ def main(argv=None):
     try:
         nominal, shift, worst0 = lone_cell(header, netlist, vdd, sigmas, mode, folder)
         runs = (write_runs if mode == "write" else read_runs)(worst0, mirrored(worst0))
-        result = run(macro_deck(header, netlist, runs), folder, f"macro_{mode}")
+        result = run(macro_deck(header, netlist, runs, folder), folder, f"macro_{mode}")
         values = (write_figures if mode == "write" else read_figures)(result, vdd)
     except WeakCellError as error:
         print(f"weakcell: {error}", file=sys.stderr)

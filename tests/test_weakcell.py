@@ -109,3 +109,51 @@ def test_read_figures_fail_without_sae():
 
 def test_usage():
     assert weakcell.main(["both"]) == 2
+
+
+EXTRACTED = """* a flat slice as the extraction writes it, cut down to two cells
+.subckt slice BL BLB WL14 WL15 VDDA VSS
+X0 VDDA xc15_qb xc15_q VDDA sg13_lv_pmos w=0.15u l=0.13u
+X1 xc15_q xc15_qb VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+X2 BL WL15 xc15_q VSS sg13_lv_nmos w=0.15u l=0.13u
+X3 xc15_qb xc15_q VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+X4 VSS xc15_q xc15_qb VSS sg13_lv_nmos w=0.45u l=0.13u
+X5 xc15_qb WL15 BLB VSS sg13_lv_nmos w=0.15u l=0.13u
+X6 BL WL14 xc14_q VSS sg13_lv_nmos w=0.15u l=0.13u
+C0 xc15_q VSS 1.4f
+.ends
+"""
+
+
+def shifted_devices(text):
+    lines = text.splitlines()
+    devices = {line.split()[0]: line.split() for line in lines if line.startswith("X")}
+    sources = {line.split()[0]: line.split() for line in lines if line.startswith("VWEAK_")}
+    return lines, devices, sources
+
+
+def test_shifted_slice_moves_the_six_gates_of_row_15():
+    lines, devices, sources = shifted_devices(weakcell.shifted_slice(EXTRACTED))
+    assert lines[0].split()[:2] == [".subckt", "slice_weak"]
+    assert lines[0].split()[-6:] == [f"{d}=0" for d in weakcell.DEVICES]
+    assert lines[-1] == ".ends slice_weak"
+    # each device's gate moves, and the others and the capacitor stay
+    assert devices["X0"][2] == "weak_gate_pul" and devices["X3"][2] == "weak_gate_pur"
+    assert devices["X1"][2] == "weak_gate_pdl" and devices["X4"][2] == "weak_gate_pdr"
+    assert devices["X2"][2] == "weak_gate_pgl" and devices["X5"][2] == "weak_gate_pgr"
+    assert devices["X6"][2] == "WL14"
+    assert "C0 xc15_q VSS 1.4f" in lines
+    # PMOS gates sit above their node by the shift, NMOS gates below
+    assert sources["VWEAK_pul"][1:] == ["weak_gate_pul", "xc15_qb", "{pul}"]
+    assert sources["VWEAK_pur"][1:] == ["weak_gate_pur", "xc15_q", "{pur}"]
+    assert sources["VWEAK_pdl"][1:] == ["xc15_qb", "weak_gate_pdl", "{pdl}"]
+    assert sources["VWEAK_pgr"][1:] == ["wl15", "weak_gate_pgr", "{pgr}"]
+
+
+def test_shifted_slice_fails_without_a_device_or_a_slice():
+    with pytest.raises(weakcell.WeakCellError, match="lacks pgr"):
+        weakcell.shifted_slice(EXTRACTED.replace("X5 xc15_qb WL15 BLB", "X5 xc15_qb WL14 BLB"))
+    with pytest.raises(weakcell.WeakCellError, match="no subcircuit slice"):
+        weakcell.shifted_slice(EXTRACTED.replace(".subckt slice", ".subckt column"))
+    with pytest.raises(weakcell.WeakCellError, match="no .ends"):
+        weakcell.shifted_slice(EXTRACTED.replace(".ends", ""))
