@@ -15,12 +15,14 @@ NOR of the true or complement bits, which settles before the clock edge. Each
 PA line is then a two-high NAND of that decode with WLEN, followed by a wide
 buffer, so only two gates lie between WLEN and PA. PB needs no enable and is
 the NOR decode of A[5:4] on its own. Each row driver is a NAND2 of one PA and
-one PB line and the wordline inverter, with PA on the NMOS next to the output
-because it arrives last.
+one PB line and a wordline NOR of the NAND's output (SEL_N) and WLOFF, with PA
+on the NMOS next to the output because it arrives last.
 
 The NAND2 NMOS are 3 um against 1 um PMOS, so the rising wordline is favoured.
-This costs fall time, but the wordline still falls in under 400 ps from WLEN at
-ss.
+This costs fall time through WLEN, so a read does not wait for it: WLOFF,
+raised by RDONE on reads, turns the NOR's series PMOS off and its own NMOS on
+in every row driver at once. Writes end through WLEN as before, which keeps
+the write extension.
 
 =================  ===================================  ==========================
 Device             Size (um)                            Load
@@ -29,7 +31,7 @@ PA NAND NMOS       2 + 2 (stack), PMOS 1.5 (WLEN)       PA buffer
 PA buffer          P 7, N 3                             four row NANDs, 8 fF wire
 PB NOR             P 1.5 + 1.5 (stack), N 0.5           four row NANDs, 8 fF wire
 row NAND2          N 3 + 3 (stack), P 1 each            wordline inverter
-wordline inverter  P 4, N 2                             16 cells and 10 fF wire
+wordline NOR       P 8 + 8 (stack), N 2 + 2             16 cells and 10 fF wire
 =================  ===================================  ==========================
 
 WLEN carries four NAND inputs (2 um NMOS and 1.5 um PMOS each, plus the
@@ -80,7 +82,10 @@ is not at 0 at the end.
 Results
 -------
 
-All figures are from the schematic. Each corner is one run of
+All figures are from the schematic with the earlier row driver (a plain
+wordline inverter, P 4 um and N 2 um, before WLOFF) and have not been run
+again on the NOR; the access bench's figures in the README are the current
+ones. Each corner is one run of
 ``signoff sim CONFIG BENCH --corner C`` with a scratch configuration that lists
 the leaf cells and the tt, ss and sf corners of ``signoff/passram.limits.toml``.
 The bit cell was the provisional one in ``netlist/bitcell.sp`` (PD 0.45 um,

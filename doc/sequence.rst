@@ -21,6 +21,7 @@ WLEN        ACCESS                                                      gates th
 RDONE       RBL below the detect inverter's threshold                   the replica has tracked a read
 END         RDONE & (!WEL + RDONE delayed)                              clears ACCESS; on writes after the extension
 SAE         RDONE & !WEL                                                sense enable, reads only
+WLOFF       RDONE & !WEL, through its own gate and buffer               takes every wordline down on a read
 RDEN        ACCESS & !WEL & !RDONE                                      read mux open, closes as SAE rises
 WPULSE      WEL & (ACCESS + RWL)                                        write driver on until the wordline is down
 WREN        WEL & (ACCESS + RWL + WPULSE)                               WSEL, off after the write driver
@@ -39,10 +40,15 @@ Read
 The edge sets ACCESS. PCH_N rises two gates later, taken from the flop
 output ahead of the WLEN buffer, so the bitlines are released before the
 wordline rises. RDEN opens the selected column's read PMOS. The addressed
-wordline and RWL rise together. Five replica cells pull RBL down five times
-faster than a real cell pulls its bitline, and when RBL crosses half the
-supply RDONE rises. SAE rises, RDEN falls so that the read mux closes, and END
-clears ACCESS so that the wordline falls. Once all four sense amplifiers have
+wordline and RWL rise together. Eleven replica cells pull RBL down eleven
+times faster than a real cell pulls its bitline, and when RBL crosses the
+detect inverter's threshold (a little above half the supply) RDONE rises. RDEN
+falls so that the read mux closes and holds the split on SBL/SBLB, and SAE
+rises. WLOFF rises at the same time as SAE and takes the wordline down through
+a NOR in every row driver, without waiting for the access flop, and END clears
+ACCESS. RWL has no WLOFF input, so it falls only with WLEN, after every real
+wordline. The bitline still swings about 1 V at tt before the wordline is down
+(see doc/failures/read_bitline_swing.rst). Once all four sense amplifiers have
 split and RWL is low, READY clears the precharge hold and precharge returns.
 RBL recovers, RDONE falls, SAE falls and resets the sense amplifiers, whose
 outputs go high together, so the output latches keep Q. END falls and the
@@ -67,7 +73,11 @@ trips and END clears it. If RBL powers up low, RDONE and END are high and hold
 ACCESS clear. The sense amplifiers cannot split with their inputs near 0 V, so
 READY is given by TIMEOUT once RWL has been low long enough, and precharge
 restores every bitline and RBL. The powerup bench ramps both supplies from
-0 V in 2 ns with every node discharged and then runs the access sequence.
+0 V in 2 ns with every node discharged, pushes the access flop to power up
+set (a 30 uA source into ACCESS during the ramp, zero afterwards), and then
+runs the access sequence. It prints the peak of ACCESS during the ramp, to
+show that the flop was set, and ACCESS 2.5 ns after the ramp (row
+powerup_flop_clear). The access, shortclock and weak-cell benches start idle.
 Recovery takes about 3 ns at ss, so the first access may start 5 ns after the
 supplies are valid. Q is undefined until the first read.
 
