@@ -222,6 +222,15 @@ def write_doc(records):
     text += table(("Crossing", *BENCHES), [(crossing, *(outcome(records.get((bench, crossing))) for bench in BENCHES))
                                             for crossing in CROSSINGS])
 
+    text += ["Every read of every crossing returned the right data. The misses are of two kinds, both",
+             "listed in ``signoff/pending``. The bitline swing at wordline fall exceeds 2.5 times the",
+             "split everywhere, as it does at the signoff corners (row read_bitline_swing). In the cold",
+             "at low supply with slow PMOS (ss and fs at -40 C) the split at SBL/SBLB falls below",
+             "100 mV, for the nominal cell at both and for the weak cell at fs (part read_split_cold).",
+             "The likely cause, not yet checked by a run, is that the read PMOS lags its bitline most",
+             "there, while the replica, tuned for the split at ff, fires at the same point. It is not",
+             "mended yet.", ""]
+
     text += ["Results", "-------", "",
              "Each row is judged by ``signoff sim`` against its own limit. signoff adds \"on the",
              "schematic\" to a status whenever any cell of the bench came from its schematic, and the",

@@ -62,6 +62,15 @@ sf_hot_low   met       missed  met    met     met    met
 fs_cold_low  missed    missed  met    met     met    met
 ===========  ========  ======  =====  ======  =====  ===============
 
+Every read of every crossing returned the right data. The misses are of two kinds, both
+listed in ``signoff/pending``. The bitline swing at wordline fall exceeds 2.5 times the
+split everywhere, as it does at the signoff corners (row read_bitline_swing). In the cold
+at low supply with slow PMOS (ss and fs at -40 C) the split at SBL/SBLB falls below
+100 mV, for the nominal cell at both and for the weak cell at fs (part read_split_cold).
+The likely cause, not yet checked by a run, is that the read PMOS lags its bitline most
+there, while the replica, tuned for the split at ff, fires at the same point. It is not
+mended yet.
+
 Results
 -------
 
@@ -78,16 +87,16 @@ weakread
 ===========  ===================  ===========  ============  =======================  ===============  ========
 Crossing     Row                  Worst value  Limit         Status                   Netlist          Commit
 ===========  ===================  ===========  ============  =======================  ===============  ========
-ss_cold_low  weak_cell_split      217.673 mV   at least 100  met on the schematic     schematic        1b111fd
-ss_cold_low  weak_cell_read_data  0            at most 0     met on the schematic     schematic        1b111fd
-ff_hot_low   weak_cell_split      182.536 mV   at least 100  met on the schematic     extracted slice  48cd2bc+
-ff_hot_low   weak_cell_read_data  0            at most 0     met on the schematic     extracted slice  48cd2bc+
-ff_hot_high  weak_cell_split      231.79 mV    at least 100  met on the schematic     extracted slice  48cd2bc+
-ff_hot_high  weak_cell_read_data  0            at most 0     met on the schematic     extracted slice  48cd2bc+
-sf_hot_low   weak_cell_split      149.576 mV   at least 100  met on the schematic     schematic        03613c8
-sf_hot_low   weak_cell_read_data  0            at most 0     met on the schematic     schematic        03613c8
-fs_cold_low  weak_cell_split      24.27 mV     at least 100  missed on the schematic  schematic        03613c8
-fs_cold_low  weak_cell_read_data  0            at most 0     met on the schematic     schematic        03613c8
+ss_cold_low  weak_cell_split      100.4 mV     at least 100  met on the schematic     extracted slice  db6cbef
+ss_cold_low  weak_cell_read_data  0            at most 0     met on the schematic     extracted slice  db6cbef
+ff_hot_low   weak_cell_split      182.536 mV   at least 100  met on the schematic     extracted slice  db6cbef
+ff_hot_low   weak_cell_read_data  0            at most 0     met on the schematic     extracted slice  db6cbef
+ff_hot_high  weak_cell_split      231.79 mV    at least 100  met on the schematic     extracted slice  db6cbef
+ff_hot_high  weak_cell_read_data  0            at most 0     met on the schematic     extracted slice  db6cbef
+sf_hot_low   weak_cell_split      173.862 mV   at least 100  met on the schematic     extracted slice  db6cbef+
+sf_hot_low   weak_cell_read_data  0            at most 0     met on the schematic     extracted slice  db6cbef+
+fs_cold_low  weak_cell_split      70.56 mV     at least 100  missed on the schematic  extracted slice  db6cbef+
+fs_cold_low  weak_cell_read_data  0            at most 0     met on the schematic     extracted slice  db6cbef+
 ===========  ===================  ===========  ============  =======================  ===============  ========
 
 access
@@ -96,51 +105,51 @@ access
 ===========  =========================  ===========  ============  =========================  ===============  ========
 Crossing     Row                        Worst value  Limit         Status                     Netlist          Commit
 ===========  =========================  ===========  ============  =========================  ===============  ========
-ss_cold_low  read_access                1.65133 ns   at most 5     met on the schematic       extracted slice  03613c8+
-ss_cold_low  read_access_stretch        1.65133 ns   at most 2.5   met on the schematic       extracted slice  03613c8+
-ss_cold_low  access_read_data           0            at most 0     met on the schematic       extracted slice  03613c8+
-ss_cold_low  read_split_nominal_min     77.368 mV    at least 100  missed on the schematic    extracted slice  03613c8+
-ss_cold_low  read_split_nominal_max     113.869 mV   at most 300   met on the schematic       extracted slice  03613c8+
-ss_cold_low  read_bitline_swing         11.5581      at most 2.5   missed on the schematic    extracted slice  03613c8+
-ss_cold_low  read_bitline_swing_mv      894.231 mV   no limit      measured on the schematic  extracted slice  03613c8+
-ss_cold_low  sense_before_precharge     1166.93 ps   at least 0    met on the schematic       extracted slice  03613c8+
-ss_cold_low  write_before_wordline_off  0.92126 ns   at least 0.1  met on the schematic       extracted slice  03613c8+
-ff_hot_low   read_access                1.02634 ns   at most 5     met on the schematic       extracted slice  03613c8+
-ff_hot_low   read_access_stretch        1.02634 ns   at most 2.5   met on the schematic       extracted slice  03613c8+
-ff_hot_low   access_read_data           0            at most 0     met on the schematic       extracted slice  03613c8+
-ff_hot_low   read_split_nominal_min     210.995 mV   at least 100  met on the schematic       extracted slice  03613c8+
-ff_hot_low   read_split_nominal_max     215.298 mV   at most 300   met on the schematic       extracted slice  03613c8+
-ff_hot_low   read_bitline_swing         3.78765      at most 2.5   missed on the schematic    extracted slice  03613c8+
-ff_hot_low   read_bitline_swing_mv      799.173 mV   no limit      measured on the schematic  extracted slice  03613c8+
-ff_hot_low   sense_before_precharge     745 ps       at least 0    met on the schematic       extracted slice  03613c8+
-ff_hot_low   write_before_wordline_off  0.84121 ns   at least 0.1  met on the schematic       extracted slice  03613c8+
-ff_hot_high  read_access                0.74293 ns   at most 5     met on the schematic       extracted slice  03613c8+
-ff_hot_high  read_access_stretch        0.74293 ns   at most 2.5   met on the schematic       extracted slice  03613c8+
-ff_hot_high  access_read_data           0            at most 0     met on the schematic       extracted slice  03613c8+
-ff_hot_high  read_split_nominal_min     259.674 mV   at least 100  met on the schematic       extracted slice  03613c8+
-ff_hot_high  read_split_nominal_max     265.243 mV   at most 300   met on the schematic       extracted slice  03613c8+
-ff_hot_high  read_bitline_swing         3.57632      at most 2.5   missed on the schematic    extracted slice  03613c8+
-ff_hot_high  read_bitline_swing_mv      928.678 mV   no limit      measured on the schematic  extracted slice  03613c8+
-ff_hot_high  sense_before_precharge     545.32 ps    at least 0    met on the schematic       extracted slice  03613c8+
-ff_hot_high  write_before_wordline_off  0.65126 ns   at least 0.1  met on the schematic       extracted slice  03613c8+
-sf_hot_low   read_access                1.26836 ns   at most 5     met on the schematic       extracted slice  48cd2bc+
-sf_hot_low   read_access_stretch        1.26836 ns   at most 2.5   met on the schematic       extracted slice  48cd2bc+
-sf_hot_low   access_read_data           0            at most 0     met on the schematic       extracted slice  48cd2bc+
-sf_hot_low   read_split_nominal_min     214.298 mV   at least 100  met on the schematic       extracted slice  48cd2bc+
-sf_hot_low   read_split_nominal_max     217.178 mV   at most 300   met on the schematic       extracted slice  48cd2bc+
-sf_hot_low   read_bitline_swing         3.20549      at most 2.5   missed on the schematic    extracted slice  48cd2bc+
-sf_hot_low   read_bitline_swing_mv      688.622 mV   no limit      measured on the schematic  extracted slice  48cd2bc+
-sf_hot_low   sense_before_precharge     918.64 ps    at least 0    met on the schematic       extracted slice  48cd2bc+
-sf_hot_low   write_before_wordline_off  0.96491 ns   at least 0.1  met on the schematic       extracted slice  48cd2bc+
-fs_cold_low  read_access                1.33883 ns   at most 5     met on the schematic       extracted slice  48cd2bc+
-fs_cold_low  read_access_stretch        1.33883 ns   at most 2.5   met on the schematic       extracted slice  48cd2bc+
-fs_cold_low  access_read_data           0            at most 0     met on the schematic       extracted slice  48cd2bc+
-fs_cold_low  read_split_nominal_min     55.617 mV    at least 100  missed on the schematic    extracted slice  48cd2bc+
-fs_cold_low  read_split_nominal_max     82.157 mV    at most 300   met on the schematic       extracted slice  48cd2bc+
-fs_cold_low  read_bitline_swing         18.1613      at most 2.5   missed on the schematic    extracted slice  48cd2bc+
-fs_cold_low  read_bitline_swing_mv      1010.08 mV   no limit      measured on the schematic  extracted slice  48cd2bc+
-fs_cold_low  sense_before_precharge     942.73 ps    at least 0    met on the schematic       extracted slice  48cd2bc+
-fs_cold_low  write_before_wordline_off  0.79114 ns   at least 0.1  met on the schematic       extracted slice  48cd2bc+
+ss_cold_low  read_access                1.65133 ns   at most 5     met on the schematic       extracted slice  db6cbef+
+ss_cold_low  read_access_stretch        1.65133 ns   at most 2.5   met on the schematic       extracted slice  db6cbef+
+ss_cold_low  access_read_data           0            at most 0     met on the schematic       extracted slice  db6cbef+
+ss_cold_low  read_split_nominal_min     77.368 mV    at least 100  missed on the schematic    extracted slice  db6cbef+
+ss_cold_low  read_split_nominal_max     113.869 mV   at most 300   met on the schematic       extracted slice  db6cbef+
+ss_cold_low  read_bitline_swing         11.5581      at most 2.5   missed on the schematic    extracted slice  db6cbef+
+ss_cold_low  read_bitline_swing_mv      894.231 mV   no limit      measured on the schematic  extracted slice  db6cbef+
+ss_cold_low  sense_before_precharge     1166.93 ps   at least 0    met on the schematic       extracted slice  db6cbef+
+ss_cold_low  write_before_wordline_off  0.92126 ns   at least 0.1  met on the schematic       extracted slice  db6cbef+
+ff_hot_low   read_access                1.02634 ns   at most 5     met on the schematic       extracted slice  db6cbef+
+ff_hot_low   read_access_stretch        1.02634 ns   at most 2.5   met on the schematic       extracted slice  db6cbef+
+ff_hot_low   access_read_data           0            at most 0     met on the schematic       extracted slice  db6cbef+
+ff_hot_low   read_split_nominal_min     210.995 mV   at least 100  met on the schematic       extracted slice  db6cbef+
+ff_hot_low   read_split_nominal_max     215.298 mV   at most 300   met on the schematic       extracted slice  db6cbef+
+ff_hot_low   read_bitline_swing         3.78765      at most 2.5   missed on the schematic    extracted slice  db6cbef+
+ff_hot_low   read_bitline_swing_mv      799.173 mV   no limit      measured on the schematic  extracted slice  db6cbef+
+ff_hot_low   sense_before_precharge     745 ps       at least 0    met on the schematic       extracted slice  db6cbef+
+ff_hot_low   write_before_wordline_off  0.84121 ns   at least 0.1  met on the schematic       extracted slice  db6cbef+
+ff_hot_high  read_access                0.74293 ns   at most 5     met on the schematic       extracted slice  db6cbef+
+ff_hot_high  read_access_stretch        0.74293 ns   at most 2.5   met on the schematic       extracted slice  db6cbef+
+ff_hot_high  access_read_data           0            at most 0     met on the schematic       extracted slice  db6cbef+
+ff_hot_high  read_split_nominal_min     259.674 mV   at least 100  met on the schematic       extracted slice  db6cbef+
+ff_hot_high  read_split_nominal_max     265.243 mV   at most 300   met on the schematic       extracted slice  db6cbef+
+ff_hot_high  read_bitline_swing         3.57632      at most 2.5   missed on the schematic    extracted slice  db6cbef+
+ff_hot_high  read_bitline_swing_mv      928.678 mV   no limit      measured on the schematic  extracted slice  db6cbef+
+ff_hot_high  sense_before_precharge     545.32 ps    at least 0    met on the schematic       extracted slice  db6cbef+
+ff_hot_high  write_before_wordline_off  0.65126 ns   at least 0.1  met on the schematic       extracted slice  db6cbef+
+sf_hot_low   read_access                1.26836 ns   at most 5     met on the schematic       extracted slice  db6cbef+
+sf_hot_low   read_access_stretch        1.26836 ns   at most 2.5   met on the schematic       extracted slice  db6cbef+
+sf_hot_low   access_read_data           0            at most 0     met on the schematic       extracted slice  db6cbef+
+sf_hot_low   read_split_nominal_min     214.298 mV   at least 100  met on the schematic       extracted slice  db6cbef+
+sf_hot_low   read_split_nominal_max     217.178 mV   at most 300   met on the schematic       extracted slice  db6cbef+
+sf_hot_low   read_bitline_swing         3.20549      at most 2.5   missed on the schematic    extracted slice  db6cbef+
+sf_hot_low   read_bitline_swing_mv      688.622 mV   no limit      measured on the schematic  extracted slice  db6cbef+
+sf_hot_low   sense_before_precharge     918.64 ps    at least 0    met on the schematic       extracted slice  db6cbef+
+sf_hot_low   write_before_wordline_off  0.96491 ns   at least 0.1  met on the schematic       extracted slice  db6cbef+
+fs_cold_low  read_access                1.33883 ns   at most 5     met on the schematic       extracted slice  db6cbef+
+fs_cold_low  read_access_stretch        1.33883 ns   at most 2.5   met on the schematic       extracted slice  db6cbef+
+fs_cold_low  access_read_data           0            at most 0     met on the schematic       extracted slice  db6cbef+
+fs_cold_low  read_split_nominal_min     55.617 mV    at least 100  missed on the schematic    extracted slice  db6cbef+
+fs_cold_low  read_split_nominal_max     82.157 mV    at most 300   met on the schematic       extracted slice  db6cbef+
+fs_cold_low  read_bitline_swing         18.1613      at most 2.5   missed on the schematic    extracted slice  db6cbef+
+fs_cold_low  read_bitline_swing_mv      1010.08 mV   no limit      measured on the schematic  extracted slice  db6cbef+
+fs_cold_low  sense_before_precharge     942.73 ps    at least 0    met on the schematic       extracted slice  db6cbef+
+fs_cold_low  write_before_wordline_off  0.79114 ns   at least 0.1  met on the schematic       extracted slice  db6cbef+
 ===========  =========================  ===========  ============  =========================  ===============  ========
 
 sense
@@ -219,7 +228,7 @@ Failures and warnings
 
 weakread_fs_cold_low (exit 1):
 
-- weak_cell_split, missed on the schematic: 24.27 mV (at least 100) at fs temp=-40.0 vdd=1.08
+- weak_cell_split, missed on the schematic: 70.56 mV (at least 100) at fs temp=-40.0 vdd=1.08
 
 access_ss_cold_low (exit 1):
 
@@ -253,16 +262,16 @@ extracted runs found it.
 ===========================  ========  ===============  ========  =======  ========  ====
 Run                          Commit    Netlist          Layout    CPU (s)  Wall (s)  Exit
 ===========================  ========  ===============  ========  =======  ========  ====
-weakread_ss_cold_low         1b111fd   schematic        -         1606     1603      0
-weakread_ff_hot_low          48cd2bc+  extracted slice  5199cc25  448      448       0
-weakread_ff_hot_high         48cd2bc+  extracted slice  5199cc25  544      545       0
-weakread_sf_hot_low          03613c8   schematic        -         484      484       0
-weakread_fs_cold_low         03613c8   schematic        -         472      472       1
-access_ss_cold_low           03613c8+  extracted slice  5199cc25  426      425       1
-access_ff_hot_low            03613c8+  extracted slice  5199cc25  219      219       1
-access_ff_hot_high           03613c8+  extracted slice  5199cc25  224      224       1
-access_sf_hot_low            48cd2bc+  extracted slice  5199cc25  238      238       1
-access_fs_cold_low           48cd2bc+  extracted slice  5199cc25  286      287       1
+weakread_ss_cold_low         db6cbef   extracted slice  5199cc25  706      707       0
+weakread_ff_hot_low          db6cbef   extracted slice  5199cc25  459      460       0
+weakread_ff_hot_high         db6cbef   extracted slice  5199cc25  459      459       0
+weakread_sf_hot_low          db6cbef+  extracted slice  5199cc25  1799     1798      0
+weakread_fs_cold_low         db6cbef+  extracted slice  5199cc25  478      478       1
+access_ss_cold_low           db6cbef+  extracted slice  5199cc25  447      447       1
+access_ff_hot_low            db6cbef+  extracted slice  5199cc25  235      236       1
+access_ff_hot_high           db6cbef+  extracted slice  5199cc25  241      241       1
+access_sf_hot_low            db6cbef+  extracted slice  5199cc25  249      250       1
+access_fs_cold_low           db6cbef+  extracted slice  5199cc25  243      243       1
 sense_ss_cold_low            03613c8   schematic        -         164      166       0
 sense_ff_hot_low             03613c8   schematic        -         146      148       0
 sense_ff_hot_high            03613c8   schematic        -         146      147       0
@@ -318,11 +327,7 @@ The commands, in the same order::
    signoff sim signoff/column_slice.toml slice --corner sf --at temp=125 --at vdd=1.08 -j 1 --out build/crossings/runs/slice_extracted_sf_hot_low
    signoff sim signoff/column_slice.toml slice --corner fs --at temp=-40 --at vdd=1.08 -j 1 --out build/crossings/runs/slice_extracted_fs_cold_low
 
-Uncommitted edits at 48cd2bc+ (runs weakread_ff_hot_low, weakread_ff_hot_high, access_sf_hot_low, access_fs_cold_low): doc/blocks.rst, doc/decode_write.rst, doc/sequence.rst.
-
-Uncommitted edits at 03613c8+ (runs access_ss_cold_low, access_ff_hot_low): benches/stimulus.py, benches/stimulus/macro_state_weak.sp, netlist/levels.py, netlist/weak.sp, passram/nets.py, passram/weakcell.py, signoff/passram.toml, tests/test_nets.py, tests/test_weakcell.py.
-
-Uncommitted edits at 03613c8+ (runs access_ff_hot_high): Makefile, benches/stimulus.py, benches/stimulus/macro_state_weak.sp, netlist/levels.py, netlist/weak.sp, passram/nets.py, passram/weakcell.py, signoff/passram.toml, tests/test_nets.py, tests/test_weakcell.py.
+Uncommitted edits at db6cbef+ (runs weakread_sf_hot_low, weakread_fs_cold_low, access_ss_cold_low, access_ff_hot_low, access_ff_hot_high, access_sf_hot_low, access_fs_cold_low): doc/failures/extracted_slice_names.rst, doc/weak_cells.rst.
 
 All printed figures
 -------------------
@@ -334,7 +339,7 @@ weakread at ss_cold_low::
 
    cell_nominal_a=3.4993e-05, cell_shift_a=-1.0077e-05, worst_pul_mv=-0, worst_pdl_mv=13.21,
    worst_pgl_mv=109.3, worst_pur_mv=-0, worst_pdr_mv=-0, worst_pgr_mv=-0,
-   weak_read0_split_mv=217.89, weak_read1_split_mv=217.67, weak_split_mv=217.67, weak_read_errors=0
+   weak_read0_split_mv=103.18, weak_read1_split_mv=100.4, weak_split_mv=100.4, weak_read_errors=0
 
 weakread at ff_hot_low::
 
@@ -352,13 +357,13 @@ weakread at sf_hot_low::
 
    cell_nominal_a=3.7514e-05, cell_shift_a=-8.2777e-06, worst_pul_mv=-0, worst_pdl_mv=11.63,
    worst_pgl_mv=109.9, worst_pur_mv=-0, worst_pdr_mv=-0.003117, worst_pgr_mv=-0,
-   weak_read0_split_mv=149.59, weak_read1_split_mv=149.58, weak_split_mv=149.58, weak_read_errors=0
+   weak_read0_split_mv=173.86, weak_read1_split_mv=174.06, weak_split_mv=173.86, weak_read_errors=0
 
 weakread at fs_cold_low::
 
    cell_nominal_a=5.2897e-05, cell_shift_a=-1.2145e-05, worst_pul_mv=-0, worst_pdl_mv=13.82,
-   worst_pgl_mv=109.1, worst_pur_mv=-0, worst_pdr_mv=-0, worst_pgr_mv=-0, weak_read0_split_mv=24.51,
-   weak_read1_split_mv=24.27, weak_split_mv=24.27, weak_read_errors=0
+   worst_pgl_mv=109.1, worst_pur_mv=-0, worst_pdr_mv=-0, worst_pgr_mv=-0, weak_read0_split_mv=75.59,
+   weak_read1_split_mv=70.56, weak_split_mv=70.56, weak_read_errors=0
 
 access at ss_cold_low::
 

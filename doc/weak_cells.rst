@@ -34,10 +34,15 @@ weakread   read current out of BL with Q at 0 and WL, BL, BLB at    split at SBL
            the supply                                               read right after the opposite value
 =========  =======================================================  ==================
 
-The shifted cell replaces the cell of row 15 in column 0 of bit 0, in the
-variant levels that ``netlist/levels.py`` writes to ``netlist/weak.sp``. The
-access sequence writes 1, reads 1, writes 0, reads 0, writes 1 and reads 1,
-once with the point for the 0 side and once with its mirror image.
+The shifted cell is the cell of row 15 in column 0 of bit 0, inside the
+extracted slice. The command copies the slice's extracted subcircuit as
+slice_weak and puts each of that cell's six gates behind a DC source of its
+shift, the same construction as the lone cell; its devices are found by
+their nets (``xc15_q``, ``xc15_qb`` and ``WL15``). The variant levels in
+``netlist/weak.sp`` put slice_weak in bit 0, so the weak cell sees the same
+extracted column, replica and control as the access bench. The access
+sequence writes 1, reads 1, writes 0, reads 0, writes 1 and reads 1, once
+with the point for the 0 side and once with its mirror image.
 
 For writing, the access device on the side being pulled down dominates: at
 ss the worst point weakens it by 101 mV, strengthens its pull-up by 18 mV,

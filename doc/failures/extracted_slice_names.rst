@@ -9,10 +9,13 @@ Symptom
 
 Cause
   The extracted slice is one flat subcircuit, in which the schematic's net
-  ``xc0/q`` is written ``xc0_q``. signoff maps probe names written as in the
-  schematic, but it does not rename ``.ic`` lines, so every initial condition
-  on a cell of column 0 named a net that no longer exists. An older ngspice
-  only warns of such a line and goes on, which leaves the cell at its
+  ``xc0/q`` is written ``xc0_q``. signoff rewrites a name written as in the
+  schematic (in ``.ic``, ``save`` and ``meas`` lines) where the drawn cell is
+  an instance at the top of the deck, as in the slice bench (``x1.xc15.q``),
+  but not a path that reaches it through other levels, as in the macro
+  (``xmac.xarr.xbit0.xslice.xc0.q``). So every initial condition on a cell of
+  column 0 named a net that no longer exists. ngspice stops on that here; an
+  older ngspice only warns and goes on, which leaves the cell at its
   metastable point.
 
 Fix
