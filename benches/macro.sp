@@ -10,7 +10,7 @@ VVDDA VDDA 0 {vdd}
 * the access flop starts clear, so that the operating point does not leave it halfway
 .ic v(xmac.xctl.acc)=0
 
-.options method=trap reltol=1e-3 rshunt=1e9 itl1=500 itl4=100
+.options method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 
 .control
