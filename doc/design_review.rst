@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it. A second reading of the plan added cases
-C1 to C4. Each row gives the failing case, its severity, the fix that is now
+C1 to C4, a reading of the plan for the drawn slice and the CI budget added
+V1 to V8, and a review of the first circuit added D1 to D4. Each row gives the failing case, its severity, the fix that is now
 in the design, and the bench or test that covers it with its result. Results
 name their run. "Schematic" means the transistor netlists of ``netlist/``
 with estimated wire loads, simulated by ``signoff sim``.
@@ -23,9 +24,12 @@ with estimated wire loads, simulated by ``signoff sim``.
      - serious
      - END, from the replica detect on every access, clears the access flop
        asynchronously. SAE is RDONE on reads, through its own buffer.
-     - macro bench at tt (writes then reads, row write_read_typical); access
-       bench starts with the flop set by ``.ic`` (row powerup_flop_clear) and
-       reads correctly afterwards (row access_read_data). Met at every corner (CI run of commit 2660367, schematic): the macro bench read 512 of 512 bits back without error at tt, ss, ff, sf and fs; ACCESS was at most 0.11 mV 2.5 ns after the start (limit 0.1 V) and every read of the access sequence was right.
+     - macro bench at tt (writes then reads, row write_read_typical); the
+       powerup bench ramps the supplies with the flop pushed to power up set
+       (row powerup_flop_clear) and reads correctly afterwards (row
+       powerup_read_data). Since commit 48cd2bc, in the CI run of that commit
+       (extracted slice): ACCESS was at most 0.6 mV 2.5 ns after the ramp at
+       every corner and every read was right. Earlier result: Met at every corner (CI run of commit 2660367, schematic): the macro bench read 512 of 512 bits back without error at tt, ss, ff, sf and fs; ACCESS was at most 0.11 mV 2.5 ns after the start (limit 0.1 V) and every read of the access sequence was right.
    * - R2
      - The write window was as short as a read, so a weak cell was not
        flipped and precharge could return before the wordline fell.
@@ -151,3 +155,111 @@ with estimated wire loads, simulated by ``signoff sim``.
        write-worst point from the gradient of its write trip voltage, written
        0 and then 1 by the whole macro at every corner (rows weak_cell_write,
        flip before the wordline falls, and weak_cell_write_data). Met (CI run of commit 2660367, schematic): the weak cell flipped both ways, at least 0.697 ns (tt), 1.153 (ss), 0.465 (ff), 0.730 (sf) and 0.980 ns (fs) before the wordline fell, and read back right; details in doc/weak_cells.rst.
+   * - V1
+     - The simulation budget rested on a macro run that its levers could not
+       reach, and ``make test`` took 76 to 81 minutes.
+     - serious
+     - The access-sequence and weak-cell benches start idle, and the
+       flop-set start moved into the powerup bench (D2). The macro, access,
+       shortclock, powerup, power and weak-cell benches use trapezoidal
+       integration: on the 16-cycle run at tt it took 320 s against gear's
+       391 s with the same 32 bits read back (runs m16_gear and a trap copy of
+       its deck), and the access bench at tt gave the same figures with 23 %
+       fewer iterations (7851 against 10260, runs access_tt_d1 and its trap
+       copy). macro16, which no row uses, left the configuration
+       (``benches/macro16.toml``, ``make macro16``).
+     - README, CPU time of every bench at every corner and ``make test``'s
+       wall time. {V1_RESULT}
+   * - V2
+     - A minimum-size sense pair would void the sense bench instead of
+       failing it, and no model figure could fail.
+     - serious
+     - Belongs to the error model and its fault.
+     - not run yet: the error model and the sense-pair fault are not built
+       (``signoff/pending``).
+   * - V3
+     - Drawing the slice renames the nets that the benches set and probe.
+     - serious
+     - Every cell net comes from ``passram/nets.py``; ``benches/stimulus.py``
+       writes the ``.ic`` files and the probed cell's name from it. The post
+       step ``passram.runlog`` fails a run whose log reports an initial
+       condition on a missing node. signoff rewrites names only where the
+       drawn cell sits at the top of a deck (doc/failures/extracted_slice_names.rst).
+     - tests/test_nets.py resolves every name against the netlists (passes).
+       In the CI run of commit 48cd2bc every whole-macro run started from its set state on the extracted slice and the run-log check found no missed initial condition.
+   * - V4
+     - Removing the slice's estimates from the weak-cell variant would make
+       its split read high, and the wordline and control estimates counted
+       the slice twice.
+     - serious
+     - The weak-cell benches now run the extracted slice, with row 15's six
+       gates behind DC sources of the shifts in a copy of its subcircuit
+       (``passram/weakcell.py``), so they see the column that the access
+       bench sees. The array and macro levels keep 13 of 17 columns of each
+       wordline estimate and 53 % of each control line (the slice is 10.5 um
+       of a bit's 22.4 um).
+     - weakread bench, weak_cell_split. Met (CI run of commit 48cd2bc, extracted slice): 169.8 mV (tt), 151.2 (ss), 228.4 (ff), 169.2 (sf), 134.3 mV (fs); at the cold crossing fs -40 C it is 70.6 mV, listed in ``signoff/pending`` (doc/crossings.rst).
+   * - V5
+     - A polygon distance or a vertex sample would pass an N+ strip 20 to
+       40 um from its only tie.
+     - serious
+     - ``layout/rules.py`` finds the smallest d for which N+ outside NWell,
+       less the ties grown by d, is empty, by bisection.
+     - tests/test_rules.py: a strip 5 to 30 um from one tie gives 30.0 um and
+       fails, ties 44 um apart 22.0 um (fails), 36 um apart 18.0 um (passes),
+       N+ at 15 and 25 um gives 15.0 and 25.0 um. On the slice, 8.345 um
+       against 20 (row lu_b_distance, CI run of commit 48cd2bc, extracted slice).
+   * - V6
+     - The leakage bench would go on simulating a schematic array.
+     - moderate
+     - The leakage bench stays schematic (its own column level, with the
+       bitline current taken through its own precharge supply) and the
+       README's source column says so.
+     - README, standby_leakage and array_leakage_corners, marked schematic.
+   * - V7
+     - Read failures drawn from the error model cannot reach the self-test
+       bench.
+     - moderate
+     - Belongs to the self-test.
+     - not run yet: the self-test is not built (``signoff/pending``).
+   * - V8
+     - The wide-line figure could be empty on the slice, and the tests
+       covered only Metal1.
+     - moderate
+     - The slice's VSS and VDD spines on Metal3 are 0.5 um wide over about
+       40 um; tests cover Metal1 (0.22 um), Metal2 to Metal5 (0.24 um), the
+       10 um case (0.6 um) and TopMetal2 (5 um), just inside and outside each
+       space and run, in both orders.
+     - tests/test_rules.py (253 cases pass); on the slice no violation and a
+       margin of 0.06 um, 0.30 um beside the 0.5 um Metal3 lines against
+       0.24 um (rows wide_space and wide_space_margin, CI run of commit 48cd2bc, extracted slice).
+   * - D1
+     - Every read discharged a bitline of all sixteen columns to 0 V.
+     - serious
+     - WLOFF, raised by RDONE on reads through its own gate, turns off the
+       wordline through a NOR in every row driver; writes keep their
+       extension through WLEN. The wordline now falls about 270 ps after
+       RDONE at tt instead of 564 ps. The row read_bitline_swing (swing at
+       wordline fall at most 2.5 times the split) is still missed after three
+       attempts (doc/failures/read_bitline_swing.rst).
+     - access bench, bitline_swing_mv and swing_over_split; power bench.
+       Missed (CI run of commit 48cd2bc, extracted slice): a swing of 961 mV at tt against a split of 181 to 190 mV (ratio 5.31), 763 to 1042 mV and ratios 3.81 to 6.22 over the corners; listed in ``signoff/pending``. Supply current at tt: 0.197 mA before (CI run of commit 2660367, schematic), {IDD} mA after.
+   * - D2
+     - The access bench's operating point was the hardest state of the
+       macro (wordline up, bitlines at 0 V), 7.5 CPU minutes at ss.
+     - serious
+     - The access, shortclock and weak-cell benches start idle. The powerup
+       bench ramps the supplies with the access flop pushed to power up set
+       and shows it cleared (row powerup_flop_clear).
+     - access bench CPU time at ss and the powerup rows. The access bench at ss took 4.8 CPU minutes (CI run of commit 48cd2bc), against 10 to 13 before; powerup_flop_clear and powerup_read_data met at every corner in the same run.
+   * - D3
+     - Clock to wordline took 0.47 ns at tt against the 0.30 ns budget.
+     - moderate
+     - Recorded for the timing goals and the model's access steps.
+     - measured again on the extracted slice at tt: 478 ps from CLK to
+       wordline 15 at 50 % (waveform of run access_tt_d1d). Not changed.
+   * - D4
+     - SBL and SBLB sag 0.5 to 0.7 V during regeneration after the mux closes.
+     - moderate
+     - Expected; the model's energy figure must count it.
+     - not run yet: the error model is not built.

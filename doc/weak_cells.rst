@@ -53,25 +53,27 @@ and pull-down of the discharging side take almost all of it (110 mV and
 Results
 -------
 
-From the CI run of commit 2660367 (``signoff run``, schematic). The write
-figure of the lone cell is its write trip voltage; the read figure is its
-read current. The margin is the time from the weak cell flipping to the
-wordline at 50 % falling, for the write of 0 and the write of 1; the split
-is taken at SBL/SBLB when SAE rises, for the read of 0 right after a read
-of 1 and the read of 1 right after a read of 0.
+From the CI run of commit 48cd2bc (``signoff run``, extracted slice in all
+four bits, every other block schematic). The write figure of the lone cell is
+its write trip voltage; the read figure is its read current. The margin is
+the time from the weak cell flipping to the wordline at 50 % falling, for the
+write of 0 and the write of 1; the split is taken at SBL/SBLB when SAE rises,
+for the read of 0 right after a read of 1 and the read of 1 right after a
+read of 0.
 
 ======  =================  ===================  =================  ==================  ===============
 Corner  write trip, V      write margin, ns     read current, uA   split, mV           wrong reads
         nominal / shifted  write 0 / write 1    nominal / shifted  read 0 / read 1     write / read
 ======  =================  ===================  =================  ==================  ===============
-tt      0.373 / 0.274      0.735 / 0.697        61.7 / 50.2        188.9 / 188.2       0 / 0
-ss      0.321 / 0.223      1.220 / 1.153        32.9 / 25.1        175.1 / 174.9       0 / 0
-ff      0.437 / 0.340      0.489 / 0.465        100.9 / 86.2       263.4 / 263.3       0 / 0
-sf      0.243 / 0.137      0.778 / 0.730        40.3 / 29.6        199.3 / 199.2       0 / 0
-fs      0.411 / 0.312      1.029 / 0.980        47.7 / 38.5        138.5 / 137.8       0 / 0
+tt      0.373 / 0.274      0.757 / 0.693        61.7 / 50.2        171.5 / 169.8       0 / 0
+ss      0.321 / 0.223      1.247 / 1.129        32.9 / 25.1        151.9 / 151.2       0 / 0
+ff      0.437 / 0.340      0.503 / 0.465        100.9 / 86.2       229.6 / 228.4       0 / 0
+sf      0.243 / 0.137      0.773 / 0.682        40.3 / 29.6        169.6 / 169.2       0 / 0
+fs      0.411 / 0.312      1.080 / 0.995        47.7 / 38.5        137.3 / 134.3       0 / 0
 ======  =================  ===================  =================  ==================  ===============
 
 The weak cell flips both ways before the wordline falls at every corner,
 with the least time to spare at ff (0.465 ns). Its split stays above the
-100 mV row at every corner, lowest at fs (137.8 mV), in a read right after a
-read of the opposite value, the case that the SBL/SBLB precharge is for.
+100 mV row at every corner, lowest at fs (134.3 mV). At the crossing fs
+-40 C 1.08 V it falls to 70.6 mV, and at ss -40 C to 100.4 mV
+(doc/crossings.rst); the cold case is listed in ``signoff/pending``.

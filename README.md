@@ -5,7 +5,10 @@ built from sg13_lv MOS at 1.2 V. It is the scratch memory of an automotive
 sensor-interface chip and works from 1.08 to 1.32 V and from -40 to 125 C.
 A read or write starts on the rising clock edge and is timed inside the macro
 by a replica bitline. Every block is a hand-written SPICE subcircuit, and the
-whole macro is simulated on transistors in ngspice.
+whole macro is simulated on transistors in ngspice. One column slice (16 cells,
+precharge, mux, sense amplifier and write driver) is drawn with the kit's
+PCells, and every whole-macro bench simulates its extracted netlist in all
+four bits.
 
 ```
             A[5:0] D[3:0] WE CE CLK
@@ -14,15 +17,16 @@ whole macro is simulated on transistors in ngspice.
           | control                |  WLEN  | predecoder (PA from A[3:2],|
           | input latches, access  |------->| PB from A[5:4])            |
           | flop, PCH_N SAE RDEN   |        +-------------+--------------+
-          | WREN WPULSE, done gate |                      | PA[3:0] PB[3:0]
-          +---+----------------^---+        +-------------v--------------+
-              |    RDONE  RWL  |            | 16 row drivers  -> WL[15:0]|
-              |                |            +-------------+--------------+
+          | WREN WPULSE WLOFF,     |  WLOFF               | PA[3:0] PB[3:0]
+          | done gate              |------->+-------------v--------------+
+          +---+----------------^---+        | 16 row drivers  -> WL[15:0]|
+              |    RDONE  RWL  |            +-------------+--------------+
               |       +--------+-------+                  |
               |       | dummy row  RWL |     +------------v--------------------+
               |       | replica column |     | array 16 x 16 bit cells         |
               |       | (17th, RBL)    |     | precharge + equalize per pair   |
-              |       +----------------+     +------------+--------------------+
+              |       +----------------+     | column 0 of each bit drawn      |
+              |                              +------------+--------------------+
               |                                           | BL/BLB x 16
               |  RSEL_N[3:0] WSEL[3:0]      +-------------v--------------------+
               +---------------------------->| 4:1 column mux per bit          |
@@ -34,48 +38,99 @@ whole macro is simulated on transistors in ngspice.
 
 ## Results
 
-Every figure below comes from the schematic (the transistor netlists in
-`netlist/` with estimated wire loads, no layout yet). Access time is from CLK
-at 50% to Q within 10% of its rail, the worse of a read of 0 and a read of 1.
-No row has been run on an extracted layout: the drawn column slice is not
-built, so `read_access`, whose limit names the extracted column, is met on
-the schematic only.
+The figures come from `signoff run` inside `.ci/run` on a clean clone of
+commit 48cd2bc (PREVIEW). "Extracted slice" means that the drawn
+column slice is simulated from its extracted netlist (capacitance only) as
+column 0 of all four bits, with every other block on its schematic and
+estimated wire loads; "schematic" means no extracted layout in the run;
+"extracted slice alone" is the slice's own configuration,
+`signoff/column_slice.toml`. Access time is from CLK at 50% to Q within 10%
+of its rail, the worse of a read of 0 and a read of 1. Rows marked "own" are
+the project's own rows; the others are the specification's locked rows.
 
 Corners (from the locked limits): tt 1.2 V 27 C; ss 1.08 V 125 C; ff 1.32 V
--40 C; sf 1.08 V -40 C; fs 1.08 V 125 C. Run: `signoff run` inside `.ci/run`
-on a clean clone of commit 2660367, schematic. Rows marked "own" are the
-project's own rows in `signoff/passram.toml`; the others are the
-specification's locked rows.
+-40 C; sf 1.08 V -40 C; fs 1.08 V 125 C.
 
-| Row | Limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| write_read: bit errors / bits checked, checkerboard and inverse, 64 words at 125 MHz | 0 errors, 512 bits | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 |
-| read_access, CLK to Q, ns (read_access_stretch at tt) | 5.0 (2.5 at tt) | 1.062 | 1.695 | 0.702 | 1.339 | 1.377 |
-| SVNM mean - 4 sigma, 30 samples, V | at least 0.12 | 0.351 | 0.299 | 0.394 | 0.401 | 0.186 |
-| WTV mean - 4 sigma, 30 samples, V | at least 0.12 | 0.510 | 0.463 | 0.556 | 0.463 | 0.380 |
-| sense_offset_sigma, 30 samples, mV | 15 | 6.43 | 6.43 | 6.59 | 6.02 | 7.51 |
-| supply_current, read and write alternating at 125 MHz, mA | 0.4 at tt | 0.197 | 0.174 | 0.223 | 0.175 | 0.181 |
-| standby_leakage, array, nA | 200 at ff, 27 C | - | - | 74.5 at 27 C | - | - |
-| array leakage at the corner's own temperature, nA (own) | printed | 7.78 | 31.0 | 16.4 | 1.02 | 566 |
-| model_access_agreement | 10 % | pending: the error model is not built | | | | |
-| selftest rows (failures, tests, reset, route, setup and hold) | | pending: the self-test and its flow are not built | | | | |
-| access_read_data, wrong reads (own) | 0 | 0 | 0 | 0 | 0 | 0 |
-| powerup_flop_clear, ACCESS 2.5 ns after a start with the flop set, V (own) | 0.1 | 3.4e-5 | 1.1e-4 | 1.8e-5 | 4.1e-5 | 7.4e-5 |
-| read_split_nominal_min / _max, SBL/SBLB at SAE, mV (own) | 100 to 300 | 200.7 / 209.0 | 193.8 / 200.1 | 282.2 / 290.5 | 234.2 / 236.5 | 145.5 / 152.6 |
-| sense_before_precharge, ps (own) | at least 0 | 689 | 1078 | 457 | 850 | 866 |
-| write_before_wordline_off, ns (own) | at least 0.1 | 0.713 | 1.187 | 0.472 | 0.768 | 0.996 |
-| short_clock_read_data, 0.5 ns clock high (own) | 0 | 0 | 0 | 0 | 0 | 0 |
-| powerup_read_data, supplies from 0 V (own) | 0 | 0 | 0 | 0 | 0 | 0 |
-| weak_cell_write, 4 sigma write-worst cell flipped before the wordline falls, smaller of 0 and 1, ns (own) | at least 0 | 0.697 | 1.153 | 0.465 | 0.730 | 0.980 |
-| weak_cell_write_data, wrong reads after the weak writes (own) | 0 | 0 | 0 | 0 | 0 | 0 |
-| weak_cell_split, 4 sigma read-worst cell read after the opposite value, mV (own) | at least 100 | 188.2 | 174.9 | 263.3 | 199.2 | 137.8 |
-| weak_cell_read_data (own) | 0 | 0 | 0 | 0 | 0 | 0 |
-| macro run, wall time with eight runs at once (CPU time within 2 % of it), min | aim: 25 CPU min | 63 | 60 | 63 | 63 | 56 |
+| Row | Limit | Source | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+| write_read: bit errors / bits checked, checkerboard and inverse, 64 words at 125 MHz | 0 errors, 512 bits | extracted slice | - | - | - | - | - |
+| read_access, CLK to Q, ns (read_access_stretch at tt) | 5.0 (2.5 at tt) | extracted slice | 1.017 | 1.625 | 0.671 | 1.278 | 1.317 |
+| SVNM mean - 4 sigma, 30 samples, V | at least 0.12 | schematic | 0.351 | 0.299 | 0.394 | 0.401 | 0.186 |
+| WTV mean - 4 sigma, 30 samples, V | at least 0.12 | schematic | 0.510 | 0.463 | 0.556 | 0.463 | 0.380 |
+| sense_offset_sigma, 30 samples, mV | 15 | schematic | 6.43 | 6.43 | 6.59 | 6.02 | 7.51 |
+| supply_current, read and write alternating at 125 MHz, mA | 0.4 at tt | extracted slice | - | - | - | - | - |
+| standby_leakage, array, nA | 200 at ff, 27 C | schematic | - | - | 74.5 at 27 C | - | - |
+| array leakage at the corner's own temperature, nA (own) | printed | schematic | 7.78 | 31 | 16.4 | 1.02 | 566 |
+| access_read_data, wrong reads (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
+| powerup_flop_clear, ACCESS 2.5 ns after a ramp with the flop set, V (own) | 0.1 | extracted slice | 1.2e-04 | -8.1e-06 | 3.8e-05 | 6.0e-04 | 2.3e-04 |
+| read_split_nominal_min, SBL/SBLB at SAE, mV (own) | at least 100 | extracted slice | 180.8 | 176.4 | 251.2 | 200.5 | 145.8 |
+| read_split_nominal_max, mV (own) | at most 300 | extracted slice | 189.5 | 178.7 | 254.0 | 210.1 | 151.5 |
+| read_bitline_swing, bitline swing at wordline fall over the split (own, pending) | at most 2.5 | extracted slice | 5.31 | 4.43 | 4.15 | 3.81 | 6.22 |
+| bitline swing at wordline fall, mV (own, printed) | printed | extracted slice | 961 | 782 | 1042 | 763 | 907 |
+| sense_before_precharge, ps (own) | at least 0 | extracted slice | 756 | 1176 | 503 | 928 | 954 |
+| write_before_wordline_off, ns (own) | at least 0.1 | extracted slice | 0.717 | 1.187 | 0.478 | 0.751 | 1.021 |
+| short_clock_read_data, 0.5 ns clock high (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
+| powerup_read_data, supplies from 0 V (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
+| weak_cell_write, 4 sigma write-worst cell flipped before the wordline falls, ns (own) | at least 0 | extracted slice | 0.693 | 1.129 | 0.465 | 0.682 | 0.995 |
+| weak_cell_write_data, wrong reads (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
+| weak_cell_split, 4 sigma read-worst cell after the opposite value, mV (own) | at least 100 | extracted slice | 169.8 | 151.2 | 228.4 | 169.2 | 134.3 |
+| weak_cell_read_data (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
+| slice_read_data, row 15 against 15 opposing rows, wrong reads (own) | 0 | extracted slice alone | 0 | 0 | 0 | 0 | 0 |
+| slice bench split at SAE, fixed wordline to SAE, mV (own, printed) | printed | extracted slice alone | 127.2 | 48.1 | 239.2 | 81.8 | 81.7 |
 
-The macro run is far above the aim of 25 CPU minutes a corner; the bench's
-`minutes` is 90. `make test` took 81 minutes (4836 s) in the same CI run. Rows that
-are not met, or not built yet, are listed in `signoff/pending` with their
-reasons.
+The drawn slice passes the kit's DRC with no error and matches its schematic
+in LVS (SIGNOFF PASS of `signoff/column_slice.toml`); it is 10.50 by 79.98 um,
+839.79 um2 as signoff reports it, with 114.6 fF of wiring. The own rule
+measurement gives an LU.b distance of 8.345 um (at most 20), no wide-line
+space violation, and a margin of 0.06 um (rows lu_b_distance, wide_space,
+wide_space_margin). Both planted faults are caught: a missing Via1 on cell
+15's BL contact fails the slice's LVS, and swapped output-latch inputs fail
+access_read_data at every corner.
+
+The supply current at tt was 0.197 mA before the read wordline was given its
+WLOFF path (CI run of commit 2660367, schematic) and is 0.225 mA now; the
+extracted slice, the WLOFF buffer and the eleven-cell replica were changed
+together, so the two figures do not isolate the wordline's share.
+
+The error model, the self-test with its flow and the datasheet are not built
+yet, so model_access_agreement and the self-test rows stand in
+`signoff/pending`, together with read_bitline_swing (missed after three
+attempts, doc/failures/read_bitline_swing.rst) and the split at the cold
+crossings (doc/crossings.rst). Standby leakage stays a schematic figure: the
+leakage bench builds the array from its own column level and takes the
+bitline current through its own precharge supply.
+
+The macro has no feedback amplifier and no self-biased block, so it has no
+stability or start-up row. Power-up is shown by the powerup bench, which
+ramps both supplies from 0 V with the access flop pushed to power up set and
+then runs the access sequence (rows powerup_flop_clear and powerup_read_data).
+
+### Simulation cost
+
+CPU minutes of each run, from the "Total analysis time" that ngspice prints
+in each run's log (48cd2bc, eight runs at once on 8 cores; the weak-cell
+figures add the lone-cell sweep and the two macro runs). ncurve (30 samples
+of one sweep), sense (30 samples of the offset search) and leakage print no
+statistics, so their time is not given here. `make test` took 5729 s
+of wall time in the same run, against the 75-minute (4500 s) requirement and
+the 30 minutes that CI aims at.
+
+| Bench | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| access | 5.1 | 4.8 | 4.9 | 5.1 | 5.3 |
+| powerup | 3.3 | 2.9 | 3.7 | 3.8 | 3.2 |
+| shortclock | 4.9 | 4.7 | 5.3 | 6.2 | 7.0 |
+| weakread | 4.7 | 8.9 | 5.4 | 5.8 | 5.5 |
+| weakwrite | 7.2 | 10.5 | 5.1 | 5.2 | 4.2 |
+| slice | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+
+The macro run stays above its budget of 45 CPU minutes a corner. Trapezoidal
+integration shortened the 16-cycle run at tt from 391 to 320 s, but at
+reltol 1e-3 the full run at ss did not finish within its 90-minute cap
+(doc/failures/macro_trap_ss.rst), so the macro and power benches are back on
+gear; the access-sequence and weak-cell benches keep trapezoidal integration
+at reltol 1e-4. Starting those benches idle took the access bench at ss from
+10 to 13 CPU minutes down to about 5.
 
 ## Tools and sign-off
 
@@ -109,15 +164,21 @@ make test
 ```
 
 `.ci/run` does the set-up in a fresh virtual environment and then runs
-`make test`. `make macro16` times the 16-cycle macro run at tt.
+`make test`, which draws the slice (`make layout`, writing
+`build/layout/slice.gds`) before `signoff run`. `make macro16` times the
+16-cycle macro run at tt, `make slice-plot` redraws `doc/slice_layout.png`,
+and `make crossings` runs each block's shortest bench at the crossings of the
+supply and temperature ranges and writes `doc/crossings.rst` (outside CI,
+about 90 CPU minutes).
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `netlist/` | one hand-written subcircuit a block; `levels.py` writes the column, slice, bit, array and macro levels |
+| `netlist/` | one hand-written subcircuit a block, the drawn slice among them; `levels.py` writes the column, bit, array and macro levels |
+| `layout/` | `column_slice.py` draws the slice with the kit's PCells, `rules.py` measures LU.b and the wide-line spaces, `plot_slice.py` draws its picture |
 | `benches/` | ngspice decks of the benches; `stimulus.py` writes the pin stimulus from `passram/pattern.py` |
-| `passram/` | N-curve extractor, access sequences, readback check |
+| `passram/` | N-curve extractor, access sequences, readback check, the bench net names, the weak-cell command and the run-log check |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases; `tests/cases/` holds the inputs the project writes |
-| `doc/` | block ports, bit cell sizing, sense amplifier, decoding and write path, the access sequence, the review table and the design failures |
+| `tests/` | pytest cases; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
+| `doc/` | block ports, bit cell sizing, sense amplifier, decoding and write path, the access sequence, weak cells, the corner crossings, the review table, the design failures and the slice's picture |
