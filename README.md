@@ -39,7 +39,9 @@ four bits.
 ## Results
 
 The figures come from `signoff run` inside `.ci/run` on a clean clone of
-commit 48cd2bc (PREVIEW). "Extracted slice" means that the drawn
+commit 48cd2bc. In that run the macro and power benches, then on trapezoidal
+integration, did not finish at ss within their caps, so write_read and the
+supply current are not given here (doc/failures/macro_trap_ss.rst). "Extracted slice" means that the drawn
 column slice is simulated from its extracted netlist (capacitance only) as
 column 0 of all four bits, with every other block on its schematic and
 estimated wire loads; "schematic" means no extracted layout in the run;
