@@ -169,7 +169,7 @@ with estimated wire loads, simulated by ``signoff sim``.
        copy). macro16, which no row uses, left the configuration
        (``benches/macro16.toml``, ``make macro16``).
      - README, CPU time of every bench at every corner and ``make test``'s
-       wall time. {V1_RESULT}
+       wall time. Missed so far: in the CI run of commit 48cd2bc ``make test`` took 5729 s and the macro at ss did not finish within 90 minutes with trapezoidal integration (doc/failures/macro_trap_ss.rst); the macro took 55.5 to 59.7 CPU minutes at the other corners, against the 45-minute budget.
    * - V2
      - A minimum-size sense pair would void the sense bench instead of
        failing it, and no model figure could fail.
@@ -243,7 +243,7 @@ with estimated wire loads, simulated by ``signoff sim``.
        wordline fall at most 2.5 times the split) is still missed after three
        attempts (doc/failures/read_bitline_swing.rst).
      - access bench, bitline_swing_mv and swing_over_split; power bench.
-       Missed (CI run of commit 48cd2bc, extracted slice): a swing of 961 mV at tt against a split of 181 to 190 mV (ratio 5.31), 763 to 1042 mV and ratios 3.81 to 6.22 over the corners; listed in ``signoff/pending``. Supply current at tt: 0.197 mA before (CI run of commit 2660367, schematic), {IDD} mA after.
+       Missed (CI run of commit 48cd2bc, extracted slice): a swing of 961 mV at tt against a split of 181 to 190 mV (ratio 5.31), 763 to 1042 mV and ratios 3.81 to 6.22 over the corners; listed in ``signoff/pending``. Supply current at tt: 0.197 mA before (CI run of commit 2660367, schematic), 0.225 mA after (CI run of commit 48cd2bc, extracted slice), with the extracted slice, the WLOFF buffer and the eleven-cell replica changed together.
    * - D2
      - The access bench's operating point was the hardest state of the
        macro (wordline up, bitlines at 0 V), 7.5 CPU minutes at ss.
