@@ -23,3 +23,11 @@ Fix
   setting under which the first circuit ran at every corner. The access,
   shortclock, powerup and weak-cell benches keep trapezoidal integration at
   reltol 1e-4. The power bench now prints its ngspice statistics too.
+
+  In the CI run of commit 881dfc1, on gear, the operating point at ss still
+  needed source stepping after dynamic and true gmin stepping had failed: it
+  took about 13 minutes of the macro run at ss, and the power bench at ss,
+  whose cap is 10 minutes, gave no figure. That bench's row at ss
+  (supply_current_corners) is printed only. Taking the operating point with
+  ``gminsteps=0`` or from a supply ramp, as the powerup bench does, has not
+  been tried on these two benches.
