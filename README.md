@@ -38,10 +38,14 @@ four bits.
 
 ## Results
 
-The figures come from `signoff run` inside `.ci/run` on a clean clone of
-commit 48cd2bc. In that run the macro and power benches, then on trapezoidal
-integration, did not finish at ss within their caps, so write_read and the
-supply current are not given here (doc/failures/macro_trap_ss.rst). "Extracted slice" means that the drawn
+The figures come from `signoff run` inside `.ci/run` on clean clones. The
+rows come from the run of commit 48cd2bc; write_read, the supply current and
+the simulation cost come from the run of commit 881dfc1, which differs from it
+only in putting the macro and power benches back on gear integration
+(doc/failures/macro_trap_ss.rst). When this table was written, the macro run
+at ss of commit 881dfc1 had not finished (77 CPU minutes, of which about 13
+went to its operating point), so write_read at ss and `make test`'s wall time
+of that run are not given; the macro's cap is now 110 minutes. "Extracted slice" means that the drawn
 column slice is simulated from its extracted netlist (capacitance only) as
 column 0 of all four bits, with every other block on its schematic and
 estimated wire loads; "schematic" means no extracted layout in the run;
@@ -55,12 +59,12 @@ Corners (from the locked limits): tt 1.2 V 27 C; ss 1.08 V 125 C; ff 1.32 V
 
 | Row | Limit | Source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| write_read: bit errors / bits checked, checkerboard and inverse, 64 words at 125 MHz | 0 errors, 512 bits | extracted slice | - | - | - | - | - |
+| write_read: bit errors / bits checked, checkerboard and inverse, 64 words at 125 MHz (commit 881dfc1) | 0 errors, 512 bits | extracted slice | 0 / 512 | still running (see below) | 0 / 512 | 0 / 512 | 0 / 512 |
 | read_access, CLK to Q, ns (read_access_stretch at tt) | 5.0 (2.5 at tt) | extracted slice | 1.017 | 1.625 | 0.671 | 1.278 | 1.317 |
 | SVNM mean - 4 sigma, 30 samples, V | at least 0.12 | schematic | 0.351 | 0.299 | 0.394 | 0.401 | 0.186 |
 | WTV mean - 4 sigma, 30 samples, V | at least 0.12 | schematic | 0.510 | 0.463 | 0.556 | 0.463 | 0.380 |
 | sense_offset_sigma, 30 samples, mV | 15 | schematic | 6.43 | 6.43 | 6.59 | 6.02 | 7.51 |
-| supply_current, read and write alternating at 125 MHz, mA | 0.4 at tt | extracted slice | - | - | - | - | - |
+| supply_current, read and write alternating at 125 MHz, mA (commit 881dfc1) | 0.4 at tt | extracted slice | 0.221 | - | 0.250 | 0.195 | 0.203 |
 | standby_leakage, array, nA | 200 at ff, 27 C | schematic | - | - | 74.5 at 27 C | - | - |
 | array leakage at the corner's own temperature, nA (own) | printed | schematic | 7.78 | 31 | 16.4 | 1.02 | 566 |
 | access_read_data, wrong reads (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
@@ -89,8 +93,14 @@ wide_space_margin). Both planted faults are caught: a missing Via1 on cell
 15's BL contact fails the slice's LVS, and swapped output-latch inputs fail
 access_read_data at every corner.
 
+The power bench gave no figure at ss: its operating point there needs source
+stepping after both gmin stepping methods fail, and the run passed its
+10-minute cap (the same operating point took about 13 minutes in the macro
+run at ss). Its row at the other corners, supply_current_corners, is printed
+only; the specification's supply_current is judged at tt.
+
 The supply current at tt was 0.197 mA before the read wordline was given its
-WLOFF path (CI run of commit 2660367, schematic) and is 0.225 mA now; the
+WLOFF path (CI run of commit 2660367, schematic) and is 0.221 mA now; the
 extracted slice, the WLOFF buffer and the eleven-cell replica were changed
 together, so the two figures do not isolate the wordline's share.
 
@@ -110,20 +120,23 @@ then runs the access sequence (rows powerup_flop_clear and powerup_read_data).
 ### Simulation cost
 
 CPU minutes of each run, from the "Total analysis time" that ngspice prints
-in each run's log (48cd2bc, eight runs at once on 8 cores; the weak-cell
+in each run's log (commit 881dfc1, eight runs at once on 8 cores; the weak-cell
 figures add the lone-cell sweep and the two macro runs). ncurve (30 samples
 of one sweep), sense (30 samples of the offset search) and leakage print no
-statistics, so their time is not given here. `make test` took 5729 s
-of wall time in the same run, against the 75-minute (4500 s) requirement and
-the 30 minutes that CI aims at.
+statistics, so their time is not given here. `make test` took 5729 s of wall time
+in the run of commit 48cd2bc (with the macro at ss stopped at its 90-minute
+cap and other runs sharing the machine), against the 75-minute (4500 s)
+requirement and the 30 minutes that CI aims at; the requirement is missed.
 
 | Bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| access | 5.1 | 4.8 | 4.9 | 5.1 | 5.3 |
-| powerup | 3.3 | 2.9 | 3.7 | 3.8 | 3.2 |
-| shortclock | 4.9 | 4.7 | 5.3 | 6.2 | 7.0 |
-| weakread | 4.7 | 8.9 | 5.4 | 5.8 | 5.5 |
-| weakwrite | 7.2 | 10.5 | 5.1 | 5.2 | 4.2 |
+| macro | 61.3 | not finished at 77 | 63.0 | 63.7 | 58.7 |
+| power | 5.1 | over its 10-minute cap | 5.1 | 5.0 | 5.6 |
+| access | 4.0 | 3.8 | 3.9 | 4.1 | 4.2 |
+| powerup | 2.4 | 2.1 | 2.4 | 2.5 | 2.1 |
+| shortclock | 3.5 | 3.5 | 3.5 | 3.7 | 4.0 |
+| weakread | 4.8 | 9.9 | 4.8 | 4.8 | 4.5 |
+| weakwrite | 4.6 | 9.6 | 4.7 | 5.1 | 4.5 |
 | slice | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
 
 The macro run stays above its budget of 45 CPU minutes a corner. Trapezoidal
