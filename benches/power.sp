@@ -7,10 +7,12 @@ passram power: sixteen cycles alternating write and read at 125 MHz
 VVDD VDD 0 {vdd}
 VVDDA VDDA 0 {vdd}
 
-* the access flop starts clear, so that the operating point does not leave it halfway
-.ic v(xmac.xctl.acc)=0
+* idle: the access flop clear and the WE latch set, so that the operating point leaves neither halfway
+.ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 
-.options method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl4=100
+* Both gmin stepping methods fail at ss on this operating point and cost 5 CPU minutes before
+* source stepping finds it, so we go to source stepping at once.
+.options method=gear reltol=1e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 
 .control
