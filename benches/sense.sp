@@ -43,9 +43,11 @@ set num_threads=1
 save v(vdd) v(sae) v(sbl) v(sblb) v(out) v(outb)
 
 * vectors made before the first tran outlive each destroyed tran plot
-let lo = -80
-let hi = 80
-let steps = 12
+* The bracket spans more than 4 sigma of the offset of a minimum-size input pair (about 57 mV
+* sigma at tt by the error model), so that such a pair fails the offset row instead of voiding the run.
+let lo = -250
+let hi = 250
+let steps = 14
 let vhalf = @vdd[dc] / 2
 let dv = 0
 let side = 0
@@ -58,7 +60,7 @@ let tsae = 0
 let tfall = 0
 let failed = 0
 
-* bracket ends, then bisection on the applied split
+* bracket ends, then a bisection of fixed count on the applied split
 let k = 0
 while k < steps + 2
   if k = 0
@@ -111,11 +113,14 @@ end
 let offset = (split_lo + split_hi) / 2
 
 * decision time at a 50 mV split
+* It is taken on whichever output falls first, so that a sample whose offset exceeds 50 mV
+* still gives a time rather than a failed measure that voids the run.
 alterparam dv = 50
 reset
 tran 5p 1.6n
 meas tran t_sae when v(sae)=$&vhalf rise=1
-meas tran t_fall when v(outb)=$&vhalf fall=1
+let lower = (v(out) + v(outb) - abs(v(out) - v(outb))) / 2
+meas tran t_fall when lower=$&vhalf fall=1
 let decide = 1e12 * (t_fall - t_sae)
 
 if failed > 0

@@ -1,0 +1,688 @@
+"""Error model of passram: cell margins, sense offset, read failure and access time."""
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.stats import norm
+
+from passram import ncurve
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_MISMATCH = "sg13g2_moslv_mismatch.lib"
+TERMS = ("delvto", "factuo", "w", "l")
+ARRAY_BITS = 256
+TARGET_ARRAY_FAILURE = 1e-9
+READ_ROW = 15
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    width: float
+    length: float
+    multiplier: float = 1.0
+
+
+# Numbers and netlists
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ModelError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def joined_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    return lines
+
+
+def subcircuit(text, name):
+    lines = joined_lines(text)
+    start = next((k for k, line in enumerate(lines)
+                  if line.lower().startswith(".subckt ") and line.split()[1].lower() == name), None)
+    if start is None:
+        raise ModelError(f"the netlist defines no subcircuit {name}")
+    end = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise ModelError(f"subcircuit {name} has no .ends")
+    return lines[start:end + 1]
+
+
+def subcircuit_names(text):
+    return {line.split()[1].lower() for line in joined_lines(text) if line.lower().startswith(".subckt ")}
+
+
+def devices(text, name):
+    """The sg13_lv MOS devices of one subcircuit, with their drawn sizes."""
+    found = []
+    for line in subcircuit(text, name)[1:-1]:
+        words = line.split("$")[0].split()
+        if len(words) < 6 or not words[0].lower().startswith("x"):
+            continue
+        model = words[5].lower()
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in values or "l" not in values:
+            raise ModelError(f"{name}.{words[0]} has no w or l")
+        found.append(Device(words[0].lower(), model[-4:], spice_number(values["w"]),
+                            spice_number(values["l"]), spice_number(values.get("m", "1"))))
+    if not found:
+        raise ModelError(f"subcircuit {name} holds no sg13_lv device")
+    return found
+
+
+def port_capacitance(text, name, ports):
+    """Extracted capacitance on each port of a subcircuit, couplings counted to ground."""
+    totals = {port.lower(): 0.0 for port in ports}
+    for line in subcircuit(text, name)[1:-1]:
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c"):
+            continue
+        for net in (words[1].lower(), words[2].lower()):
+            if net in totals:
+                totals[net] += spice_number(words[3])
+    return totals
+
+
+# Kit mismatch
+
+def kit_coefficients(path):
+    """The kit's mismatch parameters, e.g. ('nmos', 'delvto') -> 0.0039 (V um)."""
+    coefficients = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.param\s+sg13g2_lv_(nmos|pmos)_(\w+)_mm\s*=\s*(\S+)", line, re.IGNORECASE)
+        if match:
+            coefficients[(match.group(1).lower(), match.group(2).lower())] = spice_number(match.group(3))
+    for kind in ("nmos", "pmos"):
+        for term in ("delvto", "factuo", "dw", "dl"):
+            if (kind, term) not in coefficients:
+                raise ModelError(f"{path} gives no {kind} {term} mismatch")
+    return coefficients
+
+
+def term_sigmas(device, coefficients):
+    """One sigma of each mismatch term, as the kit draws it with agauss.
+
+    Threshold (V) and mobility factor scale with 1/sqrt(m W L), W L in um^2; width and
+    length move by a fixed absolute amount (m).
+    """
+    area = device.multiplier * device.width * device.length * 1e12
+    return {"delvto": coefficients[(device.kind, "delvto")] / math.sqrt(area),
+            "factuo": coefficients[(device.kind, "factuo")] / math.sqrt(area),
+            "w": coefficients[(device.kind, "dw")],
+            "l": coefficients[(device.kind, "dl")]}
+
+
+def nominal_value(device, term):
+    return {"delvto": 0.0, "factuo": 1.0, "w": device.width, "l": device.length}[term]
+
+
+def instance(path, device):
+    return f"n.{path}.{device.name}.nsg13_lv_{device.kind}"
+
+
+# Statistics
+
+def taylor(nominal, plus, minus, sigmas, steps=None):
+    """Second-order mean and first-order variance of a figure from central differences.
+
+    plus[k] and minus[k] are the figure with term k moved by +steps[k] and -steps[k]; the steps
+    default to the sigmas. mean = f0 + 1/2 sum f''_k sigma_k^2, variance = sum (f'_k sigma_k)^2.
+    """
+    plus, minus, sigmas = (np.asarray(values, dtype=float) for values in (plus, minus, sigmas))
+    steps = sigmas if steps is None else np.asarray(steps, dtype=float)
+    if not (plus.shape == minus.shape == sigmas.shape == steps.shape) or plus.ndim != 1:
+        raise ModelError("plus, minus, sigmas and steps must be equal 1-D lists")
+    if np.any(steps <= 0):
+        raise ModelError("every step must be positive")
+    gradient = (plus - minus) / (2 * steps)
+    curvature = (plus - 2 * nominal + minus) / steps ** 2
+    mean = nominal + 0.5 * float(np.sum(curvature * sigmas ** 2))
+    variance = float(np.sum((gradient * sigmas) ** 2))
+    return mean, variance
+
+
+def failure_probability(mu_split, sigma_split, sigma_offset):
+    """Read failure of one bit and of the array, P = Phi(-mu / sqrt(sigma^2 + sigma_offset^2))."""
+    mu_split = np.asarray(mu_split, dtype=float)
+    spread = np.sqrt(np.asarray(sigma_split, dtype=float) ** 2 + sigma_offset ** 2)
+    if np.any(spread <= 0):
+        raise ModelError("the split and the offset have no spread")
+    bit = norm.cdf(-mu_split / spread)
+    array = -np.expm1(ARRAY_BITS * np.log1p(-bit))
+    return bit, array
+
+
+def time_at_failure(times, array_failure, target=TARGET_ARRAY_FAILURE):
+    """First time at which the array's failure probability falls to the target, or None."""
+    times = np.asarray(times, dtype=float)
+    logs = np.log10(np.maximum(np.asarray(array_failure, dtype=float), 1e-300))
+    below = np.nonzero(logs <= math.log10(target))[0]
+    if len(below) == 0:
+        return None
+    k = below[0]
+    if k == 0:
+        return float(times[0])
+    fraction = (logs[k - 1] - math.log10(target)) / (logs[k - 1] - logs[k])
+    return float(times[k - 1] + fraction * (times[k] - times[k - 1]))
+
+
+# ngspice
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+def run(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    stopped = [text for text in ("Timestep too small", "aborted", "could not be simulated",
+                                 "IC on non-existent node", "No matching instances", "no such vector",
+                                 "Unknown parameter", "simulation(s) aborted") if text in output]
+    if result.returncode != 0 or stopped:
+        reason = ", ".join(repr(text) for text in stopped) or f"exit {result.returncode}"
+        raise ModelError(f"ngspice failed on {name} ({reason}); see {folder / (name + '.log')}")
+    return figures(result.stdout)
+
+
+def includes(paths):
+    return "".join(f".include {path}\n" for path in paths)
+
+
+def expect(values, names, deck):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise ModelError(f"{deck} printed no " + ", ".join(missing))
+
+
+# Cases: one mismatch term of one device moved by plus or minus one sigma
+
+def cases(device_list, coefficients):
+    """(label, device, term, value, sigma) for every term and sign, in a fixed order."""
+    found = []
+    for device in device_list:
+        sigmas = term_sigmas(device, coefficients)
+        for term in TERMS:
+            for sign, label in ((1, "p"), (-1, "m")):
+                value = nominal_value(device, term) + sign * sigmas[term]
+                found.append((f"{device.name}_{term}_{label}", device, term, value, sigmas[term]))
+    return found
+
+
+def alter_lines(path, device, term, value):
+    return [f"alter {instance(path, device)} {term} = {value:.9g}"]
+
+
+def summarize(nominal, results, device_list, coefficients, terms=TERMS):
+    plus, minus, sigmas = [], [], []
+    for device in device_list:
+        device_sigmas = term_sigmas(device, coefficients)
+        for term in terms:
+            plus.append(results[f"{device.name}_{term}_p"])
+            minus.append(results[f"{device.name}_{term}_m"])
+            sigmas.append(device_sigmas[term])
+    return taylor(nominal, plus, minus, sigmas)
+
+
+# N-curves of the judged half: QB swept, Q holding 1
+
+def ncurve_deck(header, netlist, vdd, case_list):
+    lines = ["passram error model: read N-curves with one mismatch term moved",
+             includes([header, netlist]),
+             "Xcell BL BLB WL VDDA 0 bitcell",
+             "VDDA VDDA 0 {vdd}", "VWL WL 0 {vdd}", "VBL BL 0 {vdd}", "VBLB BLB 0 {vdd}",
+             "VQB SQB 0 0", "RQB SQB xcell.qb 1m",
+             ".control", "set num_threads=1", "option reltol=1e-4 abstol=1e-15"]
+    sweep = f"dc VQB -0.1 {vdd + 0.1:.4f} 1m"
+    for label, device, term, value, _ in [("nominal", None, None, None, None)] + case_list:
+        if device is not None:
+            lines += alter_lines("xcell", device, term, value)
+        lines += [sweep, "let iin = -i(vqb)", "let iread = -i(vblb)", f"wrdata ncurve_{label}.data iin iread",
+                  "destroy"]
+        if device is not None:
+            lines += alter_lines("xcell", device, term, nominal_value(device, term))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ncurve_figures(path):
+    try:
+        voltage, vectors = ncurve.read_wrdata(path)
+    except (OSError, ncurve.NcurveError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    if len(vectors) < 2:
+        raise ModelError(f"{path}: no read current beside the node current")
+    try:
+        curve = ncurve.extract(voltage, vectors[0])
+    except ncurve.NcurveError as error:
+        raise ModelError(f"{path}: {error}") from None
+    return {"svnm": curve.svnm, "wtv": curve.wtv, "spnm": curve.spnm,
+            "iread": ncurve.value_at(voltage, vectors[1], curve.a)}, curve, voltage, vectors[0]
+
+
+def cell_statistics(folder, case_list, device_list, coefficients):
+    try:
+        nominal, curve, voltage, current = ncurve_figures(folder / "ncurve_nominal.data")
+        shifted = {label: ncurve_figures(folder / f"ncurve_{label}.data")[0] for label, *_ in case_list}
+    except (OSError, ncurve.NcurveError) as error:
+        raise ModelError(str(error)) from None
+    statistics = {}
+    for figure in ("svnm", "wtv", "spnm", "iread"):
+        results = {label: values[figure] for label, values in shifted.items()}
+        mean, variance = summarize(nominal[figure], results, device_list, coefficients)
+        _, variance_vth = summarize(nominal[figure], results, device_list, coefficients, ("delvto",))
+        statistics[figure] = (nominal[figure], mean, math.sqrt(variance), math.sqrt(variance_vth))
+    return statistics, curve, voltage, current
+
+
+# Sense amplifier offset
+
+def sense_deck(header, netlist, vdd, case_list, count=12, bracket=0.1):
+    """Offset search for every case: a bisection of fixed count on the input split.
+
+    The split is held by DC sources on the bitlines behind the real read mux, which closes
+    when SAE rises, as in the sense bench. Ideal sources straight on SBL/SBLB would absorb the
+    kickback and roughly double the weight of the cross-coupled pair. SBL above SBLB by more
+    than the offset gives OUT high.
+    """
+    lines = ["passram error model: sense amplifier offset with one mismatch term moved",
+             includes([header, netlist]),
+             "VDD vdd 0 {vdd}", "VBL bl 0 {vdd}", "VBLB blb 0 {vdd}",
+             "XMUX0 bl blb sbl sblb vdd vdd rsel_n 0 vdd 0 colmux",
+             "XMUX1 vdd vdd sbl sblb vdd vdd vdd 0 vdd 0 colmux",
+             "XMUX2 vdd vdd sbl sblb vdd vdd vdd 0 vdd 0 colmux",
+             "XMUX3 vdd vdd sbl sblb vdd vdd vdd 0 vdd 0 colmux",
+             "XPCHS sbl sblb pch_n vdd precharge",
+             "VPCH pch_src 0 pwl(0 0 0.1n 0 0.15n {vdd})", "RPCH pch_src pch_n 1k",
+             "VSAE sae_src 0 pwl(0 0 0.6n 0 0.65n {vdd})", "RSAE sae_src sae 1k",
+             "VRSEL rsel_src 0 pwl(0 0 0.6n 0 0.65n {vdd})", "RRSEL rsel_src rsel_n 1k",
+             "XSA sbl sblb sae out outb vdd 0 sense_amp",
+             "XOL out outb q done vdd 0 output_latch", "CQ q 0 20f", "CDONE done 0 5f",
+             ".options method=gear reltol=1e-4",
+             ".control", "set num_threads=1", "save v(out) v(outb)"]
+
+    # vectors made before the first tran outlive each destroyed tran plot
+    lines += ["let lo = 0", "let hi = 0", "let dv = 0", "let side = 0", "let side_lo = 0", "let side_hi = 0",
+              "let level_p = 0", "let level_n = 0", "let k = 0", "let offset = 0"]
+    decide = ["alter vbl = $&level_p", "alter vblb = $&level_n", "tran 5p 1.2n",
+              "let side = v(out)[length(v(out)) - 1] - v(outb)[length(v(outb)) - 1]", "destroy"]
+    for label, device, term, value, _ in [("nominal", None, None, None, None)] + case_list:
+        if device is not None:
+            lines += alter_lines("xsa", device, term, value)
+        lines += [f"let lo = {-bracket}", f"let hi = {bracket}"]
+        for end, name in (("lo", "side_lo"), ("hi", "side_hi")):
+            lines += [f"let level_p = {vdd} + {end} * ({end} lt 0)", f"let level_n = {vdd} - {end} * ({end} gt 0)"]
+            lines += decide + [f"let {name} = side"]
+        lines += ["let k = 0", f"while k < {count}", "  let dv = (lo + hi) / 2",
+                  f"  let level_p = {vdd} + dv * (dv lt 0)", f"  let level_n = {vdd} - dv * (dv gt 0)"]
+        lines += ["  " + line for line in decide]
+        lines += ["  if side > 0", "    let hi = dv", "  else", "    let lo = dv", "  end", "  let k = k + 1", "end",
+                  "let offset = 1000 * (lo + hi) / 2",
+                  "if (side_lo < 0) and (side_hi > 0)",
+                  f'  echo "offset_{label} = $&offset"', "end"]
+        if device is not None:
+            lines += alter_lines("xsa", device, term, nominal_value(device, term))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def offset_statistics(values, case_list):
+    """Offset sigma (mV) from one-sided shifts: each term's offset change added in quadrature."""
+    names = ["offset_nominal"] + [f"offset_{label}" for label, *_ in case_list]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError("the offset search did not bracket for " + ", ".join(n[7:] for n in missing))
+    changes = np.array([values[f"offset_{label}"] - values["offset_nominal"] for label, *_ in case_list])
+    threshold = np.array([term == "delvto" for _, _, term, _, _ in case_list])
+    return values["offset_nominal"], math.sqrt(float(np.sum(changes ** 2))), \
+        math.sqrt(float(np.sum(changes[threshold] ** 2)))
+
+
+def one_sided(case_list):
+    return [case for case in case_list if case[0].endswith("_p")]
+
+
+# Access steps on the blocks
+
+def row_address(row, column=0):
+    return [(column >> 0) & 1, (column >> 1) & 1, (row >> 0) & 1, (row >> 1) & 1, (row >> 2) & 1, (row >> 3) & 1]
+
+
+def front_deck(header, netlist, slice_caps, clock_edge=3.0):
+    """CLK to WL15 and WL15 to SAE on control, decoders, row drivers, dummy row and replica.
+
+    WL15 carries the 16 access-gate pairs of its row, its wire estimate and the extracted
+    wiring of the four slices, and SAE, PCH_N, RSEL_N, WSEL and WPULSE carry the blocks of the
+    four bits that hang on them. The extraction is capacitance only, so WL15 is one node and
+    its far end, at the gates of bit 3, is the node that is measured.
+    """
+    address = row_address(READ_ROW)
+    lines = ["passram error model: clock to wordline and wordline to SAE",
+             includes([header, netlist]),
+             "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}"]
+
+    # pins, as the access stimulus drives them
+    lines.append(f"VCLK CLK_DRV 0 PWL(0 0 {clock_edge}n 0 {clock_edge + 0.05}n {{vdd}})")
+    pins = {"CE": "{vdd}", "WE": "0"}
+    pins.update({f"A{k}": "{vdd}" if bit else "0" for k, bit in enumerate(address)})
+    pins.update({f"D{k}": "0" for k in range(4)})
+    for pin, level in pins.items():
+        lines.append(f"V{pin} {pin}_DRV 0 PWL(0 0 1n 0 1.05n {level})")
+    for pin in ["CLK"] + list(pins):
+        lines += [f"R{pin} {pin}_DRV {pin} 200", f"C{pin} {pin} 0 10f"]
+
+    # control, decoders and the replica path, connected as in the macro
+    # DONE0 to DONE3 are held low: the sense-done gate only times the return of precharge, after SAE
+    lines.append("XCTL CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 RDONE RWL 0 0 0 0 AL0 AL1 AL2 AL3 AL4 AL5"
+                 " DL0 DL1 DL2 DL3 WLEN PCH_N SAE RDEN WREN WPULSE WLOFF VDD 0 control")
+    lines.append("XPRE AL2 AL3 AL4 AL5 WLEN PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 VDD 0 predecoder")
+    for row in range(16):
+        lines.append(f"XROW{row} PA{row % 4} PB{row // 4} WLOFF WL{row} VDD 0 row_driver")
+    lines.append("XCDEC AL0 AL1 RDEN WREN RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 WSEL0 WSEL1 WSEL2 WSEL3 VDD 0 column_decoder")
+    lines.append("XDUM WLEN RWL VDD 0 dummy_row")
+    lines.append("XREP RWL RBL RSBL RDONE PCH_N VDD VDDA 0 replica")
+
+    # wire estimates of the macro and array levels
+    lines += ["CRWL RWL 0 10f", "CWLOFF WLOFF 0 8f", "CRBL RBL 0 9f", "CRSBL RSBL 0 3f"]
+    for net in ["PCH_N", "SAE", "WPULSE"] + [f"RSEL_N{k}" for k in range(4)] + [f"WSEL{k}" for k in range(4)]:
+        lines.append(f"CW{net} {net} 0 6.38f")
+    for row in range(16):
+        lines.append(f"CWL{row} WL{row} 0 7.65f")
+
+    # the drawn slice's own wiring in each of the four bits
+    for net, port in (("WL15", "wl15"), ("SAE", "sae"), ("PCH_N", "pch_n"), ("RSEL_N0", "rsel_n"),
+                      ("WSEL0", "wsel"), ("WPULSE", "wpulse")):
+        lines.append(f"CSLICE_{net} {net} 0 {4 * slice_caps[port]:.6g}")
+
+    # loads of the four bits: cells of row 15, precharge, mux, sense amplifiers, write drivers
+    for bit in range(4):
+        for column in range(4):
+            lines.append(f"XC{bit}_{column} VDDA VDDA WL15 VDDA 0 bitcell")
+            lines.append(f"XPCH{bit}_{column} VDDA VDDA PCH_N VDD precharge")
+            lines.append(f"XMUX{bit}_{column} VDDA VDDA VDDA VDDA VDDA VDDA RSEL_N{column} WSEL{column} VDD 0 colmux")
+        lines.append(f"XSPCH{bit} VDDA VDDA PCH_N VDD precharge")
+        lines.append(f"XSA{bit} VDDA VDDA SAE OUT{bit} OUTB{bit} VDD 0 sense_amp")
+        lines.append(f"XWD{bit} VDDA VDDA DL{bit} WPULSE VDD 0 write_driver")
+    for bit in range(4):
+        for column in range(4):
+            lines.append(f".ic v(xc{bit}_{column}.q)={{vdd}} v(xc{bit}_{column}.qb)=0")
+    lines.append(".ic v(xctl.acc)=0 v(xctl.we_s)={vdd}")
+
+    lines += [".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
+              ".control", "set num_threads=1", "save v(clk) v(wl15) v(sae) v(rwl) v(xc3_3.q)",
+              f"tran 2p {clock_edge + 3}n",
+              "let half = v(clk)[length(v(clk)) - 1] / 2",
+              "let low = 0.2 * 2 * half", "let high = 0.8 * 2 * half",
+              "let t_clk = -1", "let t_wl = -1", "let t_sae = -1", "let sae_edge = -1", "let wl_edge = -1",
+              "meas tran t_clk when v(clk)=$&half rise=1",
+              "meas tran t_wl when v(wl15)=$&half rise=1",
+              "meas tran t_sae when v(sae)=$&half rise=1",
+              "meas tran sae_edge trig v(sae) val=$&low rise=1 targ v(sae) val=$&high rise=1",
+              "meas tran wl_edge trig v(wl15) val=$&low rise=1 targ v(wl15) val=$&high rise=1",
+              "let clk_wl_ns = (t_wl - t_clk) * 1e9", "let wl_sae_ns = (t_sae - t_wl) * 1e9",
+              "let sae_edge_ps = sae_edge * 1e12", "let wl_edge_ps = wl_edge * 1e12",
+              "if (t_clk > 0) and (t_wl > 0) and (t_sae > 0) and (sae_edge > 0) and (wl_edge > 0)",
+              '  echo "clk_wl_ns = $&clk_wl_ns"', '  echo "wl_sae_ns = $&wl_sae_ns"',
+              '  echo "sae_edge_ps = $&sae_edge_ps"', '  echo "wl_edge_ps = $&wl_edge_ps"', "end",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bit_state_lines(state_text):
+    """The checkerboard .ic lines of bit 0, moved from the macro to the lone bit XBIT."""
+    lines = []
+    for line in state_text.splitlines():
+        if line.startswith(".ic") and "xmac.xarr.xbit0." in line:
+            lines.append(line.replace("xmac.xarr.xbit0.", "xbit."))
+    if not lines:
+        raise ModelError("the macro state gives no .ic for bit 0")
+    return lines
+
+
+def edge(source, times_levels):
+    points = " ".join(f"{time} {level}" for time, level in times_levels)
+    return f"V{source} {source} 0 PWL({points})"
+
+
+def read_deck(header, netlist, vdd, state_lines, wl_sae_ns, wl_edge_ps, sae_edge_ps, split_window_ns=2.5):
+    """SAE to Q on one bit with its extracted slice, and the split at SBL/SBLB against time.
+
+    The first transient keeps the mux open and SAE low after WL15 rises, so that the split
+    grows as it would for a later SAE. The second reads row 15 (0, Q from 1) and then row 14
+    (1, Q from 0) with SAE at the time that the front end gives.
+    """
+    ramp = wl_edge_ps * 1e-3 / 0.6
+    sae_ramp = sae_edge_ps * 1e-3 / 0.6
+    wl_start = 1.2 - ramp / 2
+
+    lines = ["passram error model: SAE to Q and the read split on one bit",
+             includes([header, netlist, ROOT / "netlist" / "column.sp", ROOT / "netlist" / "bit.sp"]),
+             "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}",
+             "XBIT " + " ".join(f"WL{row}" for row in range(16))
+             + " PCH_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 0 0 0 0 SAE 0 0 Q DONE VDD VDDA 0 bit",
+             "CQ Q 0 20f"]
+    for row in range(14):
+        lines.append(f"VWL{row} WL{row} 0 0")
+    lines += ["RSEL1 RSEL_N1 VDD 1", "RSEL2 RSEL_N2 VDD 1", "RSEL3 RSEL_N3 VDD 1"]
+
+    # the first transient holds WL15 up and SAE low; timed=1 gives the two timed reads
+    lines.append(".param timed=0")
+    sae1 = 1.2 + wl_sae_ns
+    sae2 = 5.2 + wl_sae_ns
+    held = "+(1-timed)*20n"
+    lines.append(edge("WL15", [("0", "0"), (f"{wl_start:.4f}n", "0"), (f"{wl_start + ramp:.4f}n", "{vdd}"),
+                               (f"{{{sae1 + 0.3:.4f}n{held}}}", "{vdd}"),
+                               (f"{{{sae1 + 0.3 + ramp:.4f}n{held}}}", "0")]))
+    lines.append(edge("WL14", [("0", "0"), (f"{4 + wl_start:.4f}n", "0"), (f"{4 + wl_start + ramp:.4f}n", "{vdd}"),
+                               (f"{sae2 + 0.3:.4f}n", "{vdd}"), (f"{sae2 + 0.3 + ramp:.4f}n", "0")]))
+    lines.append(edge("PCH_N", [("0", "0"), ("0.9n", "0"), ("0.95n", "{vdd}"),
+                                (f"{{{sae1 + 0.6:.4f}n{held}}}", "{vdd}"), (f"{{{sae1 + 0.65:.4f}n{held}}}", "0"),
+                                ("{4.9n+(1-timed)*30n}", "0"), ("{4.95n+(1-timed)*30n}", "{vdd}"),
+                                (f"{{{sae2 + 0.6:.4f}n+(1-timed)*30n}}", "{vdd}"),
+                                (f"{{{sae2 + 0.65:.4f}n+(1-timed)*30n}}", "0")]))
+    sae_points = [("0", "0"), (f"{sae1 - sae_ramp / 2:.4f}n", "0"), (f"{sae1 + sae_ramp / 2:.4f}n", "{vdd*timed}"),
+                  ("4n", "{vdd*timed}"), ("4.05n", "0"), (f"{sae2 - sae_ramp / 2:.4f}n", "0"),
+                  (f"{sae2 + sae_ramp / 2:.4f}n", "{vdd*timed}")]
+    lines.append(edge("SAE", sae_points))
+    lines.append(edge("RSEL_N0", sae_points))
+    lines += state_lines
+    lines.append(f".ic v(xbit.xslice.xc{READ_ROW}_q)=0 v(xbit.xslice.xc{READ_ROW}_qb)={{vdd}}")
+    lines.append(f".ic v(xbit.xslice.xc{READ_ROW - 1}_q)={{vdd}} v(xbit.xslice.xc{READ_ROW - 1}_qb)=0")
+    lines.append(".ic v(q)={vdd} v(xbit.xol.qk)=0")
+
+    lines += [".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
+              ".control", "set num_threads=1", "save v(wl15) v(wl14) v(sae) v(q) v(xbit.sbl) v(xbit.sblb)",
+              # vectors made before the first tran outlive its destroyed plot
+              f"let half = {vdd / 2}", f"let low = {0.1 * vdd}", f"let high = {0.9 * vdd}",
+              "let t_wl = -1", "let t_sae0 = -1", "let t_q0 = -1", "let t_sae1 = -1", "let t_q1 = -1",
+              f"tran 2p {1.2 + split_window_ns + 0.1}n",
+              "meas tran t_wl when v(wl15)=$&half rise=1",
+              "let split = v(xbit.sblb) - v(xbit.sbl)",
+              "wrdata model_split.data split",
+              'echo "split_wl_s = $&t_wl"',
+              "destroy",
+              "alterparam timed=1", "reset",
+              "tran 2p 9n",
+              "meas tran t_sae0 when v(sae)=$&half rise=1",
+              "meas tran t_q0 when v(q)=$&low fall=1",
+              "meas tran t_sae1 when v(sae)=$&half rise=2",
+              "meas tran t_q1 when v(q)=$&high rise=1 from=5n",
+              "let sae_q0_ns = (t_q0 - t_sae0) * 1e9", "let sae_q1_ns = (t_q1 - t_sae1) * 1e9",
+              "if (t_sae0 > 0) and (t_q0 > 0) and (t_sae1 > 0) and (t_q1 > 0)",
+              '  echo "sae_q0_ns = $&sae_q0_ns"', '  echo "sae_q1_ns = $&sae_q1_ns"', "end",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_split(path, t_wl):
+    """The split at SBL/SBLB (V) against time from WL15 at 50% (s), from wrdata."""
+    try:
+        times, vectors = ncurve.read_wrdata(path)
+    except (OSError, ncurve.NcurveError) as error:
+        raise ModelError(str(error)) from None
+    split = vectors[0]
+    after = times >= t_wl
+    if np.count_nonzero(after) < 3:
+        raise ModelError(f"{path}: the split sweep ends before the wordline rises")
+    return times[after] - t_wl, split[after]
+
+
+# Whole-macro access run
+
+def expanded(path, cells, seen=()):
+    """A deck with its $ROOT includes inlined, less the files of cells that the netlist holds."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        target = ROOT / match.group(1)
+        if target.parent.name == "netlist" and target.stem.lower() in cells:
+            continue
+        if target in seen:
+            raise ModelError(f"{target} includes itself")
+        lines.append(expanded(target, cells, seen + (target,)))
+    return "\n".join(lines)
+
+
+def access_deck(header, netlist, cells):
+    """The access bench on the whole macro, with the three steps of each read printed too."""
+    text = expanded(ROOT / "benches" / "access.sp", cells)
+    title, _, body = text.partition("\n")
+    steps = []
+    for read, start in ((1, 13), (3, 29), (5, 45)):
+        stop = start + 8
+        steps += [f"let step_wl{read} = -1",
+                  f"meas tran step_wl{read} when v(xmac.wl15)=$&half rise=1 from={start}n to={stop}n",
+                  f"if (step_wl{read} gt 0) and (sae{read} gt 0) and (clk{read} gt 0) and (q{read} gt 0)",
+                  f"  let sim_clk_wl{read}_ns = (step_wl{read} - clk{read}) * 1e9",
+                  f"  let sim_wl_sae{read}_ns = (sae{read} - step_wl{read}) * 1e9",
+                  f"  let sim_sae_q{read}_ns = (q{read} - sae{read}) * 1e9",
+                  f'  echo "sim_clk_wl{read}_ns = $&sim_clk_wl{read}_ns"',
+                  f'  echo "sim_wl_sae{read}_ns = $&sim_wl_sae{read}_ns"',
+                  f'  echo "sim_sae_q{read}_ns = $&sim_sae_q{read}_ns"', "end"]
+    head, _, tail = body.rpartition(".endc")
+    if not tail:
+        raise ModelError("the access bench has no .control section")
+    return f"{title}\n{includes([header, netlist])}{head}" + "\n".join(steps) + f"\n.endc{tail}\n"
+
+
+# Outputs
+
+def write_table(path, header, columns):
+    table = np.column_stack(columns)
+    np.savetxt(path, table, fmt="%.6e", header=header)
+
+
+def main(argv=None):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    printed = {}
+    try:
+        coefficients = kit_coefficients(models / KIT_MISMATCH)
+        text = Path(netlist).read_text()
+        cell_devices = devices(text, "bitcell")
+        sense_devices = devices(text, "sense_amp")
+        cell_cases = cases(cell_devices, coefficients)
+        sense_cases = one_sided(cases(sense_devices, coefficients))
+
+        # cell margins and read current
+        run(ncurve_deck(header, netlist, vdd, cell_cases), folder, "model_ncurve")
+        cell, curve, voltage, current = cell_statistics(folder, cell_cases, cell_devices, coefficients)
+        for figure, (nominal, mean, sigma, sigma_vth) in cell.items():
+            printed[f"{figure}_nominal"] = nominal
+            printed[f"{figure}_mean"] = mean
+            printed[f"{figure}_sigma"] = sigma
+            printed[f"{figure}_sigma_vth"] = sigma_vth
+        write_table(folder / "model_ncurve.txt",
+                    f"read N-curve, QB swept: v (V), i (A); A = {curve.a:.6g} V, B = {curve.b:.6g} V, "
+                    f"C = {curve.c:.6g} V", [voltage, current])
+
+        # sense amplifier offset
+        values = run(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense")
+        offset_nominal, offset_sigma, offset_sigma_vth = offset_statistics(values, sense_cases)
+        printed["offset_nominal_mv"] = offset_nominal
+        printed["offset_sigma_mv"] = offset_sigma
+        printed["offset_sigma_vth_mv"] = offset_sigma_vth
+
+        # access steps on the blocks
+        slice_caps = port_capacitance(text, "slice", ("wl15", "sae", "pch_n", "rsel_n", "wsel", "wpulse"))
+        front = run(front_deck(header, netlist, slice_caps), folder, "model_front")
+        expect(front, ("clk_wl_ns", "wl_sae_ns", "sae_edge_ps", "wl_edge_ps"), "model_front")
+        state = bit_state_lines((ROOT / "benches" / "stimulus" / "macro_state.sp").read_text())
+        read = run(read_deck(header, netlist, vdd, state, front["wl_sae_ns"], front["wl_edge_ps"], front["sae_edge_ps"]),
+                   folder, "model_read")
+        expect(read, ("split_wl_s", "sae_q0_ns", "sae_q1_ns"), "model_read")
+        sae_q_ns = max(read["sae_q0_ns"], read["sae_q1_ns"])
+        access_ns = front["clk_wl_ns"] + front["wl_sae_ns"] + sae_q_ns
+        printed.update({"clk_wl_ns": front["clk_wl_ns"], "wl_sae_ns": front["wl_sae_ns"],
+                        "sae_q_ns": sae_q_ns, "access_ns": access_ns})
+
+        # read failure against SAE time
+        # mu_split(t) is the swept split of the nominal cell on the extracted bit; the split
+        # grows with the cell current, so its sigma is mu_split times sigma/mean of iread
+        since_wl, mu_split = read_split(folder / "model_split.data", read["split_wl_s"])
+        relative = cell["iread"][2] / cell["iread"][1]
+        bit, array = failure_probability(mu_split, relative * np.abs(mu_split), offset_sigma * 1e-3)
+        write_table(folder / "model_pfail.txt", "t from WL15 at 50% (s), P_bit, P_array",
+                    [since_wl, bit, array])
+        at_sae = front["wl_sae_ns"] * 1e-9
+        printed["pfail_bit_at_sae"] = float(np.interp(at_sae, since_wl, bit))
+        printed["pfail_array_at_sae"] = float(np.interp(at_sae, since_wl, array))
+        printed["split_at_sae_mv"] = float(np.interp(at_sae, since_wl, mu_split)) * 1e3
+        reached = time_at_failure(since_wl, array)
+        if reached is None:
+            print("model: the array's failure probability stays above 1e-9 over the split sweep", file=sys.stderr)
+        else:
+            printed["sae_time_1e9_ns"] = reached * 1e9
+
+        # whole-macro access on the extracted slice
+        sim = run(access_deck(header, netlist, subcircuit_names(text)), folder, "model_access")
+        expect(sim, ("access_ns",), "model_access")
+        printed["access_sim_ns"] = sim["access_ns"]
+        printed.update({name: value for name, value in sim.items() if name.startswith("sim_")})
+        printed["access_error_pct"] = 100 * abs(access_ns / sim["access_ns"] - 1)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

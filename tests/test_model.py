@@ -1,0 +1,190 @@
+"""Tests of the error model's arithmetic, parsing and failure curve (no simulation)."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from passram import model
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+KIT = {("nmos", "delvto"): 0.0039, ("nmos", "factuo"): 0.005, ("nmos", "dw"): 4e-9, ("nmos", "dl"): 2e-9,
+       ("pmos", "delvto"): 0.0022, ("pmos", "factuo"): 0.0033, ("pmos", "dw"): 4e-9, ("pmos", "dl"): 2e-9}
+
+
+def quadratic(x, nominal=0.5, gradient=(0.3, -2.0, 0.7), curvature=(4.0, 1.0, -6.0)):
+    x = np.asarray(x, dtype=float)
+    return nominal + float(np.dot(gradient, x)) + 0.5 * float(np.dot(curvature, x ** 2))
+
+
+def differences(function, steps):
+    plus, minus = [], []
+    for k, step in enumerate(steps):
+        shift = np.zeros(len(steps))
+        shift[k] = step
+        plus.append(function(shift))
+        minus.append(function(-shift))
+    return plus, minus
+
+
+# Taylor mean and variance
+
+def test_taylor_is_exact_for_a_quadratic():
+    sigmas = [0.01, 0.02, 0.005]
+    plus, minus = differences(quadratic, sigmas)
+    mean, variance = model.taylor(quadratic([0, 0, 0]), plus, minus, sigmas)
+    # 0.5 + (4 * 1e-4 + 1 * 4e-4 - 6 * 2.5e-5) / 2 = 0.500325
+    assert mean == pytest.approx(0.500325, rel=1e-12)
+    # (0.3 * 0.01)^2 + (2.0 * 0.02)^2 + (0.7 * 0.005)^2 = 1.62125e-3
+    assert variance == pytest.approx(1.62125e-3, rel=1e-12)
+
+
+def test_taylor_scales_steps_that_differ_from_sigma():
+    sigmas = [0.01, 0.02, 0.005]
+    steps = [0.03, 0.01, 0.02]
+    plus, minus = differences(quadratic, steps)
+    mean, variance = model.taylor(quadratic([0, 0, 0]), plus, minus, sigmas, steps)
+    assert mean == pytest.approx(0.500325, rel=1e-12)
+    assert variance == pytest.approx(1.62125e-3, rel=1e-12)
+
+
+def test_taylor_catches_a_sign_or_a_factor_of_two():
+    # f = x only: variance sigma^2 and no shift of the mean, whichever way x is swept
+    mean, variance = model.taylor(1.0, [1.1], [0.9], [0.1])
+    assert mean == pytest.approx(1.0, abs=1e-12)
+    assert variance == pytest.approx(0.01, rel=1e-9)
+    # f = x^2: mean sigma^2, variance 0
+    mean, variance = model.taylor(0.0, [0.01], [0.01], [0.1])
+    assert mean == pytest.approx(0.01, rel=1e-9)
+    assert variance == pytest.approx(0.0, abs=1e-15)
+
+
+def test_taylor_refuses_lists_of_unequal_length():
+    with pytest.raises(model.ModelError):
+        model.taylor(0.0, [1.0, 2.0], [1.0], [0.1, 0.1])
+    with pytest.raises(model.ModelError):
+        model.taylor(0.0, [1.0], [1.0], [0.0])
+
+
+# Kit mismatch and device lists
+
+def test_kit_coefficients_are_read_from_the_kit_file(tmp_path):
+    text = "".join(f".param sg13g2_lv_{kind}_{term}_mm  = {value}\n" for (kind, term), value in KIT.items())
+    path = tmp_path / "mismatch.lib"
+    path.write_text("* ngspice mismatch parameters\n" + text)
+    assert model.kit_coefficients(path) == pytest.approx(KIT)
+    path.write_text("* ngspice mismatch parameters\n" + text.replace("dl_mm", "xx_mm"))
+    with pytest.raises(model.ModelError, match="dl"):
+        model.kit_coefficients(path)
+
+
+def test_term_sigmas_follow_the_kit():
+    pull_down = model.Device("xpdl", "nmos", 0.45e-6, 0.13e-6)
+    sigmas = model.term_sigmas(pull_down, KIT)
+    # 3.9 mV um / sqrt(0.45 um * 0.13 um) = 16.12 mV, 0.005 / 0.2419 = 2.067 %
+    assert sigmas["delvto"] == pytest.approx(16.12e-3, rel=1e-3)
+    assert sigmas["factuo"] == pytest.approx(20.67e-3, rel=1e-3)
+    assert sigmas["w"] == 4e-9
+    assert sigmas["l"] == 2e-9
+
+
+def test_devices_of_the_sense_amplifier_and_of_the_planted_fault():
+    text = (ROOT / "netlist" / "sense_amp.sp").read_text()
+    found = {device.name: device for device in model.devices(text, "sense_amp")}
+    assert len(found) == 11
+    assert found["xinl"].width == pytest.approx(4e-6)
+    assert found["xinl"].length == pytest.approx(0.18e-6)
+    assert model.term_sigmas(found["xinl"], KIT)["delvto"] == pytest.approx(3.9e-3 / math.sqrt(0.72), rel=1e-6)
+    small = text.replace("w=4.00u l=0.18u", "w=0.15u l=0.13u")
+    pair = model.devices(small, "sense_amp")[1]
+    assert model.term_sigmas(pair, KIT)["delvto"] == pytest.approx(27.93e-3, rel=1e-3)
+
+
+def test_either_order_of_devices_gives_the_same_statistics():
+    devices = [model.Device("xpgl", "nmos", 0.15e-6, 0.13e-6), model.Device("xpul", "pmos", 0.15e-6, 0.13e-6),
+               model.Device("xpdl", "nmos", 0.45e-6, 0.13e-6)]
+    weights = {"xpgl": (-1.5, 3.0), "xpul": (0.4, -1.0), "xpdl": (2.0, 0.5)}
+
+    def results(device_list):
+        values = {}
+        for label, device, term, value, sigma in model.cases(device_list, KIT):
+            shift = value - model.nominal_value(device, term)
+            slope, bend = weights[device.name]
+            values[label] = 0.2 + slope * shift / sigma * 1e-3 + bend * (shift / sigma) ** 2 * 1e-4
+        return values
+
+    forward = model.summarize(0.2, results(devices), devices, KIT)
+    backward = model.summarize(0.2, results(devices[::-1]), devices[::-1], KIT)
+    assert forward == pytest.approx(backward, rel=1e-12)
+    # four terms a device, each at 1 sigma: mean 0.2 + 4 * sum(bend) * 1e-4, variance 4 * sum(slope^2) * 1e-6
+    assert forward[0] == pytest.approx(0.2 + 4 * 2.5e-4, rel=1e-9)
+    assert forward[1] == pytest.approx(4 * (2.25 + 0.16 + 4.0) * 1e-6, rel=1e-9)
+
+
+def test_offset_sigma_adds_changes_in_quadrature():
+    device = model.Device("xinl", "nmos", 4e-6, 0.18e-6)
+    case_list = model.one_sided(model.cases([device], KIT))
+    assert [label for label, *_ in case_list] == ["xinl_delvto_p", "xinl_factuo_p", "xinl_w_p", "xinl_l_p"]
+    values = {"offset_nominal": -1.0, "offset_xinl_delvto_p": 2.0, "offset_xinl_factuo_p": -5.0,
+              "offset_xinl_w_p": -1.0, "offset_xinl_l_p": -1.0}
+    nominal, sigma, sigma_vth = model.offset_statistics(values, case_list)
+    assert nominal == -1.0
+    assert sigma == pytest.approx(5.0)
+    assert sigma_vth == pytest.approx(3.0)
+    del values["offset_xinl_w_p"]
+    with pytest.raises(model.ModelError, match="xinl_w_p"):
+        model.offset_statistics(values, case_list)
+
+
+# Sweep files
+
+def test_a_good_sweep_gives_its_known_figures():
+    figures, curve, voltage, current = model.ncurve_figures(CASES / "model_ncurve_good.data")
+    assert figures["svnm"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["wtv"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["iread"] == pytest.approx(40e-6, rel=1e-9)
+    assert figures["spnm"] > 0
+    assert (curve.a, curve.b, curve.c) == pytest.approx((0.1, 0.4, 1.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["model_ncurve_truncated.data", "model_ncurve_garbled.data", "model_missing.data"])
+def test_a_missing_or_broken_sweep_fails_clearly(name):
+    with pytest.raises(model.ModelError, match=name):
+        model.ncurve_figures(CASES / name)
+
+
+def test_missing_case_sweeps_fail_the_statistics(tmp_path):
+    (tmp_path / "ncurve_nominal.data").write_text((CASES / "model_ncurve_good.data").read_text())
+    devices = [model.Device("xpgl", "nmos", 0.15e-6, 0.13e-6)]
+    with pytest.raises(model.ModelError, match="ncurve_xpgl_delvto_p.data"):
+        model.cell_statistics(tmp_path, model.cases(devices, KIT), devices, KIT)
+
+
+# Failure probability
+
+def test_phi_of_known_values():
+    bit, _ = model.failure_probability([0.0, 0.1, 0.3], [0.0, 0.0, 0.0], 0.1)
+    assert bit == pytest.approx([0.5, 0.158655254, 1.349898e-3], rel=1e-6)
+
+
+def test_failure_curve_for_a_known_split():
+    times = np.linspace(0, 1e-9, 11)
+    mu = 0.5 * times / 1e-9
+    sigma = 0.05 * times / 1e-9
+    bit, array = model.failure_probability(mu, sigma, 0.01)
+    expected = norm.cdf(-mu / np.sqrt(sigma ** 2 + 0.01 ** 2))
+    assert bit == pytest.approx(expected, rel=1e-12)
+    assert bit[0] == pytest.approx(0.5)
+    assert array[0] == pytest.approx(1 - 0.5 ** 256)
+    # at 1 ns: z = 0.5 / sqrt(0.05^2 + 0.01^2) = 9.806, far below what 1 - P rounds to
+    assert bit[-1] == pytest.approx(norm.cdf(-9.8058068), rel=1e-6)
+    assert array[-1] == pytest.approx(256 * bit[-1], rel=1e-9)
+    assert np.all(np.diff(array) <= 0)
+
+
+def test_time_at_the_array_target():
+    times = np.array([0.0, 1.0, 2.0])
+    assert model.time_at_failure(times, np.array([1e-3, 1e-7, 1e-11])) == pytest.approx(1.5)
+    assert model.time_at_failure(times, np.array([1e-3, 1e-5, 1e-7])) is None
