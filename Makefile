@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all macro macro16 generated check-generated test pytest signoff setup clean layout slice-plot crossings
+.PHONY: all macro macro16 inputs generated check-generated test pytest signoff setup clean layout slice-plot crossings
 
 all: macro
 
@@ -36,6 +36,14 @@ signoff:
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# outside CI: setup and hold of the inputs and a 1 ns clock low time at every corner, for the datasheet
+inputs: generated layout
+	@for corner in tt ss ff sf fs; do \
+		$(SIGNOFF) sim benches/inputs.toml inputs shortlow --corner $$corner --out build/inputs_$$corner \
+			> build/inputs_$$corner.log 2>&1 & \
+	done; wait
+	@grep -h "^row\|did not bracket" build/inputs_*.log
 
 # outside CI: each block's shortest bench at the crossings of the ranges, two runs at a time
 crossings: layout

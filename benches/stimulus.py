@@ -63,6 +63,7 @@ STIMULI = {
     "short": ("short", Timing()),
     "access": ("access", Timing()),
     "access_short_high": ("access", Timing(high_ns=0.5)),
+    "access_short_low": ("access", Timing(high_ns=7.0)),
     "alternating": ("alternating", Timing()),
 }
 
