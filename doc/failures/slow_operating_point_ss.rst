@@ -31,10 +31,18 @@ Fix
   commit 2660367, so its cap is 40 minutes too. No solver setting was
   changed.
 
-  Seen and not adopted yet: with ``gminsteps=0`` (source stepping at once)
-  the operating point of the access deck at ss took 86 CPU s instead of
-  448. It has not been run at every corner, so the benches keep the
-  settings under which the macro was run. A run at reltol 1e-3 in place of
+  Seen and not adopted at first: with ``gminsteps=0`` (source stepping at
+  once) the operating point of the access deck at ss took 86 CPU s instead
+  of 448. The access-sequence benches later started from the idle state,
+  whose operating point converges without stepping.
+
+  The macro and power benches kept the old start and, on the extracted
+  slice, their operating point at ss took about 13 minutes in the CI run of
+  commit 881dfc1. A 0.2 ns run of the macro deck at ss, run beside other
+  jobs, took 422 CPU s with the WE latch set as in the idle state, 265 CPU s
+  with ``gminsteps=0`` alone, and 95 CPU s with both. Both benches now
+  start that way (commit 8c2d6c9); the whole macro run at ss then took 71.4
+  CPU minutes with 0 wrong bits in 512 (``signoff sim`` of that commit). A run at reltol 1e-3 in place of
   1e-4 at sf gave an access time of 1.378 ns against 1.339 ns at 1e-4 in
   the CI run of commit 2660367, so the access-sequence benches keep
   reltol 1e-4.
