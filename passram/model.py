@@ -18,6 +18,9 @@ TERMS = ("delvto", "factuo", "w", "l")
 ARRAY_BITS = 256
 TARGET_ARRAY_FAILURE = 1e-9
 READ_ROW = 15
+FRONT_WAVES = "model_front.data"
+FRONT_EDGES = (0.8, 4.8)
+REPLAYED = ("wl15", "pch_n", "rsel_n0")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -377,27 +380,36 @@ def row_address(row, column=0):
     return [(column >> 0) & 1, (column >> 1) & 1, (row >> 0) & 1, (row >> 1) & 1, (row >> 2) & 1, (row >> 3) & 1]
 
 
-def front_deck(header, netlist, slice_caps, clock_edge=3.0):
+def front_deck(header, netlist, slice_caps, clock_edges=FRONT_EDGES):
     """CLK to WL15 and WL15 to SAE on control, decoders, row drivers, dummy row and replica.
 
     WL15 carries the 16 access-gate pairs of its row, its wire estimate and the extracted
     wiring of the four slices, and SAE, PCH_N, RSEL_N, WSEL and WPULSE carry the blocks of the
     four bits that hang on them. The extraction is capacitance only, so WL15 is one node and
     its far end, at the gates of bit 3, is the node that is measured.
+
+    Row 15 is written and then read, as in the access bench, and the read is measured. The
+    write leaves the inner nodes of the control block's gate stacks where a cycle leaves
+    them. From the operating point alone the inner nodes of the RDEN stack start below
+    ground, RDEN rises late and RSEL_N0 falls only to 0.5 V at tt, against 0.2 V in the macro.
     """
+    first, clock_edge = clock_edges
     address = row_address(READ_ROW)
     lines = ["passram error model: clock to wordline and wordline to SAE",
              includes([header, netlist]),
              "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}"]
 
     # pins, as the access stimulus drives them
-    lines.append(f"VCLK CLK_DRV 0 PWL(0 0 {clock_edge}n 0 {clock_edge + 0.05}n {{vdd}})")
-    pins = {"CE": "{vdd}", "WE": "0"}
+    fall = (first + clock_edge) / 2
+    lines.append(f"VCLK CLK_DRV 0 PWL(0 0 {first}n 0 {first + 0.05}n {{vdd}} {fall}n {{vdd}} {fall + 0.05}n 0"
+                 f" {clock_edge}n 0 {clock_edge + 0.05}n {{vdd}})")
+    pins = {"CE": "{vdd}"}
     pins.update({f"A{k}": "{vdd}" if bit else "0" for k, bit in enumerate(address)})
     pins.update({f"D{k}": "0" for k in range(4)})
     for pin, level in pins.items():
-        lines.append(f"V{pin} {pin}_DRV 0 PWL(0 0 1n 0 1.05n {level})")
-    for pin in ["CLK"] + list(pins):
+        lines.append(f"V{pin} {pin}_DRV 0 PWL(0 0 0.3n 0 0.35n {level})")
+    lines.append(f"VWE WE_DRV 0 PWL(0 0 0.3n 0 0.35n {{vdd}} {fall + 0.5}n {{vdd}} {fall + 0.55}n 0)")
+    for pin in ["CLK", "WE"] + list(pins):
         lines += [f"R{pin} {pin}_DRV {pin} 200", f"C{pin} {pin} 0 10f"]
 
     # control, decoders and the replica path, connected as in the macro
@@ -438,16 +450,17 @@ def front_deck(header, netlist, slice_caps, clock_edge=3.0):
     lines.append(".ic v(xctl.acc)=0 v(xctl.we_s)={vdd}")
 
     lines += [".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
-              ".control", "set num_threads=1", "save v(clk) v(wl15) v(sae) v(rwl) v(xc3_3.q)",
-              f"tran 2p {clock_edge + 3}n",
+              ".control", "set num_threads=1", "save v(clk) v(wl15) v(sae) v(rwl) v(xc3_3.q) v(pch_n) v(rsel_n0)",
+              f"tran 2p {clock_edge + 2}n",
+              f"wrdata {FRONT_WAVES} " + " ".join(f"v({net})" for net in REPLAYED + ("sae",)),
               "let half = v(clk)[length(v(clk)) - 1] / 2",
               "let low = 0.2 * 2 * half", "let high = 0.8 * 2 * half",
               "let t_clk = -1", "let t_wl = -1", "let t_sae = -1", "let sae_edge = -1", "let wl_edge = -1",
-              "meas tran t_clk when v(clk)=$&half rise=1",
-              "meas tran t_wl when v(wl15)=$&half rise=1",
-              "meas tran t_sae when v(sae)=$&half rise=1",
-              "meas tran sae_edge trig v(sae) val=$&low rise=1 targ v(sae) val=$&high rise=1",
-              "meas tran wl_edge trig v(wl15) val=$&low rise=1 targ v(wl15) val=$&high rise=1",
+              f"meas tran t_clk when v(clk)=$&half rise=1 from={clock_edge - 0.5}n",
+              f"meas tran t_wl when v(wl15)=$&half rise=1 from={clock_edge}n",
+              f"meas tran t_sae when v(sae)=$&half rise=1 from={clock_edge}n",
+              f"meas tran sae_edge trig v(sae) val=$&low td={clock_edge}n rise=1 targ v(sae) val=$&high td={clock_edge}n rise=1",
+              f"meas tran wl_edge trig v(wl15) val=$&low td={clock_edge}n rise=1 targ v(wl15) val=$&high td={clock_edge}n rise=1",
               "let clk_wl_ns = (t_wl - t_clk) * 1e9", "let wl_sae_ns = (t_sae - t_wl) * 1e9",
               "let sae_edge_ps = sae_edge * 1e12", "let wl_edge_ps = wl_edge * 1e12",
               "if (t_clk > 0) and (t_wl > 0) and (t_sae > 0) and (sae_edge > 0) and (wl_edge > 0)",
@@ -473,19 +486,8 @@ def edge(source, times_levels):
     return f"V{source} {source} 0 PWL({points})"
 
 
-def read_deck(header, netlist, vdd, state_lines, wl_sae_ns, wl_edge_ps, sae_edge_ps, split_window_ns=2.5):
-    """SAE to Q on one bit with its extracted slice, and the split at SBL/SBLB against time.
-
-    The first transient keeps the mux open and SAE low after WL15 rises, so that the split
-    grows as it would for a later SAE. The second reads row 15 (0, Q from 1) and then row 14
-    (1, Q from 0) with SAE at the time that the front end gives.
-    """
-    ramp = wl_edge_ps * 1e-3 / 0.6
-    sae_ramp = sae_edge_ps * 1e-3 / 0.6
-    wl_start = 1.2 - ramp / 2
-
-    lines = ["passram error model: SAE to Q and the read split on one bit",
-             includes([header, netlist, ROOT / "netlist" / "column.sp", ROOT / "netlist" / "bit.sp"]),
+def bit_lines(header, netlist, title):
+    lines = [title, includes([header, netlist, ROOT / "netlist" / "column.sp", ROOT / "netlist" / "bit.sp"]),
              "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}",
              "XBIT " + " ".join(f"WL{row}" for row in range(16))
              + " PCH_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 0 0 0 0 SAE 0 0 Q DONE VDD VDDA 0 bit",
@@ -493,44 +495,47 @@ def read_deck(header, netlist, vdd, state_lines, wl_sae_ns, wl_edge_ps, sae_edge
     for row in range(14):
         lines.append(f"VWL{row} WL{row} 0 0")
     lines += ["RSEL1 RSEL_N1 VDD 1", "RSEL2 RSEL_N2 VDD 1", "RSEL3 RSEL_N3 VDD 1"]
+    return lines
 
-    # the first transient holds WL15 up and SAE low; timed=1 gives the two timed reads
-    lines.append(".param timed=0")
+
+def read_state_lines(state_lines):
+    return state_lines + [f".ic v(xbit.xslice.xc{READ_ROW}_q)=0 v(xbit.xslice.xc{READ_ROW}_qb)={{vdd}}",
+                          f".ic v(xbit.xslice.xc{READ_ROW - 1}_q)={{vdd}} v(xbit.xslice.xc{READ_ROW - 1}_qb)=0",
+                          ".ic v(q)={vdd} v(xbit.xol.qk)=0"]
+
+
+def read_deck(header, netlist, vdd, state_lines, wl_sae_ns, wl_edge_ps, sae_edge_ps):
+    """SAE to Q on one bit with its extracted slice.
+
+    Row 15 is read (0, Q from 1) and then row 14 (1, Q from 0), with SAE at the time that
+    the front end gives and the mux closing as SAE rises.
+    """
+    ramp = wl_edge_ps * 1e-3 / 0.6
+    sae_ramp = sae_edge_ps * 1e-3 / 0.6
+    wl_start = 1.2 - ramp / 2
     sae1 = 1.2 + wl_sae_ns
     sae2 = 5.2 + wl_sae_ns
-    held = "+(1-timed)*20n"
+
+    lines = bit_lines(header, netlist, "passram error model: SAE to Q on one bit")
     lines.append(edge("WL15", [("0", "0"), (f"{wl_start:.4f}n", "0"), (f"{wl_start + ramp:.4f}n", "{vdd}"),
-                               (f"{{{sae1 + 0.3:.4f}n{held}}}", "{vdd}"),
-                               (f"{{{sae1 + 0.3 + ramp:.4f}n{held}}}", "0")]))
+                               (f"{sae1 + 0.3:.4f}n", "{vdd}"), (f"{sae1 + 0.3 + ramp:.4f}n", "0")]))
     lines.append(edge("WL14", [("0", "0"), (f"{4 + wl_start:.4f}n", "0"), (f"{4 + wl_start + ramp:.4f}n", "{vdd}"),
                                (f"{sae2 + 0.3:.4f}n", "{vdd}"), (f"{sae2 + 0.3 + ramp:.4f}n", "0")]))
     lines.append(edge("PCH_N", [("0", "0"), ("0.9n", "0"), ("0.95n", "{vdd}"),
-                                (f"{{{sae1 + 0.6:.4f}n{held}}}", "{vdd}"), (f"{{{sae1 + 0.65:.4f}n{held}}}", "0"),
-                                ("{4.9n+(1-timed)*30n}", "0"), ("{4.95n+(1-timed)*30n}", "{vdd}"),
-                                (f"{{{sae2 + 0.6:.4f}n+(1-timed)*30n}}", "{vdd}"),
-                                (f"{{{sae2 + 0.65:.4f}n+(1-timed)*30n}}", "0")]))
-    sae_points = [("0", "0"), (f"{sae1 - sae_ramp / 2:.4f}n", "0"), (f"{sae1 + sae_ramp / 2:.4f}n", "{vdd*timed}"),
-                  ("4n", "{vdd*timed}"), ("4.05n", "0"), (f"{sae2 - sae_ramp / 2:.4f}n", "0"),
-                  (f"{sae2 + sae_ramp / 2:.4f}n", "{vdd*timed}")]
+                                (f"{sae1 + 0.6:.4f}n", "{vdd}"), (f"{sae1 + 0.65:.4f}n", "0"),
+                                ("4.9n", "0"), ("4.95n", "{vdd}"),
+                                (f"{sae2 + 0.6:.4f}n", "{vdd}"), (f"{sae2 + 0.65:.4f}n", "0")]))
+    sae_points = [("0", "0"), (f"{sae1 - sae_ramp / 2:.4f}n", "0"), (f"{sae1 + sae_ramp / 2:.4f}n", "{vdd}"),
+                  ("4n", "{vdd}"), ("4.05n", "0"), (f"{sae2 - sae_ramp / 2:.4f}n", "0"),
+                  (f"{sae2 + sae_ramp / 2:.4f}n", "{vdd}")]
     lines.append(edge("SAE", sae_points))
     lines.append(edge("RSEL_N0", sae_points))
-    lines += state_lines
-    lines.append(f".ic v(xbit.xslice.xc{READ_ROW}_q)=0 v(xbit.xslice.xc{READ_ROW}_qb)={{vdd}}")
-    lines.append(f".ic v(xbit.xslice.xc{READ_ROW - 1}_q)={{vdd}} v(xbit.xslice.xc{READ_ROW - 1}_qb)=0")
-    lines.append(".ic v(q)={vdd} v(xbit.xol.qk)=0")
+    lines += read_state_lines(state_lines)
 
     lines += [".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
-              ".control", "set num_threads=1", "save v(wl15) v(wl14) v(sae) v(q) v(xbit.sbl) v(xbit.sblb)",
-              # vectors made before the first tran outlive its destroyed plot
+              ".control", "set num_threads=1", "save v(sae) v(q)",
               f"let half = {vdd / 2}", f"let low = {0.1 * vdd}", f"let high = {0.9 * vdd}",
-              "let t_wl = -1", "let t_sae0 = -1", "let t_q0 = -1", "let t_sae1 = -1", "let t_q1 = -1",
-              f"tran 2p {1.2 + split_window_ns + 0.1}n",
-              "meas tran t_wl when v(wl15)=$&half rise=1",
-              "let split = v(xbit.sblb) - v(xbit.sbl)",
-              "wrdata model_split.data split",
-              'echo "split_wl_s = $&t_wl"',
-              "destroy",
-              "alterparam timed=1", "reset",
+              "let t_sae0 = -1", "let t_q0 = -1", "let t_sae1 = -1", "let t_q1 = -1",
               "tran 2p 9n",
               "meas tran t_sae0 when v(sae)=$&half rise=1",
               "meas tran t_q0 when v(q)=$&low fall=1",
@@ -539,6 +544,107 @@ def read_deck(header, netlist, vdd, state_lines, wl_sae_ns, wl_edge_ps, sae_edge
               "let sae_q0_ns = (t_q0 - t_sae0) * 1e9", "let sae_q1_ns = (t_q1 - t_sae1) * 1e9",
               "if (t_sae0 > 0) and (t_q0 > 0) and (t_sae1 > 0) and (t_q1 > 0)",
               '  echo "sae_q0_ns = $&sae_q0_ns"', '  echo "sae_q1_ns = $&sae_q1_ns"', "end",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Read split on the front end's edges
+
+def crossing(times, values, level, rising=True, after=None):
+    """First time after `after` at which values pass the level in the given direction, or None."""
+    times = np.asarray(times, dtype=float)
+    above = np.asarray(values, dtype=float) - level
+    for k in range(1, len(times)):
+        if after is not None and times[k] < after:
+            continue
+        if (rising and above[k - 1] < 0 <= above[k]) or (not rising and above[k - 1] > 0 >= above[k]):
+            if above[k] == above[k - 1]:
+                return float(times[k])
+            return float(times[k - 1] + above[k - 1] / (above[k - 1] - above[k]) * (times[k] - times[k - 1]))
+    return None
+
+
+def front_waves(path, vdd, after=FRONT_EDGES[1] * 1e-9):
+    """WL15, PCH_N and RSEL_N0 of the front end, and the times of WL15 and SAE at 50% (s)
+    in the read that starts at the clock edge `after`."""
+    try:
+        times, vectors = ncurve.read_wrdata(path)
+    except (OSError, ncurve.NcurveError) as error:
+        raise ModelError(str(error)) from None
+    if len(vectors) != len(REPLAYED) + 1:
+        raise ModelError(f"{path}: {len(vectors)} vectors where WL15, PCH_N, RSEL_N0 and SAE were written")
+    t_wl = crossing(times, vectors[0], vdd / 2, after=after)
+    if t_wl is None:
+        raise ModelError(f"{path}: WL15 does not rise after {after * 1e9:.4g} ns")
+    t_sae = crossing(times, vectors[-1], vdd / 2, after=t_wl)
+    if t_sae is None:
+        raise ModelError(f"{path}: SAE never rises after WL15")
+    return times, dict(zip(REPLAYED, vectors)), t_wl, t_sae
+
+
+def thinned(times, levels, tolerance):
+    """Indices of the samples that keep every dropped sample within the tolerance of its chord."""
+    kept = [0]
+    while kept[-1] < len(times) - 1:
+        start = kept[-1]
+        end = start + 1
+        while end + 1 < len(times):
+            span = slice(start + 1, end + 1)
+            chord = np.interp(times[span], [times[start], times[end + 1]], [levels[start], levels[end + 1]])
+            if np.max(np.abs(chord - levels[span])) > tolerance:
+                break
+            end += 1
+        kept.append(end)
+    return kept
+
+
+def replay(times, values, t_from, t_to, shift, step=2e-12, tolerance=2e-3):
+    """PWL points of a waveform from t_from to t_to, moved by shift; the source holds the last level.
+
+    The waveform is resampled on a fine grid and then thinned, because every PWL corner is a
+    breakpoint of the transient.
+    """
+    times = np.asarray(times, dtype=float)
+    if t_from < times[0] or t_to > times[-1] or t_to <= t_from:
+        raise ModelError(f"the replayed stretch {t_from:.4g} s to {t_to:.4g} s lies outside the front-end run")
+    count = int(math.ceil((t_to - t_from) / step))
+    grid = np.append(t_from + step * np.arange(count), t_to)
+    levels = np.interp(grid, times, np.asarray(values, dtype=float))
+    return [(f"{(grid[k] + shift) * 1e9:.5f}n", f"{levels[k]:.5f}") for k in thinned(grid, levels, tolerance)]
+
+
+def replayed_source(source, points, per_line=6):
+    lines = [f"V{source} {source} 0 PWL("]
+    for k in range(0, len(points), per_line):
+        lines.append("+ " + " ".join(f"{time} {level}" for time, level in points[k:k + per_line]))
+    lines[-1] += ")"
+    return lines
+
+
+def split_deck(header, netlist, vdd, state_lines, waves, wl_at=1.2e-9, split_window_ns=2.5):
+    """The split at SBL/SBLB against time on one bit, SAE held low.
+
+    WL15, PCH_N and RSEL_N0 replay the front end's waveforms from wl_at before WL15 to SAE,
+    so that the precharge release and the column decoder's pulse on RSEL_N0 are those of the
+    read path. After SAE each holds its last level, so the split beyond the SAE time is what
+    the mux left on SBL/SBLB.
+    """
+    times, vectors, t_wl, t_sae = waves
+    shift = wl_at - t_wl
+    lines = bit_lines(header, netlist, "passram error model: the read split on one bit")
+    lines += ["VWL14 WL14 0 0", "VSAE SAE 0 0"]
+    for net in REPLAYED:
+        lines += replayed_source(net.upper(), replay(times, vectors[net], t_wl - wl_at, t_sae, shift))
+    lines += read_state_lines(state_lines)
+
+    lines += [".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
+              ".control", "set num_threads=1", "save v(wl15) v(xbit.sbl) v(xbit.sblb)",
+              f"let half = {vdd / 2}", "let t_wl = -1",
+              f"tran 2p {wl_at * 1e9 + split_window_ns + 0.1:.4f}n",
+              "meas tran t_wl when v(wl15)=$&half rise=1",
+              "let split = v(xbit.sblb) - v(xbit.sbl)",
+              "wrdata model_split.data split",
+              "if t_wl > 0", '  echo "split_wl_s = $&t_wl"', "end",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -597,6 +703,12 @@ def access_deck(header, netlist, cells):
     return f"{title}\n{includes([header, netlist])}{head}" + "\n".join(steps) + f"\n.endc{tail}\n"
 
 
+def relative_error_pct(model_value, sim_value):
+    if sim_value == 0:
+        raise ModelError("the simulated value to compare with is zero")
+    return 100 * abs(model_value / sim_value - 1)
+
+
 # Outputs
 
 def write_table(path, header, columns):
@@ -645,7 +757,7 @@ def main(argv=None):
         state = bit_state_lines((ROOT / "benches" / "stimulus" / "macro_state.sp").read_text())
         read = run(read_deck(header, netlist, vdd, state, front["wl_sae_ns"], front["wl_edge_ps"], front["sae_edge_ps"]),
                    folder, "model_read")
-        expect(read, ("split_wl_s", "sae_q0_ns", "sae_q1_ns"), "model_read")
+        expect(read, ("sae_q0_ns", "sae_q1_ns"), "model_read")
         sae_q_ns = max(read["sae_q0_ns"], read["sae_q1_ns"])
         access_ns = front["clk_wl_ns"] + front["wl_sae_ns"] + sae_q_ns
         printed.update({"clk_wl_ns": front["clk_wl_ns"], "wl_sae_ns": front["wl_sae_ns"],
@@ -654,7 +766,10 @@ def main(argv=None):
         # read failure against SAE time
         # mu_split(t) is the swept split of the nominal cell on the extracted bit; the split
         # grows with the cell current, so its sigma is mu_split times sigma/mean of iread
-        since_wl, mu_split = read_split(folder / "model_split.data", read["split_wl_s"])
+        waves = front_waves(folder / FRONT_WAVES, vdd)
+        swept = run(split_deck(header, netlist, vdd, state, waves), folder, "model_split")
+        expect(swept, ("split_wl_s",), "model_split")
+        since_wl, mu_split = read_split(folder / "model_split.data", swept["split_wl_s"])
         relative = cell["iread"][2] / cell["iread"][1]
         bit, array = failure_probability(mu_split, relative * np.abs(mu_split), offset_sigma * 1e-3)
         write_table(folder / "model_pfail.txt", "t from WL15 at 50% (s), P_bit, P_array",
@@ -671,10 +786,12 @@ def main(argv=None):
 
         # whole-macro access on the extracted slice
         sim = run(access_deck(header, netlist, subcircuit_names(text)), folder, "model_access")
-        expect(sim, ("access_ns",), "model_access")
+        expect(sim, ("access_ns", "split_min_mv"), "model_access")
         printed["access_sim_ns"] = sim["access_ns"]
         printed.update({name: value for name, value in sim.items() if name.startswith("sim_")})
-        printed["access_error_pct"] = 100 * abs(access_ns / sim["access_ns"] - 1)
+        printed["access_error_pct"] = relative_error_pct(access_ns, sim["access_ns"])
+        printed["split_sim_mv"] = sim["split_min_mv"]
+        printed["split_error_pct"] = relative_error_pct(printed["split_at_sae_mv"], sim["split_min_mv"])
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -188,3 +188,62 @@ def test_time_at_the_array_target():
     times = np.array([0.0, 1.0, 2.0])
     assert model.time_at_failure(times, np.array([1e-3, 1e-7, 1e-11])) == pytest.approx(1.5)
     assert model.time_at_failure(times, np.array([1e-3, 1e-5, 1e-7])) is None
+
+
+# Front-end waveforms and their replay
+
+def test_crossing_in_either_direction():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert model.crossing(times, values, 0.25) == pytest.approx(0.25)
+    assert model.crossing(times, values, 0.25, rising=False) == pytest.approx(1.75)
+    assert model.crossing(times, values, 0.25, after=1.5) == pytest.approx(2.25)
+    assert model.crossing(times, values, 2.0) is None
+
+
+def test_front_waves_take_the_read_after_the_write():
+    times, waves, t_wl, t_sae = model.front_waves(CASES / "model_front_good.data", 1.2, after=7.5e-9)
+    assert list(waves) == ["wl15", "pch_n", "rsel_n0"]
+    assert t_wl == pytest.approx(8.0e-9, abs=1e-14)
+    assert t_sae == pytest.approx(8.2e-9, abs=1e-14)
+    assert min(waves["rsel_n0"]) == pytest.approx(0.2, abs=1e-9)
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.front_waves(CASES / "model_front_good.data", 1.2, after=9e-9)
+
+
+def test_front_waves_need_all_four_vectors(tmp_path):
+    path = tmp_path / "front.data"
+    path.write_text("".join(" ".join(line.split()[:6]) + "\n"
+                            for line in (CASES / "model_front_good.data").read_text().splitlines()))
+    with pytest.raises(model.ModelError, match="3 vectors"):
+        model.front_waves(path, 1.2)
+
+
+def test_a_straight_ramp_thins_to_its_ends():
+    times = np.linspace(0, 1e-9, 101)
+    assert model.thinned(times, 1.2 * times / 1e-9, 1e-3) == [0, 100]
+
+
+def test_replay_follows_the_waveform_within_the_tolerance():
+    times, waves, t_wl, t_sae = model.front_waves(CASES / "model_front_good.data", 1.2, after=7.5e-9)
+    points = model.replay(times, waves["rsel_n0"], t_wl - 1.2e-9, t_sae, 1.2e-9 - t_wl, tolerance=2e-3)
+    moved = np.array([float(time[:-1]) * 1e-9 for time, _ in points])
+    levels = np.array([float(level) for _, level in points])
+    assert moved[0] == pytest.approx(0.0, abs=1e-15)
+    assert moved[-1] == pytest.approx(1.4e-9, abs=1e-14)
+    assert np.all(np.diff(moved) > 0)
+    # the dip to 0.2 V at 8.1 ns lands at 1.3 ns, and a flat stretch costs no points
+    assert np.interp(1.3e-9, moved, levels) == pytest.approx(0.2, abs=2e-3)
+    assert len(points) < 10
+    fine = np.linspace(0, 1.4e-9, 701)
+    original = np.interp(fine - 1.2e-9 + t_wl, times, waves["rsel_n0"])
+    assert np.max(np.abs(np.interp(fine, moved, levels) - original)) < 2e-3 + 1e-5
+    with pytest.raises(model.ModelError, match="outside"):
+        model.replay(times, waves["rsel_n0"], -1e-9, t_sae, 0.0)
+
+
+def test_relative_error():
+    assert model.relative_error_pct(207.0, 180.0) == pytest.approx(15.0)
+    assert model.relative_error_pct(153.0, 180.0) == pytest.approx(15.0)
+    with pytest.raises(model.ModelError):
+        model.relative_error_pct(1.0, 0.0)
