@@ -39,15 +39,16 @@ Read
 
 The edge sets ACCESS. PCH_N rises two gates later, taken from the flop
 output ahead of the WLEN buffer, so the bitlines are released before the
-wordline rises. RDEN opens the selected column's read PMOS. The addressed
-wordline and RWL rise together. Eleven replica cells pull RBL down eleven
+wordline rises. RDEN opens the selected column's read PMOS, ahead of the
+wordline (doc/failures/read_split_cold.rst). The addressed
+wordline and RWL rise together. Sixteen replica cells pull RBL down sixteen
 times faster than a real cell pulls its bitline, and when RBL crosses the
 detect inverter's threshold (a little above half the supply) RDONE rises. RDEN
 falls so that the read mux closes and holds the split on SBL/SBLB, and SAE
 rises. WLOFF rises at the same time as SAE and takes the wordline down through
 a NOR in every row driver, without waiting for the access flop, and END clears
 ACCESS. RWL has no WLOFF input, so it falls only with WLEN, after every real
-wordline. The bitline still swings about 1 V at tt before the wordline is down
+wordline. The bitline still swings about 0.9 V at tt before the wordline is down
 (see doc/failures/read_bitline_swing.rst). Once all four sense amplifiers have
 split and RWL is low, READY clears the precharge hold and precharge returns.
 RBL recovers, RDONE falls, SAE falls and resets the sense amplifiers, whose

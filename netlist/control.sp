@@ -197,12 +197,14 @@ XPWO WLOFF WLOFF_N VDD VDD sg13_lv_pmos w=16.00u l=0.13u as=5.440p ad=5.440p ps=
 XNWO WLOFF WLOFF_N VSS VSS sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
 
 * read mux enable, closed at RDONE
-XNRD0 RDEN ACC_N VSS VSS sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u $ 14 um of decoder gates, falls fast at RDONE
+XNRD0 RDEN ACC_N VSS VSS sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u $ 14 um of decoder gates
 XNRD1 RDEN WEL VSS VSS sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XNRD2 RDEN RDONE VSS VSS sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XPRD0 RD_0 ACC_N VDD VDD sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
-XPRD1 RD_1 WEL RD_0 VDD sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
-XPRD2 RDEN RDONE RD_1 VDD sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
+XNRD2 RDEN RDONE VSS VSS sg13_lv_nmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u $ closes the read mux, whose timing sets the split
+* ACC_N switches the device at the output end, because WEL and RDONE are low before a read
+* and the inner nodes are then already high.
+XPRD2 RD_0 RDONE VDD VDD sg13_lv_pmos w=4.00u l=0.13u as=1.360p ad=1.360p ps=8.68u pd=8.68u $ three in series, the select line falls before the wordline rises
+XPRD1 RD_1 WEL RD_0 VDD sg13_lv_pmos w=4.00u l=0.13u as=1.360p ad=1.360p ps=8.68u pd=8.68u
+XPRD0 RDEN ACC_N RD_1 VDD sg13_lv_pmos w=4.00u l=0.13u as=1.360p ad=1.360p ps=8.68u pd=8.68u
 
 * write pulse and write select, held until the wordline is down
 XNWZ0 WZ_N WLEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -1,7 +1,7 @@
 * passram replica bitline and detect
 .subckt replica RWL RBL RSBL RDONE PCH_N VDD VDDA VSS
 
-* eleven replica cells on RWL pull RBL eleven times faster than one real cell
+* sixteen replica cells on RWL pull RBL sixteen times faster than one real cell
 XON0 RBL VDDA RWL VDDA VSS replica_cell
 XON1 RBL VDDA RWL VDDA VSS replica_cell
 XON2 RBL VDDA RWL VDDA VSS replica_cell
@@ -13,13 +13,11 @@ XON7 RBL VDDA RWL VDDA VSS replica_cell
 XON8 RBL VDDA RWL VDDA VSS replica_cell
 XON9 RBL VDDA RWL VDDA VSS replica_cell
 XON10 RBL VDDA RWL VDDA VSS replica_cell
-
-* the other five load RBL like the rest of a real column
-XOFF0 RBL VDDA VSS VDDA VSS replica_cell
-XOFF1 RBL VDDA VSS VDDA VSS replica_cell
-XOFF2 RBL VDDA VSS VDDA VSS replica_cell
-XOFF3 RBL VDDA VSS VDDA VSS replica_cell
-XOFF4 RBL VDDA VSS VDDA VSS replica_cell
+XON11 RBL VDDA RWL VDDA VSS replica_cell
+XON12 RBL VDDA RWL VDDA VSS replica_cell
+XON13 RBL VDDA RWL VDDA VSS replica_cell
+XON14 RBL VDDA RWL VDDA VSS replica_cell
+XON15 RBL VDDA RWL VDDA VSS replica_cell
 
 * precharge as on a real column
 XPCH RBL VDDA PCH_N VDD precharge
@@ -33,6 +31,6 @@ XSI VSS RSBL VSS VSS sg13_lv_nmos w=4.00u l=0.18u as=0.760p ad=1.360p ps=8.38u p
 XWM RBL VSS VSS VSS sg13_lv_nmos w=5.00u l=0.13u as=1.700p ad=1.700p ps=10.68u pd=10.68u $ write mux drain, held off
 
 * detect inverter, trips near half supply
-XND RDONE RBL VSS VSS sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u $ drives 7 um of control gates
-XPD RDONE RBL VDD VDD sg13_lv_pmos w=4.00u l=0.13u as=1.360p ad=1.360p ps=8.68u pd=8.68u $ four times the NMOS, trips above mid-supply so that RDONE is early
+XND RDONE RBL VSS VSS sg13_lv_nmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u $ drives 19 um of control gates
+XPD RDONE RBL VDD VDD sg13_lv_pmos w=10.00u l=0.13u as=3.400p ad=3.400p ps=20.68u pd=20.68u $ five times the NMOS, trips above mid-supply so that RDONE is early
 .ends replica
