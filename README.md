@@ -150,8 +150,11 @@ at reltol 1e-4. Starting those benches idle took the access bench at ss from
 ## Tools and sign-off
 
 The project needs `signoff`, the project's sign-off command, on the PATH,
-together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`; these come
-with the design machine and are not installed by the project. `signoff run
+together with ngspice 45, Icarus Verilog, Yosys (with its built-in
+`read_slang`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and
+the IHP SG13G2 kit under `$PDK_ROOT`; these come with the design machine and
+are not installed by the project. The flow's own Python scripts need PyYAML
+for the system Python (`python3-yaml`). `signoff run
 signoff/passram.toml` judges every row of the specification at every corner.
 Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
@@ -161,7 +164,7 @@ everything that failed is listed in `signoff/pending`.
 Set-up on a fresh machine (two commands):
 
 ```
-apt-get update && apt-get install -y make git python3-venv
+apt-get update && apt-get install -y make git python3-venv python3-yaml
 python3 -m pip install -r requirements.txt
 ```
 
@@ -191,9 +194,11 @@ about 90 CPU minutes).
 | Path | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, the drawn slice among them; `levels.py` writes the column, bit, array and macro levels |
+| `rtl/` | `march_c.sv`, the March C- self-test controller |
+| `flow/` | `run.sh` takes the controller through the kit's stock OpenROAD flow and times it at the slow and fast corners |
 | `layout/` | `column_slice.py` draws the slice with the kit's PCells, `rules.py` measures LU.b and the wide-line spaces, `plot_slice.py` draws its picture |
 | `benches/` | ngspice decks of the benches; `stimulus.py` writes the pin stimulus from `passram/pattern.py` |
-| `passram/` | N-curve extractor, access sequences, readback check, the bench net names, the weak-cell command and the run-log check |
+| `passram/` | N-curve extractor, the error model (`model.py`), the behavioural memory for the self-test (`memory.py`), the flow report reader, access sequences, readback check, the bench net names, the weak-cell command and the run-log check |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
+| `tests/` | pytest cases; `tests/selftest/` the cocotb bench of the self-test in Icarus; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
 | `doc/` | block ports, bit cell sizing, sense amplifier, decoding and write path, the access sequence, weak cells, the corner crossings, the review table, the design failures and the slice's picture |
