@@ -71,6 +71,16 @@ The likely cause, not yet checked by a run, is that the read PMOS lags its bitli
 there, while the replica, tuned for the split at ff, fires at the same point. It is not
 mended yet.
 
+Since then the cause was found to be the read mux opening late, and it is mended in commit
+4178598 (doc/failures/read_split_cold.rst). The table below keeps the runs of commit
+db6cbef. Rerun on the extracted slice after the change, ss and fs at -40 C and 1.08 V give
+splits of 192.3 to 192.4 and 215.0 to 215.4 mV (runs a3_ss_cold and a3_fs_cold, every read
+right), which the project's own rows read_split_cold_min and read_split_cold_max in
+``signoff/passram.toml`` now check in CI, and the weak cell's split at fs -40 C 1.08 V is
+169.6 mV with both reads right (run weakread_fs_cold of commit 7b40692, 485 s CPU). The
+part read_split_cold has left ``signoff/pending``; read_bitline_swing stays there. The
+other crossings were not rerun after the change.
+
 Results
 -------
 

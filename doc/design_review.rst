@@ -198,7 +198,7 @@ with estimated wire loads, simulated by ``signoff sim``.
        bench sees. The array and macro levels keep 13 of 17 columns of each
        wordline estimate and 53 % of each control line (the slice is 10.5 um
        of a bit's 22.4 um).
-     - weakread bench, weak_cell_split. Met (CI run of commit 48cd2bc, extracted slice): 169.8 mV (tt), 151.2 (ss), 228.4 (ff), 169.2 (sf), 134.3 mV (fs); at the cold crossing fs -40 C it is 70.6 mV, listed in ``signoff/pending`` (doc/crossings.rst).
+     - weakread bench, weak_cell_split. Met (CI run of commit 48cd2bc, extracted slice): 169.8 mV (tt), 151.2 (ss), 228.4 (ff), 169.2 (sf), 134.3 mV (fs); at the cold crossing fs -40 C 1.08 V it was 70.6 mV (doc/crossings.rst); after the read mux was made to open ahead of the wordline (commit 4178598, doc/failures/read_split_cold.rst) it is 169.6 mV there (run weakread_fs_cold of commit 7b40692, extracted slice).
    * - V5
      - A polygon distance or a vertex sample would pass an N+ strip 20 to
        40 um from its only tie.

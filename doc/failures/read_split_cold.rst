@@ -190,5 +190,7 @@ Fix
   The bitline swing over the split (row read_bitline_swing) is now 4.0 to
   4.2 at the five corners (3.8 to 6.2 before) and 4.2 and 4.4 at the cold
   crossings (11.6 and 18.2 before). It stays pending, because the wordline
-  still falls late. The weak cell's split at the fs crossing (70.6 mV
-  before) was not rerun.
+  still falls late. The weak cell's split at the fs crossing is
+  169.6 mV (170.1 mV for the read of 0; 70.6 mV before), and both
+  weak-cell reads were right (run weakread_fs_cold of commit 7b40692, whose
+  circuits are those of commit 4178598, extracted slice, 485 s CPU).
