@@ -152,8 +152,10 @@ Area
        plus the replica column, the row drivers, the control block and the
        decoders (about 1,800 um2 at the drawn slice's device density)
    * - March C- self-test controller
-     - 5,483 um2 of standard cells in a core of 12,312 um2
-     - the stock OpenROAD flow at 40% utilization (@@RUNFLOW@@)
+     - 6,026 um2 of standard cells after routing (5,483 um2 at floorplan),
+       in a core of 12,312.5 um2 (49% utilized)
+     - the stock OpenROAD flow with CORE_UTILIZATION 40; the flow bench's
+       area_um2 and the flow's 6_report.log (@@RUNFLOW@@)
 
 The bit cell tile is 5.60 by 1.96 um (11 um2). It is large for a 6T cell
 because it is drawn with the kit's PCells under the ordinary logic rules, not

@@ -19,7 +19,7 @@ ARRAY_BITS = 256
 TARGET_ARRAY_FAILURE = 1e-9
 READ_ROW = 15
 FRONT_WAVES = "model_front.data"
-FRONT_EDGES = (0.8, 4.8)
+FRONT_EDGES = (0.8, 8.8)  # the write and the read, one 125 MHz cycle apart (doc/failures/model_front_cycle.rst)
 REPLAYED = ("wl15", "pch_n", "rsel_n0")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -392,6 +392,9 @@ def front_deck(header, netlist, slice_caps, clock_edges=FRONT_EDGES):
     write leaves the inner nodes of the control block's gate stacks where a cycle leaves
     them. From the operating point alone the inner nodes of the RDEN stack start below
     ground, RDEN rises late and RSEL_N0 falls only to 0.5 V at tt, against 0.2 V in the macro.
+    The two clock edges are one 125 MHz cycle apart and WE falls 2 ns before the second, as in
+    the access stimulus: with 4 ns between them the write had not ended at ss and fs, and the
+    read never started.
     """
     first, clock_edge = clock_edges
     address = row_address(READ_ROW)
@@ -408,7 +411,7 @@ def front_deck(header, netlist, slice_caps, clock_edges=FRONT_EDGES):
     pins.update({f"D{k}": "0" for k in range(4)})
     for pin, level in pins.items():
         lines.append(f"V{pin} {pin}_DRV 0 PWL(0 0 0.3n 0 0.35n {level})")
-    lines.append(f"VWE WE_DRV 0 PWL(0 0 0.3n 0 0.35n {{vdd}} {fall + 0.5}n {{vdd}} {fall + 0.55}n 0)")
+    lines.append(f"VWE WE_DRV 0 PWL(0 0 0.3n 0 0.35n {{vdd}} {clock_edge - 2}n {{vdd}} {clock_edge - 1.95}n 0)")
     for pin in ["CLK", "WE"] + list(pins):
         lines += [f"R{pin} {pin}_DRV {pin} 200", f"C{pin} {pin} 0 10f"]
 
