@@ -79,10 +79,13 @@ figure is the smallest time, from the clock's 50% point to the input's, at
 which the new value is still captured, the worse of a rising and a falling
 input, found by bisection to 5.9 ps. A negative setup means that the input
 may still move shortly after the edge. A0 and D0 stand for their buses,
-whose latches are copies, so A, D and WE share one figure. These come from
-``make inputs`` on the netlists of commit a312247 (schematic), before the
-read-mux change of commit 4178598, which does not touch the input latches or
-the access flop.
+whose latches are copies, so A, D and WE share one figure. The tt, ss, ff and sf
+columns come from ``make inputs`` on the netlists of commit a312247
+(schematic), before the read-mux change of commit 4178598, which does not
+touch the input latches or the access flop; the fs column comes from the
+same bench on commit b5306a0 (run inputs_fs, schematic), whose A, D and WE
+figures equal those of the fs run of commit a312247, which gave no CE
+figure.
 
 .. list-table::
    :header-rows: 1
@@ -113,14 +116,14 @@ the access flop.
      - 91.8
      - 44.9
      - 74.2
-     - @@CEFS@@
+     - 74.2
      - 150
    * - hold of CE
      - -7.8
      - -13.7
      - -7.8
      - -13.7
-     - @@CEHFS@@
+     - -13.7
      - 100
 
 The datasheet column adds margin for the clock and input drivers of the
