@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all macro macro16 inputs generated check-generated test pytest signoff setup clean layout slice-plot crossings
+.PHONY: all macro macro16 inputs generated check-generated test pytest signoff setup clean layout slice-plot datasheet-plots crossings
 
 all: macro
 
@@ -27,6 +27,9 @@ layout:
 
 slice-plot: layout
 	$(PYTHON) layout/plot_slice.py
+
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py --signoff build/signoff/passram
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -10,7 +10,9 @@ VVDDA VDDA 0 PWL(0 0 2n {vdd})
 * and the replica with the bitlines still discharged. The source is zero after the ramp.
 IACC 0 xmac.xctl.acc PWL(0 0 0.2n 30u 2n 30u 2.2n 0)
 
-.options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100
+* Gear, because trapezoidal integration stopped on CLK_N just after the ramp at sf
+* (doc/failures/powerup_trap_sf.rst).
+.options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n uic
 .include $ROOT/benches/stimulus/probes.sp
 .include $ROOT/benches/access_measure.sp

@@ -107,13 +107,30 @@ with estimated wire loads, simulated by ``signoff sim``.
    * - R12
      - A threshold-only model would not match the mismatch run.
      - moderate
-     - The model will add mobility, width and length terms.
-     - not run yet: the error model is not built.
+     - The model adds mobility, width and length terms.
+     - model bench, printed beside each other (CI run of commit ed50861,
+       model on the schematic cell). SVNM sigma with all terms 27.3 mV
+       (tt), 26.7 (ss), 28.1 (ff), 15.6 (sf), 53.2 mV (fs), threshold only
+       26.1, 25.9, 26.3, 14.5, 51.2 mV; WTV sigma 23.6, 22.7, 24.5, 12.4,
+       48.4 mV, threshold only 22.8, 22.2, 23.1, 11.6, 46.8 mV. The
+       mismatch run of the same CI run gave an SVNM sigma of 29.8, 29.6, 30.2, 16.4
+       and 51.4 mV and a WTV sigma of 25.9, 25.5, 26.2, 14.3 and 46.1 mV (30
+       samples each, known to about 13 %); the gaps are the
+       goals svnm_sigma_gap_* and wtv_sigma_gap_*, printed with no bound.
    * - R13
      - The model's wordline-to-SAE step was taken from the near end.
      - moderate
      - Measured from the far end of the real wordline.
-     - not run yet: the error model is not built.
+     - model bench (CI run of commit ed50861): the front end is the control
+       block, decoders, row drivers, dummy row and replica, with WL15 loaded
+       by its 16 access-gate pairs, its wire estimate and the extracted
+       slice in all four bits; the step is taken at the gates of bit 3.
+       WL15 to SAE 0.207 ns (tt), 0.330 (ss), 0.137 (ff), 0.259 (sf),
+       0.263 ns (fs). The extraction is capacitance only, so WL15 is one
+       node and the run has no wire resistance between its near and far
+       ends. The model's access time is within 0.80 to 1.41 % of the
+       access run of the extracted column at every corner
+       (model_access_agreement, at most 10 %).
    * - R14
      - Inconsistent precharge and Q-valid numbers in the plan.
      - moderate
@@ -169,14 +186,19 @@ with estimated wire loads, simulated by ``signoff sim``.
        copy). macro16, which no row uses, left the configuration
        (``benches/macro16.toml``, ``make macro16``).
      - README, CPU time of every bench at every corner and ``make test``'s
-       wall time. Missed so far: in the CI run of commit 48cd2bc ``make test`` took 5729 s and the macro at ss did not finish within 90 minutes with trapezoidal integration (doc/failures/macro_trap_ss.rst); the macro took 55.5 to 59.7 CPU minutes at the other corners, against the 45-minute budget.
+       wall time. Missed so far: in the CI run of commit 48cd2bc ``make test`` took 5729 s and the macro at ss did not finish within 90 minutes with trapezoidal integration (doc/failures/macro_trap_ss.rst); the macro took 55.5 to 59.7 CPU minutes at the other corners, against the 45-minute budget. In the CI run of commit ed50861 ``make test`` took 6723 s (two runs outside CI shared the machine for part of it), the macro took 60.6 to 86.6 CPU minutes, and the planted faults, which signoff runs after the rows, took 1491 s.
    * - V2
      - A minimum-size sense pair would void the sense bench instead of
        failing it, and no model figure could fail.
      - serious
      - Belongs to the error model and its fault.
-     - not run yet: the error model and the sense-pair fault are not built
-       (``signoff/pending``).
+     - model bench, row model_offset_sigma (own, at most 15 mV). Met (CI run
+       of commit ed50861, model on the schematic sense amplifier): 7.96 mV
+       (tt), 7.86 (ss), 8.16 (ff), 7.66 (sf), 8.67 mV (fs). The sense
+       bench's search brackets plus and minus 250 mV in a bounded number of
+       bisection steps. The planted fault tests/faults/sense_pair.patch
+       (input pair at minimum size) is caught: with it model_offset_sigma
+       is 52.0 to 60.6 mV at the five corners (faults check of the same run).
    * - V3
      - Drawing the slice renames the nets that the benches set and probe.
      - serious
@@ -221,7 +243,15 @@ with estimated wire loads, simulated by ``signoff sim``.
        bench.
      - moderate
      - Belongs to the self-test.
-     - not run yet: the self-test is not built (``signoff/pending``).
+     - passram/memory.py draws read failures at a stated rate from a seeded
+       generator; tests/selftest runs rates of 1e-3 and 1e-4 with five seeds
+       each. Met (CI run of commit ed50861): 59 tests, no failure, no unknown
+       output after reset; at 1e-3 a bit the controller flagged 5 of 5 runs and
+       at 1e-4 2 of 5 (about 3.8 and 0.38 failed bits a run), each at the
+       first failed read's address and bit. The rates are stated, not taken
+       from the model, whose array failure at the replica's SAE time (3e-31 or
+       less) would inject none in a run. The deceptive read-destructive fault
+       is listed as one that March C- cannot detect, with its reason.
    * - V8
      - The wide-line figure could be empty on the slice, and the tests
        covered only Metal1.
@@ -261,5 +291,9 @@ with estimated wire loads, simulated by ``signoff sim``.
    * - D4
      - SBL and SBLB sag 0.5 to 0.7 V during regeneration after the mux closes.
      - moderate
-     - Expected; the model's energy figure must count it.
-     - not run yet: the error model is not built.
+     - Expected; the energy figure must count it.
+     - The error model has no energy figure; the power bench's energy per
+       cycle is taken from the whole macro's supply current, which
+       includes the restore of SBL and SBLB. It is 2.19 pJ a cycle at tt
+       (0.228 mA at 1.2 V and 125 MHz, CI run of commit ed50861, extracted
+       slice), so the sag is counted, but it is not separated from the rest.

@@ -38,19 +38,15 @@ four bits.
 
 ## Results
 
-The figures come from `signoff run` inside `.ci/run` on clean clones. The
-rows come from the run of commit 48cd2bc; write_read, the supply current and
-the simulation cost come from the run of commit 881dfc1, which differs from it
-only in putting the macro and power benches back on gear integration
-(doc/failures/macro_trap_ss.rst). When this table was written, the macro run
-at ss of commit 881dfc1 had not finished (77 CPU minutes, of which about 13
-went to its operating point), so write_read at ss and `make test`'s wall time
-of that run are not given; the macro's cap is now 110 minutes. "Extracted slice" means that the drawn
-column slice is simulated from its extracted netlist (capacitance only) as
-column 0 of all four bits, with every other block on its schematic and
-estimated wire loads; "schematic" means no extracted layout in the run;
-"extracted slice alone" is the slice's own configuration,
-`signoff/column_slice.toml`. Access time is from CLK at 50% to Q within 10%
+The figures come from `signoff run` inside `.ci/run` on a clean clone of
+commit ed50861 (CI run of commit ed50861), except where a row names another
+run. "Extracted slice" means that the drawn column slice is simulated from
+its extracted netlist (capacitance only) as column 0 of all four bits, with
+every other block on its schematic and estimated wire loads; "schematic"
+means no extracted layout in the run; "extracted slice alone" is the slice's
+own configuration, `signoff/column_slice.toml`; "model" is the error model
+(`passram/model.py`), which simulates blocks on their schematics and the
+split on the extracted slice. Access time is from CLK at 50% to Q within 10%
 of its rail, the worse of a read of 0 and a read of 1. Rows marked "own" are
 the project's own rows; the others are the specification's locked rows.
 
@@ -59,58 +55,91 @@ Corners (from the locked limits): tt 1.2 V 27 C; ss 1.08 V 125 C; ff 1.32 V
 
 | Row | Limit | Source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| write_read: bit errors / bits checked, checkerboard and inverse, 64 words at 125 MHz (commit 881dfc1) | 0 errors, 512 bits | extracted slice | 0 / 512 | still running (see below) | 0 / 512 | 0 / 512 | 0 / 512 |
-| read_access, CLK to Q, ns (read_access_stretch at tt) | 5.0 (2.5 at tt) | extracted slice | 1.017 | 1.625 | 0.671 | 1.278 | 1.317 |
+| write_read: bit errors / bits checked, checkerboard and inverse, 64 words at 125 MHz | 0 errors, 512 bits | extracted slice | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 |
+| read_access, CLK to Q, ns (read_access_stretch at tt) | 5.0 (2.5 at tt) | extracted slice | 1.025 | 1.638 | 0.677 | 1.294 | 1.320 |
 | SVNM mean - 4 sigma, 30 samples, V | at least 0.12 | schematic | 0.351 | 0.299 | 0.394 | 0.401 | 0.186 |
 | WTV mean - 4 sigma, 30 samples, V | at least 0.12 | schematic | 0.510 | 0.463 | 0.556 | 0.463 | 0.380 |
 | sense_offset_sigma, 30 samples, mV | 15 | schematic | 6.43 | 6.43 | 6.59 | 6.02 | 7.51 |
-| supply_current, read and write alternating at 125 MHz, mA (commit 881dfc1) | 0.4 at tt | extracted slice | 0.221 | - | 0.250 | 0.195 | 0.203 |
+| supply_current, read and write alternating at 125 MHz, mA (supply_current_corners, printed, at the other corners) | 0.4 at tt | extracted slice | 0.228 | 0.201 | 0.259 | 0.202 | 0.210 |
 | standby_leakage, array, nA | 200 at ff, 27 C | schematic | - | - | 74.5 at 27 C | - | - |
-| array leakage at the corner's own temperature, nA (own) | printed | schematic | 7.78 | 31 | 16.4 | 1.02 | 566 |
+| array leakage at the corner's own temperature, nA (own, printed) | printed | schematic | 7.78 | 31.0 | 16.4 | 1.02 | 566 |
+| model_access_agreement, model against the access run, % | 10 | model, extracted slice | 1.04 | 1.29 | 0.80 | 1.41 | 0.97 |
+| model_offset_sigma, sense amplifier offset from its devices' sensitivities, mV (own) | 15 | model | 7.96 | 7.86 | 8.16 | 7.66 | 8.67 |
+| model_split_agreement, split at SAE, model against the access run, % (own, printed) | printed | model, extracted slice | 1.33 | 1.49 | 0.92 | 1.81 | 1.26 |
+| model_access, ns (own, printed) | printed | model | 1.014 | 1.617 | 0.672 | 1.275 | 1.307 |
+| model SVNM mean / sigma, V / mV (printed) | printed | model | 0.467 / 27.3 | 0.414 / 26.7 | 0.513 / 28.1 | 0.464 / 15.6 | 0.387 / 53.2 |
+| model WTV mean / sigma, V / mV (printed) | printed | model | 0.615 / 23.6 | 0.567 / 22.7 | 0.662 / 24.5 | 0.522 / 12.4 | 0.567 / 48.4 |
+| model_array_failure_at_sae, 256 bits at the replica's SAE (own, printed) | printed | model | 4.0e-52 | 2.5e-35 | 9.0e-73 | 3.0e-31 | 7.0e-45 |
+| model_sae_time_for_1e9, WL15 to SAE for an array failure of 1e-9, ns (own, printed) | printed | model | 0.064 | 0.114 | 0.038 | 0.086 | 0.086 |
 | access_read_data, wrong reads (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
-| powerup_flop_clear, ACCESS 2.5 ns after a ramp with the flop set, V (own) | 0.1 | extracted slice | 1.2e-04 | -8.1e-06 | 3.8e-05 | 6.0e-04 | 2.3e-04 |
-| read_split_nominal_min, SBL/SBLB at SAE, mV (own) | at least 100 | extracted slice | 180.8 | 176.4 | 251.2 | 200.5 | 145.8 |
-| read_split_nominal_max, mV (own) | at most 300 | extracted slice | 189.5 | 178.7 | 254.0 | 210.1 | 151.5 |
-| read_bitline_swing, bitline swing at wordline fall over the split (own, pending) | at most 2.5 | extracted slice | 5.31 | 4.43 | 4.15 | 3.81 | 6.22 |
-| bitline swing at wordline fall, mV (own, printed) | printed | extracted slice | 961 | 782 | 1042 | 763 | 907 |
-| sense_before_precharge, ps (own) | at least 0 | extracted slice | 756 | 1176 | 503 | 928 | 954 |
-| write_before_wordline_off, ns (own) | at least 0.1 | extracted slice | 0.717 | 1.187 | 0.478 | 0.751 | 1.021 |
+| powerup_flop_clear, ACCESS 2.5 ns after a ramp with the flop set, V (own) | 0.1 | extracted slice | 1.3e-04 | -8.4e-06 | 4.0e-05 | 2.9e-03 (gear, see below) | 2.2e-04 |
+| powerup_read_data, supplies from 0 V (own) | 0 | extracted slice | 0 | 0 | 0 | 0 (gear, see below) | 0 |
+| read_split_nominal_min, SBL/SBLB at SAE, mV (own) | at least 100 | extracted slice | 219.9 | 186.4 | 247.2 | 186.5 | 203.8 |
+| read_split_nominal_max, mV (own) | at most 300 | extracted slice | 220.3 | 186.8 | 247.6 | 186.6 | 204.2 |
+| read_split_cold_min / max at -40 C and 1.08 V, mV (own) | 100 / 300 | extracted slice | - | 192.3 / 192.4 | - | - | 215.0 / 215.4 |
+| read_bitline_swing, bitline swing at wordline fall over the split (own, pending) | at most 2.5 | extracted slice | 4.18 | 4.05 | 4.14 | 4.03 | 4.24 |
+| bitline swing at wordline fall, mV (own, printed) | printed | extracted slice | 919 | 756 | 1025 | 752 | 864 |
+| sense_before_precharge, ps (own) | at least 0 | extracted slice | 775 | 1206 | 513 | 951 | 982 |
+| write_before_wordline_off, ns (own) | at least 0.1 | extracted slice | 0.719 | 1.189 | 0.477 | 0.755 | 1.026 |
 | short_clock_read_data, 0.5 ns clock high (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
-| powerup_read_data, supplies from 0 V (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
-| weak_cell_write, 4 sigma write-worst cell flipped before the wordline falls, ns (own) | at least 0 | extracted slice | 0.693 | 1.129 | 0.465 | 0.682 | 0.995 |
+| weak_cell_write, 4 sigma write-worst cell flipped before the wordline falls, ns (own) | at least 0 | extracted slice | 0.694 | 1.137 | 0.465 | 0.690 | 0.997 |
 | weak_cell_write_data, wrong reads (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
-| weak_cell_split, 4 sigma read-worst cell after the opposite value, mV (own) | at least 100 | extracted slice | 169.8 | 151.2 | 228.4 | 169.2 | 134.3 |
+| weak_cell_split, 4 sigma read-worst cell after the opposite value, mV (own) | at least 100 | extracted slice | 178.7 | 142.8 | 210.4 | 137.3 | 165.2 |
 | weak_cell_read_data (own) | 0 | extracted slice | 0 | 0 | 0 | 0 | 0 |
 | slice_read_data, row 15 against 15 opposing rows, wrong reads (own) | 0 | extracted slice alone | 0 | 0 | 0 | 0 | 0 |
 | slice bench split at SAE, fixed wordline to SAE, mV (own, printed) | printed | extracted slice alone | 127.2 | 48.1 | 239.2 | 81.8 | 81.7 |
+
+The model's gaps to the mismatch run, model less the 30 samples, are printed
+as goals with no bound: SVNM mean -2.2 to -4.2 mV and sigma -3.0 to +1.8 mV,
+WTV mean +1.2 to +3.1 mV and sigma -2.9 to +2.3 mV over the five corners
+(svnm_mean_gap_tt and the rest).
+
+The self-test and its flow have no corner of their own (the flow times its
+slow and fast Liberty corners with a 5% derate):
+
+| Row | Limit | Result |
+|---|---|---|
+| selftest_failures, tests of the cocotb bench that failed | 0 | 0 |
+| selftest_tests, tests run | at least 1 | 59 |
+| selftest_reset_unknown, unknown output bits after reset | 0 | 0 |
+| selftest_listed_misses (own) | 0 | 0 |
+| selftest_read_failure_flagged, runs with random read failures that the controller flagged (own) | at least 1 | 7 of 10 (5 of 5 at 1e-3 a bit, 2 of 5 at 1e-4) |
+| selftest_route, route violations | 0 | 0 |
+| selftest_antenna, antenna violations (own) | 0 | 0 |
+| selftest_setup_slow / selftest_hold_slow, ns | at least 0 | 0.853 / 0.265 |
+| selftest_setup_fast / selftest_hold_fast, ns | at least 0 | 1.989 / 0.084 |
+
+The March C- controller takes 6,026 um2 of standard cells after routing, in a
+core of 12,312.5 um2 (the flow's 6_report.log and its area_um2).
 
 The drawn slice passes the kit's DRC with no error and matches its schematic
 in LVS (SIGNOFF PASS of `signoff/column_slice.toml`); it is 10.50 by 79.98 um,
 839.79 um2 as signoff reports it, with 114.6 fF of wiring. The own rule
 measurement gives an LU.b distance of 8.345 um (at most 20), no wide-line
 space violation, and a margin of 0.06 um (rows lu_b_distance, wide_space,
-wide_space_margin). Both planted faults are caught: a missing Via1 on cell
-15's BL contact fails the slice's LVS, and swapped output-latch inputs fail
-access_read_data at every corner.
+wide_space_margin). All four planted faults are caught in the CI run of commit ed50861: a
+missing Via1 on cell 15's BL contact fails the slice's LVS; swapped
+output-latch inputs fail access_read_data at every corner, where Q never
+reaches the level that the measures look for; a sense-amplifier input pair
+at minimum size raises model_offset_sigma to 52.0 to 60.6 mV; and a March
+element that skips its read fails 58 of the self-test's cases.
 
-The power bench gave no figure at ss: its operating point there needs source
-stepping after both gmin stepping methods fail, and the run passed its
-10-minute cap (the same operating point took about 13 minutes in the macro
-run at ss). Its row at the other corners, supply_current_corners, is printed
-only; the specification's supply_current is judged at tt.
-
-The supply current at tt was 0.197 mA before the read wordline was given its
-WLOFF path (CI run of commit 2660367, schematic) and is 0.221 mA now; the
-extracted slice, the WLOFF buffer and the eleven-cell replica were changed
-together, so the two figures do not isolate the wordline's share.
-
-The error model, the self-test with its flow and the datasheet are not built
-yet, so model_access_agreement and the self-test rows stand in
-`signoff/pending`, together with read_bitline_swing (missed after three
-attempts, doc/failures/read_bitline_swing.rst) and the split at the cold
-crossings (doc/crossings.rst). Standby leakage stays a schematic figure: the
+Only read_bitline_swing stands in `signoff/pending`: it is missed after three
+recorded attempts (doc/failures/read_bitline_swing.rst). The split at the
+cold crossings, once pending, is met since the read mux opens ahead of the
+wordline (doc/failures/read_split_cold.rst, doc/crossings.rst). Standby leakage stays a schematic figure: the
 leakage bench builds the array from its own column level and takes the
 bitline current through its own precharge supply.
+
+In that run the powerup bench stopped at sf on a time step of 6e-22 s just
+after the supply ramp, a failure of trapezoidal integration
+(doc/failures/powerup_trap_sf.rst). The bench now uses gear, and its sf
+figures above come from `signoff sim signoff/passram.toml powerup` with that
+change on commit ed50861 (run pug_sf, extracted slice, 3.3 CPU minutes); the
+same runs gave 1.3e-04, -8.2e-06, 4.0e-05 and 2.1e-04 V and no wrong read
+at tt, ss, ff and fs. Gear costs 3.3 to 3.7 CPU minutes a corner there (runs
+pug_tt to pug_fs), against 2.9 to 3.4 with trapezoidal integration in the CI
+run, about 2 CPU minutes in all.
 
 The macro has no feedback amplifier and no self-biased block, so it has no
 stability or start-up row. Power-up is shown by the powerup bench, which
@@ -120,32 +149,39 @@ then runs the access sequence (rows powerup_flop_clear and powerup_read_data).
 ### Simulation cost
 
 CPU minutes of each run, from the "Total analysis time" that ngspice prints
-in each run's log (commit 881dfc1, eight runs at once on 8 cores; the weak-cell
-figures add the lone-cell sweep and the two macro runs). ncurve (30 samples
-of one sweep), sense (30 samples of the offset search) and leakage print no
-statistics, so their time is not given here. `make test` took 5729 s of wall time
-in the run of commit 48cd2bc (with the macro at ss stopped at its 90-minute
-cap and other runs sharing the machine), against the 75-minute (4500 s)
-requirement and the 30 minutes that CI aims at; the requirement is missed.
+in each run's log (CI run of commit ed50861, up to eight runs at once on 8
+cores; the weak-cell figures add the lone-cell sweep and the two macro runs).
+ncurve (30 samples of one sweep), sense (30 samples of the offset search) and
+leakage print no statistics, so their time is not given here. The model
+prints it only for its access run (4.5 to 6.5 minutes); its whole command
+took 622 to 675 s of wall time a corner in the runs of commit 53239ec.
+`make test` took 6723 s of wall time in that run (up to two runs outside CI
+shared the machine for part of it, and the planted faults took 1491 s after the rows), against the
+75-minute (4500 s) requirement and the 30 minutes that CI aims at; the
+requirement is missed, because the macro run alone takes 61 to 87 CPU
+minutes and is one thread.
 
 | Bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| macro | 61.3 | not finished at 77 | 63.0 | 63.7 | 58.7 |
-| power | 5.1 | over its 10-minute cap | 5.1 | 5.0 | 5.6 |
-| access | 4.0 | 3.8 | 3.9 | 4.1 | 4.2 |
-| powerup | 2.4 | 2.1 | 2.4 | 2.5 | 2.1 |
-| shortclock | 3.5 | 3.5 | 3.5 | 3.7 | 4.0 |
-| weakread | 4.8 | 9.9 | 4.8 | 4.8 | 4.5 |
-| weakwrite | 4.6 | 9.6 | 4.7 | 5.1 | 4.5 |
-| slice | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| macro | 67.0 | 63.9 | 86.6 | 67.8 | 60.6 |
+| power | 6.1 | 5.6 | 7.4 | 6.1 | 5.1 |
+| access | 4.5 | 4.2 | 5.4 | 4.6 | 4.2 |
+| access at -40 C and 1.08 V | - | 8.3 | - | - | 4.2 |
+| powerup | 3.2 | 2.9 | 3.4 | stopped at 0.7 | 2.9 |
+| shortclock | 4.1 | 4.1 | 5.1 | 4.0 | 3.8 |
+| weakread | 4.2 | 8.6 | 4.2 | 4.1 | 4.3 |
+| weakwrite | 4.1 | 9.0 | 4.3 | 4.2 | 3.8 |
+| model, access run | 4.9 | 4.5 | 6.5 | 5.3 | 5.0 |
+| slice (extracted slice alone) | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
 
-The macro run stays above its budget of 45 CPU minutes a corner. Trapezoidal
-integration shortened the 16-cycle run at tt from 391 to 320 s, but at
-reltol 1e-3 the full run at ss did not finish within its 90-minute cap
-(doc/failures/macro_trap_ss.rst), so the macro and power benches are back on
-gear; the access-sequence and weak-cell benches keep trapezoidal integration
-at reltol 1e-4. Starting those benches idle took the access bench at ss from
-10 to 13 CPU minutes down to about 5.
+The macro run stays above its budget of 45 CPU minutes a corner, and at ff
+it took 86.6 minutes against 63.0 in the CI run of commit 881dfc1, before the
+read mux was made to open ahead of the wordline and the replica gained cells.
+Trapezoidal integration shortened the 16-cycle run at tt from 391 to 320 s,
+but at reltol 1e-3 the full run at ss did not finish within its 90-minute cap
+(doc/failures/macro_trap_ss.rst), so the macro and power benches are on gear;
+the access-sequence and weak-cell benches keep trapezoidal integration at
+reltol 1e-4.
 
 ## Tools and sign-off
 
@@ -187,7 +223,10 @@ make test
 16-cycle macro run at tt, `make slice-plot` redraws `doc/slice_layout.png`,
 and `make crossings` runs each block's shortest bench at the crossings of the
 supply and temperature ranges and writes `doc/crossings.rst` (outside CI,
-about 90 CPU minutes).
+about 90 CPU minutes). `make inputs` measures the setup and hold times of the
+inputs and runs the access sequence with a 1 ns clock low time at every
+corner for the datasheet (about 160 short runs a corner), and `make
+datasheet-plots` redraws the datasheet's plots from the last `signoff run`.
 
 ## Files
 
@@ -201,4 +240,4 @@ about 90 CPU minutes).
 | `passram/` | N-curve extractor, the error model (`model.py`), the behavioural memory for the self-test (`memory.py`), the flow report reader, access sequences, readback check, the bench net names, the weak-cell command and the run-log check |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases; `tests/selftest/` the cocotb bench of the self-test in Icarus; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
-| `doc/` | block ports, bit cell sizing, sense amplifier, decoding and write path, the access sequence, weak cells, the corner crossings, the review table, the design failures and the slice's picture |
+| `doc/` | the datasheet with its plots (`plot_datasheet.py` draws them from a sign-off run), block ports, bit cell sizing, sense amplifier, decoding and write path, the access sequence, weak cells, the corner crossings, the review table, the design failures (`doc/failures/`) and the slice's picture |
