@@ -13,8 +13,9 @@ slice" means the whole macro on its schematic with the drawn column slice
 simulated from its extracted netlist (capacitance only) in all four bits,
 "schematic" means no extracted layout in the run, and "model" means the
 error model (``passram/model.py``), which itself simulates blocks on the
-schematic with the extracted slice where it uses the slice. Unless a figure names another run, it comes from the CI run of commit
-ed50861 (``.ci/run`` on a clean clone, ``signoff run signoff/passram.toml``).
+schematic with the extracted slice where it uses the slice. Unless a figure
+names another run, it comes from the CI run of commit ed50861 (``.ci/run``
+on a clean clone, ``signoff run signoff/passram.toml``).
 
 Pins
 ----
@@ -192,9 +193,9 @@ precharge hold have ended.
 Supply current
 --------------
 
-The supply current is the average of VDD and VDDA together over the macro
-bench's pattern of reads and writes alternating at 125 MHz (power bench,
-extracted slice).
+The supply current is the average of VDD and VDDA together over sixteen
+cycles of writes and reads alternating at 125 MHz (power bench, extracted
+slice).
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +241,8 @@ Area
      - Source
    * - column slice, drawn (16 cells, precharge, mux, sense amplifier, write driver)
      - 839.79 um2, 10.50 by 79.98 um
-     - signoff's report of ``signoff/column_slice.toml`` (SIGNOFF PASS of ``signoff/column_slice.toml`` in the CI run of commit ed50861)
+     - signoff's report of ``signoff/column_slice.toml``, SIGNOFF PASS in
+       the CI run of commit ed50861
    * - whole macro
      - about 9,000 um2 (0.009 mm2)
      - estimate, not drawn: four bits of four columns at the cell pitch of

@@ -115,8 +115,11 @@ with estimated wire loads, simulated by ``signoff sim``.
        48.4 mV, threshold only 22.8, 22.2, 23.1, 11.6, 46.8 mV. The
        mismatch run of the same CI run gave an SVNM sigma of 29.8, 29.6, 30.2, 16.4
        and 51.4 mV and a WTV sigma of 25.9, 25.5, 26.2, 14.3 and 46.1 mV (30
-       samples each, known to about 13 %); the gaps are the
-       goals svnm_sigma_gap_* and wtv_sigma_gap_*, printed with no bound.
+       samples each, known to about 13 %). The added terms raise the sigma
+       by 2 to 8 % and bring it closer to the mismatch run at every corner
+       but fs, where the threshold-only figure is the closer one. The gaps
+       are the goals svnm_sigma_gap_* and wtv_sigma_gap_*, printed with no
+       bound.
    * - R13
      - The model's wordline-to-SAE step was taken from the near end.
      - moderate
@@ -186,7 +189,7 @@ with estimated wire loads, simulated by ``signoff sim``.
        copy). macro16, which no row uses, left the configuration
        (``benches/macro16.toml``, ``make macro16``).
      - README, CPU time of every bench at every corner and ``make test``'s
-       wall time. Missed so far: in the CI run of commit 48cd2bc ``make test`` took 5729 s and the macro at ss did not finish within 90 minutes with trapezoidal integration (doc/failures/macro_trap_ss.rst); the macro took 55.5 to 59.7 CPU minutes at the other corners, against the 45-minute budget. In the CI run of commit ed50861 ``make test`` took 6723 s (two runs outside CI shared the machine for part of it), the macro took 60.6 to 86.6 CPU minutes, and the planted faults, which signoff runs after the rows, took 1491 s.
+       wall time. Missed so far: in the CI run of commit 48cd2bc ``make test`` took 5729 s and the macro at ss did not finish within 90 minutes with trapezoidal integration (doc/failures/macro_trap_ss.rst); the macro took 55.5 to 59.7 CPU minutes at the other corners, against the 45-minute budget. In the CI run of commit ed50861 ``make test`` took 6723 s (two runs outside CI shared the machine for part of it), the macro took 60.6 to 86.6 CPU minutes, and the planted faults, which signoff runs after the rows, took 1491 s. In the CI run of commit 03afca2 ``make test`` took 7140 s (rows 5543 s, faults 1569 s), so the model now runs its whole-macro access run beside its other steps, which took it from 9.3 to 4.5 minutes of wall time at tt; the whole CI run has not been timed with that change.
    * - V2
      - A minimum-size sense pair would void the sense bench instead of
        failing it, and no model figure could fail.

@@ -202,19 +202,32 @@ def figures(text):
     return values
 
 
-def run(deck, folder, name):
+def start(deck, folder, name):
+    """ngspice on the deck, its output going to files, so that a long run never fills a pipe."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    with open(folder / f"{name}.out", "w") as stdout, open(folder / f"{name}.err", "w") as stderr:
+        return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stdout, stderr=stderr)
+
+
+def finish(process, folder, name):
+    process.wait()
+    stdout = (folder / f"{name}.out").read_text(errors="replace")
+    output = stdout + (folder / f"{name}.err").read_text(errors="replace")
+    (folder / f"{name}.out").unlink()
+    (folder / f"{name}.err").unlink()
     (folder / f"{name}.log").write_text(output)
     stopped = [text for text in ("Timestep too small", "aborted", "could not be simulated",
                                  "IC on non-existent node", "No matching instances", "no such vector",
                                  "Unknown parameter", "simulation(s) aborted") if text in output]
-    if result.returncode != 0 or stopped:
-        reason = ", ".join(repr(text) for text in stopped) or f"exit {result.returncode}"
+    if process.returncode != 0 or stopped:
+        reason = ", ".join(repr(text) for text in stopped) or f"exit {process.returncode}"
         raise ModelError(f"ngspice failed on {name} ({reason}); see {folder / (name + '.log')}")
-    return figures(result.stdout)
+    return figures(stdout)
+
+
+def run(deck, folder, name):
+    return finish(start(deck, folder, name), folder, name)
 
 
 def includes(paths):
@@ -726,9 +739,14 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     printed = {}
+    access = None
     try:
         coefficients = kit_coefficients(models / KIT_MISMATCH)
         text = Path(netlist).read_text()
+
+        # The whole-macro access run needs nothing from the steps below and takes as long as
+        # all of them, so it runs beside them on a second core.
+        access = start(access_deck(header, netlist, subcircuit_names(text)), folder, "model_access")
         cell_devices = devices(text, "bitcell")
         sense_devices = devices(text, "sense_amp")
         cell_cases = cases(cell_devices, coefficients)
@@ -788,7 +806,7 @@ def main(argv=None):
             printed["sae_time_1e9_ns"] = reached * 1e9
 
         # whole-macro access on the extracted slice
-        sim = run(access_deck(header, netlist, subcircuit_names(text)), folder, "model_access")
+        sim = finish(access, folder, "model_access")
         expect(sim, ("access_ns", "split_min_mv"), "model_access")
         printed["access_sim_ns"] = sim["access_ns"]
         printed.update({name: value for name, value in sim.items() if name.startswith("sim_")})
@@ -798,6 +816,10 @@ def main(argv=None):
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        if access is not None and access.poll() is None:
+            access.kill()
+            access.wait()
 
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")

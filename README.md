@@ -159,7 +159,16 @@ took 622 to 675 s of wall time a corner in the runs of commit 53239ec.
 shared the machine for part of it, and the planted faults took 1491 s after the rows), against the
 75-minute (4500 s) requirement and the 30 minutes that CI aims at; the
 requirement is missed, because the macro run alone takes 61 to 87 CPU
-minutes and is one thread.
+minutes and is one thread. In the CI run of commit 03afca2, which differs
+from ed50861 in its documents and in the powerup bench's integration,
+`make test` took 7140 s: 5543 s for the rows, bounded by the macro at ff, and
+1569 s for the planted faults, of which the sense-pair fault reran the model
+at the five corners two at a time (9.3 minutes each). That left no margin
+under the 120 minutes that CI may take, so the model now starts its
+whole-macro access run, which needs nothing from its other steps, beside them
+on a second core. At tt this took the model from 9.3 to 4.5 minutes of wall
+time with the same figures (`signoff sim` run model_bg_tt, 530 CPU s); the
+whole CI run with this change has not been timed.
 
 | Bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
