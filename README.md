@@ -167,8 +167,10 @@ at the five corners two at a time (9.3 minutes each). That left no margin
 under the 120 minutes that CI may take, so the model now starts its
 whole-macro access run, which needs nothing from its other steps, beside them
 on a second core. At tt this took the model from 9.3 to 4.5 minutes of wall
-time with the same figures (`signoff sim` run model_bg_tt, 530 CPU s); the
-whole CI run with this change has not been timed.
+time with the same figures (`signoff sim` run model_bg_tt, 530 CPU s). Run
+at ss (model_bg_ss) it gave the CI run's figures too, and on a copy with the
+planted sense pair it gave a model_offset_sigma of 56.6 mV at tt. The whole
+CI run with this change has not been timed.
 
 | Bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
