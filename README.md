@@ -155,14 +155,16 @@ ncurve (30 samples of one sweep), sense (30 samples of the offset search) and
 leakage print no statistics, so their time is not given here. The model
 prints it only for its access run (4.5 to 6.5 minutes); its whole command
 took 622 to 675 s of wall time a corner in the runs of commit 53239ec.
-`make test` took 6723 s of wall time in that run (up to two runs outside CI
-shared the machine for part of it, and the planted faults took 1491 s after the rows), against the
-75-minute (4500 s) requirement and the 30 minutes that CI aims at; the
-requirement is missed, because the macro run alone takes 61 to 87 CPU
-minutes and is one thread. In the CI run of commit 03afca2, which differs
-from ed50861 in its documents and in the powerup bench's integration,
-`make test` took 7140 s: 5543 s for the rows, bounded by the macro at ff, and
-1569 s for the planted faults, of which the sense-pair fault reran the model
+
+`make test` misses the 75-minute (4500 s) requirement of the simulation
+budget, and the 30 minutes that CI aims at. It took 7140 s of wall time in
+the last CI run, of commit 03afca2 (which differs from ed50861 in its
+documents and in the powerup bench's integration), and 6723 s in the run of
+ed50861 (up to two runs outside CI shared the machine for part of it). The
+rows alone took 5543 s in the run of 03afca2, already over 4500 s, because
+the macro run takes 61 to 87 CPU minutes a corner as one thread (run of
+ed50861) and the rows wait for the one at ff. The planted faults, which signoff runs after the
+rows, took 1569 s, of which the sense-pair fault reran the model
 at the five corners two at a time (9.3 minutes each). That left no margin
 under the 120 minutes that CI may take, so the model now starts its
 whole-macro access run, which needs nothing from its other steps, beside them
