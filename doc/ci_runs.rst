@@ -1,0 +1,153 @@
+CI runs and their cost
+======================
+
+The README gives the figures and the cost of the last CI run. This page keeps
+the earlier runs, what each one showed about the time that ``make test``
+takes, and the solver settings that were tried on the way. Each design
+failure that a run exposed has its own note in ``doc/failures/``.
+
+Wall time of make test
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - make test
+     - What bounded it
+   * - 2660367
+     - 4836 s
+     - the macro bench, 56 to 63 CPU minutes a corner (schematic)
+   * - 48cd2bc
+     - 5729 s
+     - the macro bench at ss ran into its 90-minute cap on trapezoidal
+       integration (``doc/failures/macro_trap_ss.rst``)
+   * - ed50861
+     - 6723 s
+     - the macro bench, 61 to 87 CPU minutes a corner; up to two runs outside
+       CI shared the machine for part of it
+   * - 03afca2
+     - 7140 s
+     - rows 5543 s, bounded by the macro at ff; the planted faults 1569 s, of
+       which the sense-pair fault reran the whole model at five corners two at
+       a time (9.3 minutes each)
+   * - 169ce0f
+     - 5971 s
+     - rows 5112 s (the macro at ff, 85 minutes), faults 835 s, 631 CPU
+       minutes in all, with up to three other runs sharing the machine for
+       part of it
+
+By commit 03afca2 the rows alone took longer than the 4500 s then required,
+and the run took 7140 s of the 7200 s that CI may take, so nothing more could
+be added. The macro run was then cut into four parts that run side by side,
+the access-sequence runs were merged, and the faults were aimed at short
+runs; the README gives the cost of the first CI run after that change.
+
+Settings tried on the whole macro
+---------------------------------
+
+Trapezoidal integration at reltol 1e-3 shortened the 16-cycle run at tt from
+391 to 320 s, but the full macro run at ss did not finish within its 90-minute
+cap (``doc/failures/macro_trap_ss.rst``), so the macro and power benches went
+back to gear. The access-sequence and weak-cell benches kept trapezoidal
+integration at reltol 1e-4, because reltol 1e-3 moved the access time at sf
+by 39 ps.
+
+In the CI run of commit ed50861 the powerup bench stopped at sf on a time step
+of 6e-22 s just after the supply ramp, a failure of trapezoidal integration
+(``doc/failures/powerup_trap_sf.rst``). The bench moved to gear. Its sf
+figures came from ``signoff sim signoff/passram.toml powerup`` with that
+change on commit ed50861 (run pug_sf, extracted slice, 3.3 CPU minutes); the
+same runs gave 1.3e-04, -8.2e-06, 4.0e-05 and 2.1e-04 V and no wrong read at
+tt, ss, ff and fs, at 3.3 to 3.7 CPU minutes a corner against 2.9 to 3.4 with
+trapezoidal integration.
+
+The error model first ran its whole-macro access run after its sweeps. In
+the CI run of commit 03afca2 the sense-pair fault reran the whole model at the
+five corners for 26 minutes, so from commit 803cbec the model started that
+run beside its sweeps on a second core: at tt this took the model from 9.3 to
+4.5 minutes of wall time with the same figures (``signoff sim`` run
+model_bg_tt, 530 CPU s), and the runs at ss (model_bg_ss) and with the
+planted sense pair at tt (model_offset_sigma 56.6 mV) gave the CI run's
+figures too.
+
+The operating point at ss cost 7.5 CPU minutes in the access bench while
+gmin stepping failed twice before source stepping found it
+(``doc/failures/slow_operating_point_ss.rst``). Every whole-macro bench now
+starts idle from ``.ic`` states, and the macro and power benches go straight
+to source stepping (``gminsteps=0``).
+
+CPU a run in the CI run of commit ed50861
+-----------------------------------------
+
+CPU minutes of each run, from the "Total analysis time" that ngspice prints in
+each run's log, up to eight runs at once on 8 cores (extracted slice in every
+whole-macro bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - macro, one run of 256 cycles
+     - 67.0
+     - 63.9
+     - 86.6
+     - 67.8
+     - 60.6
+   * - power
+     - 6.1
+     - 5.6
+     - 7.4
+     - 6.1
+     - 5.1
+   * - access
+     - 4.5
+     - 4.2
+     - 5.4
+     - 4.6
+     - 4.2
+   * - access at -40 C and 1.08 V
+     - \-
+     - 8.3
+     - \-
+     - \-
+     - 4.2
+   * - powerup
+     - 3.2
+     - 2.9
+     - 3.4
+     - stopped at 0.7
+     - 2.9
+   * - shortclock
+     - 4.1
+     - 4.1
+     - 5.1
+     - 4.0
+     - 3.8
+   * - weakread
+     - 4.2
+     - 8.6
+     - 4.2
+     - 4.1
+     - 4.3
+   * - weakwrite
+     - 4.1
+     - 9.0
+     - 4.3
+     - 4.2
+     - 3.8
+   * - model, access run
+     - 4.9
+     - 4.5
+     - 6.5
+     - 5.3
+     - 5.0
+
+The macro run at ff grew from 63.0 CPU minutes in the CI run of commit
+881dfc1 to 86.6 after the read mux was made to open ahead of the wordline
+and the replica gained cells (commit 4178598).
