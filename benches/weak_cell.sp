@@ -9,10 +9,10 @@ VSPGL WL GPGL {pgl}
 VSPUR GPUR Q {pur}
 VSPDR Q GPDR {pdr}
 VSPGR WL GPGR {pgr}
-XPUL Q GPUL VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPDL Q GPDL VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.0855p ad=0.0855p ps=1.28u pd=1.28u
-XPGL BL GPGL Q VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0285p ad=0.0285p ps=0.68u pd=0.68u
-XPUR QB GPUR VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPDR QB GPDR VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.0855p ad=0.0855p ps=1.28u pd=1.28u
-XPGR BLB GPGR QB VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0285p ad=0.0285p ps=0.68u pd=0.68u
+XPUL Q GPUL VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
+XPDL Q GPDL VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.0855p ad=0.153p ps=0.83u pd=1.58u
+XPGL BL GPGL Q VSS sg13_lv_nmos w=0.15u l=0.13u as=0.1005p ad=0.06675p ps=1.34u pd=0.89u
+XPUR QB GPUR VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
+XPDR QB GPDR VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.0855p ad=0.153p ps=0.83u pd=1.58u
+XPGR BLB GPGR QB VSS sg13_lv_nmos w=0.15u l=0.13u as=0.1005p ad=0.06675p ps=1.34u pd=0.89u
 .ends bitcell_shifted

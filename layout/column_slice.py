@@ -607,12 +607,13 @@ def draw_periphery(top):
 
 
 def main():
+    output = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else OUTPUT
     top = layout.create_cell("slice")
     draw_array(top)
     draw_periphery(top)
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    print(f"wrote {output}")
 
 
 if __name__ == "__main__":
