@@ -369,16 +369,28 @@ def draw_bitline_rows(top):
 
 # sense amplifier
 #
-# Each pair stands side by side in one orientation, 2.98 um apart, with dummy poly at both ends. The input
-# gates sit symmetric about the column's centre line, so SBL and SBLB arrive by mirror-image routes of
-# equal length. The cross-coupling wires of OUT and OUTB are equal in length (3.93 um of Metal2 each) but
-# not mirror images: the drains of a translated pair cannot be mirror images of each other.
+# The right half is the mirror image of the left about the column's centre line, devices and wires alike,
+# so that SBL, SBLB, XL, XR, OUT and OUTB each see the same neighbours as their partner: SBL and SBLB float
+# while the amplifier decides, and a few aF more from one of them to a node that swings gives millivolts
+# of offset. Only the cross-coupling breaks the mirror: OUT runs on Metal2 0.5 um below OUTB, over the
+# same length. Dummy poly stands at both ends of the NMOS pairs, tied to VSS.
 
 X_WBL_RUN = -0.7
 X_SBL_RUN = -0.5
 Y_SA = -12.0
 Y_RESET, Y_PCROSS, Y_NCROSS, Y_INPUT = -13.2, -14.2, -17.3, -21.1
-PAIR_STEP = 2.98
+
+
+def flat_pair(cell, kind, w, l, x_left, y_top, ng=1):
+    """A device lying flat with its active's left edge at x_left, and its mirror image on the right."""
+    device = flat(cell, kind, w, l, x_left, y_top, ng)
+    width = device.dbbox_per_layer(layer("activ")).width()
+    flat(cell, kind, w, l, snap(mirror_x(x_left) - width), y_top, ng)
+
+
+def sides():
+    """The left half's x as it is, and the right half's mirrored."""
+    return (lambda x: x), mirror_x
 
 
 def draw_sense_amp(top):
@@ -388,66 +400,66 @@ def draw_sense_amp(top):
     rect(top, "nwell", -1.8, -16.2, 7.4, Y_SA)
     tie(top, "n", -1.16, 6.76, Y_SA - 0.42, via_at=X_VDD_SPINE)
 
-    # reset devices XRXL, XROL, then XRXR, XROR one step to the right, gates joined for SAE
-    for step in (0, PAIR_STEP):
-        flat(top, "pmos", 0.3, 0.13, -0.12 + step, Y_RESET)
-        flat(top, "pmos", 0.4, 0.13, 0.99 + step, Y_RESET)
-        for x in (0.285 + step, 1.395 + step):
-            gate_line(top, x, Y_RESET + 0.10, Y_RESET + 0.28, 0.13)
-    rect(top, "poly", 0.285 - 0.065, Y_RESET + 0.15, 4.375 + 0.065, Y_RESET + 0.28)
-    gate_line(top, 2.30, Y_RESET + 0.15, Y_RESET + 0.28, 0.13)
-    poly_contact(top, 2.30, Y_RESET + 0.215)
-    stack(top, 2.30, Y_RESET + 0.215)
-    for x in (0.54, 1.14, 0.54 + PAIR_STEP, 1.14 + PAIR_STEP):
-        strap(top, x, Y_RESET - 0.2, Y_SA - 0.42)
-    for x in (0.03, 0.03 + PAIR_STEP):
-        stack(top, x, Y_RESET - 0.15)
-        rect(top, "m1", x - 0.145, Y_RESET - 0.35, x + 0.145, Y_RESET + 0.05)
-    rect(top, "psd", -0.30, Y_RESET - 0.75, 4.96, Y_RESET + 0.23)
+    # reset devices XRXL, XROL and their mirror images XRXR, XROR, gates joined for SAE in the middle
+    flat_pair(top, "pmos", 0.3, 0.13, -0.12, Y_RESET)
+    flat_pair(top, "pmos", 0.4, 0.13, 0.99, Y_RESET)
+    for sx in sides():
+        for x in (0.285, 1.395):
+            gate_line(top, sx(x), Y_RESET + 0.10, Y_RESET + 0.28, 0.13)
+        for x in (0.54, 1.14):
+            strap(top, sx(x), Y_RESET - 0.2, Y_SA - 0.42)
+        stack(top, sx(0.03), Y_RESET - 0.15)
+        rect(top, "m1", sx(0.03) - 0.145, Y_RESET - 0.35, sx(0.03) + 0.145, Y_RESET + 0.05)
+    rect(top, "poly", 0.285 - 0.065, Y_RESET + 0.15, mirror_x(0.285) + 0.065, Y_RESET + 0.28)
+    poly_contact(top, mid, Y_RESET + 0.215)
+    stack(top, mid, Y_RESET + 0.215)
+    rect(top, "psd", -0.30, Y_RESET - 0.75, mirror_x(-0.30), Y_RESET + 0.23)
 
     # cross-coupled PMOS, drains under the OUTB and OUT resets
-    for step in (0, PAIR_STEP):
-        flat(top, "pmos", 1.5, 0.15, 0.97 + step, Y_PCROSS)
-        strap(top, 1.65 + step, Y_PCROSS - 0.3, Y_RESET - 0.2)
-        strap(top, 1.12 + step, Y_PCROSS - 0.3, Y_RESET - 0.2)
+    flat_pair(top, "pmos", 1.5, 0.15, 0.97, Y_PCROSS)
+    for sx in sides():
+        strap(top, sx(1.65), Y_PCROSS - 0.3, Y_RESET - 0.2)
+        strap(top, sx(1.12), Y_PCROSS - 0.3, Y_RESET - 0.2)
 
     # cross-coupled NMOS and input pair, dummy poly at both ends
-    for step in (0, PAIR_STEP):
-        flat(top, "nmos", 3.0, 0.30, 0.82 + step, Y_NCROSS)
-        flat(top, "nmos", 4.0, 0.18, 0.88 + step, Y_INPUT)
-    for x in (0.52, mirror_x(0.52)):
-        gate_line(top, x, Y_NCROSS - 3.18, Y_NCROSS + 0.18, 0.30)
-    for x in (0.67, mirror_x(0.67)):
-        gate_line(top, x, Y_INPUT - 4.18, Y_INPUT + 0.18, 0.18)
+    flat_pair(top, "nmos", 3.0, 0.30, 0.82, Y_NCROSS)
+    flat_pair(top, "nmos", 4.0, 0.18, 0.88, Y_INPUT)
+    for sx in sides():
+        gate_line(top, sx(0.52), Y_NCROSS - 3.18, Y_NCROSS + 0.18, 0.30)
+        gate_line(top, sx(0.67), Y_INPUT - 4.18, Y_INPUT + 0.18, 0.18)
 
-    # gates of the cross-coupled PMOS and NMOS joined across the well edge
-    for step in (0, PAIR_STEP):
-        rect(top, "poly", 1.16 + step, Y_NCROSS + 0.1, 1.46 + step, Y_PCROSS - 1.6)
-        strap(top, 1.65 + step, Y_NCROSS - 0.3, Y_PCROSS - 1.2)
+    # dummy gates to VSS, each by a contact on its outer side and Metal1 out to the VSS spine
+    for x_contact, y_contact in ((0.44, Y_NCROSS - 2.9), (0.55, Y_INPUT - 4.03)):
+        for x, x_spine in ((x_contact, X_VSS_SPINE[0]), (mirror_x(x_contact), X_VSS_SPINE[1])):
+            poly_contact(top, x, y_contact)
+            hwire(top, "m1", min(x, x_spine), max(x, x_spine), y_contact, 0.16)
+            stack(top, x_spine, y_contact)
 
-    # OUT to the left gates and OUTB to the right ones, on Metal2 of equal length
+    # gates of the cross-coupled PMOS and NMOS joined across the well edge, drains joined on Metal1
+    for sx in sides():
+        rect(top, "poly", sx(1.16), Y_NCROSS + 0.1, sx(1.46), Y_PCROSS - 1.6)
+        strap(top, sx(1.65), Y_NCROSS - 0.3, Y_PCROSS - 1.2)
+
+    # OUT from the right drains to the left gates, OUTB from the left drains to the right gates
     y_out, y_outb = Y_NCROSS + 0.6, Y_NCROSS + 1.1
-    rect(top, "poly", 0.70, y_out - 0.065, 1.16, y_out + 0.065)
-    poly_contact(top, 0.70, y_out)
-    via1(top, 0.70, y_out)
-    via1(top, 1.65 + PAIR_STEP, y_out)
-    hwire(top, "m2", 0.70, 1.65 + PAIR_STEP, y_out, 0.20)
-    rect(top, "poly", 1.46 + PAIR_STEP, y_outb - 0.065, 5.58, y_outb + 0.065)
-    poly_contact(top, 5.58, y_outb)
-    via1(top, 5.58, y_outb)
-    via1(top, 1.65, y_outb)
-    hwire(top, "m2", 1.65, 5.58, y_outb, 0.20)
+    for x_drain, x_gate, x_contact, y in ((mirror_x(1.65), 1.16, 0.70, y_out),
+                                          (1.65, mirror_x(1.16), mirror_x(0.70), y_outb)):
+        rect(top, "poly", min(x_gate, x_contact), y - 0.065, max(x_gate, x_contact), y + 0.065)
+        poly_contact(top, x_contact, y)
+        via1(top, x_contact, y)
+        via1(top, x_drain, y)
+        hwire(top, "m2", min(x_drain, x_contact), max(x_drain, x_contact), y, 0.20)
 
     # XL and XR between the cross-coupled pair and the input pair, reset drains brought down on Metal3
     y_x = Y_NCROSS - 3.0 - 0.4
-    for step in (0, PAIR_STEP):
-        strap(top, 0.97 + step, y_x - 0.08, Y_NCROSS - 2.8)
-        strap(top, 1.59 + step, Y_INPUT - 0.2, y_x + 0.08)
-        hwire(top, "m1", 0.03 + step - 0.145, 1.59 + step + 0.08, y_x, 0.16)
-        stack(top, 0.03 + step, y_x)
-        vwire(top, "m3", 0.03 + step, y_x, Y_RESET - 0.15, 0.20)
+    for sx in sides():
+        strap(top, sx(0.97), y_x - 0.08, Y_NCROSS - 2.8)
+        strap(top, sx(1.59), Y_INPUT - 0.2, y_x + 0.08)
+        hwire(top, "m1", sx(0.03 - 0.145), sx(1.59 + 0.08), y_x, 0.16)
+        stack(top, sx(0.03), y_x)
+        vwire(top, "m3", sx(0.03), y_x, Y_RESET - 0.15, 0.20)
 
-    # input gates out to the sides, SBL and SBLB down the outside on mirror-image routes
+    # input gates out to the sides, SBL and SBLB down the outside
     y_in = Y_INPUT - 4.0 - 0.55
     for x_gate, x_contact, x_run, x_line in ((1.31, 0.20, X_SBL_RUN, X_SBL),
                                               (mirror_x(1.31), mirror_x(0.20), mirror_x(X_SBL_RUN), mirror_x(X_SBL))):
@@ -466,29 +478,27 @@ def draw_sense_amp(top):
     # tail, centred under the input pair, two fingers with TAIL in the middle
     y_tail = y_in - 0.55
     flat(top, "nmos", 2.0, 0.13, mid - 0.66, y_tail - 0.3, ng=2)
-    for step in (0, PAIR_STEP):
-        strap(top, 1.03 + step, y_tail - 0.08, Y_INPUT - 3.8)
-    hwire(top, "m1", 1.03 - 0.08, 1.03 + PAIR_STEP + 0.08, y_tail, 0.16)
+    for sx in sides():
+        strap(top, sx(1.03), y_tail - 0.08, Y_INPUT - 3.8)
+    hwire(top, "m1", 1.03 - 0.08, mirror_x(1.03) + 0.08, y_tail, 0.16)
     strap(top, mid, y_tail - 0.5, y_tail)
     y_vss = y_tail - 0.3 - 1.0 - 1.05
     for x in (mid - 0.51, mid + 0.51):
         strap(top, x, y_vss, y_tail - 1.0)
     for x in (mid - 0.255, mid + 0.255):
         gate_line(top, x, y_tail - 1.6, y_tail - 1.2, 0.13)
-    rect(top, "poly", 1.8, y_tail - 1.6, mid + 0.32, y_tail - 1.47)
-    poly_contact(top, 1.8, y_tail - 1.535)
+    rect(top, "poly", mid - 0.32, y_tail - 1.85, mid + 0.32, y_tail - 1.45)
+    poly_contact(top, mid, y_tail - 1.7)
     tie(top, "p", -1.9, 7.5, y_vss, via_at=X_VSS_SPINE)
 
-    # SAE up to the reset gates on Metal3, past the pairs
-    stack(top, 1.8, y_tail - 1.535)
-    vwire(top, "m3", 1.8, y_tail - 1.535, y_in + 0.6, 0.20)
-    hwire(top, "m3", 1.7, 2.4, y_in + 0.6, 0.20)
-    vwire(top, "m3", 2.30, y_in + 0.6, Y_RESET + 0.215, 0.20)
+    # SAE up the centre line on Metal3 to the reset gates
+    stack(top, mid, y_tail - 1.7)
+    vwire(top, "m3", mid, y_tail - 1.7, Y_RESET + 0.215, 0.20)
 
     # pins
-    pin(top, "m2", "OUT", 1.65 + PAIR_STEP - 0.1, y_out - 0.1, 1.65 + PAIR_STEP + 0.1, y_out + 0.1)
+    pin(top, "m2", "OUT", mirror_x(1.65) - 0.1, y_out - 0.1, mirror_x(1.65) + 0.1, y_out + 0.1)
     pin(top, "m2", "OUTB", 1.65 - 0.1, y_outb - 0.1, 1.65 + 0.1, y_outb + 0.1)
-    pin(top, "m3", "SAE", 2.2, Y_RESET - 1.0, 2.4, Y_RESET - 0.5)
+    pin(top, "m3", "SAE", mid - 0.1, Y_RESET - 1.0, mid + 0.1, Y_RESET - 0.5)
     return y_vss
 
 
