@@ -26,8 +26,9 @@ reset PMOS     0.4 and 0.3      outputs and XL, XR back at VDD within precharge
 
 The first phase of a StrongARM gains only about 2 Vt / Vov, and with the
 inputs at VDD that is close to 1. The NMOS latch is therefore nearly as large
-as the input pair, and the input pair is wide at its area to lower Vov. The
-input and latch pairs are drawn side by side in one orientation.
+as the input pair, and the input pair is wide at its area to lower Vov. In
+the drawn slice the two halves are mirror images about the column's centre
+line, which keeps the systematic offset near 0.3 mV (doc/slice.rst).
 
 Note that SBL and SBLB float from the moment SAE rises, since the read mux
 closes with SAE. The channel charge of the input pair then comes from SBL and
