@@ -10,9 +10,10 @@ capacitance extraction and the slice's benches on it. Every whole-macro bench
 simulates the extracted slice as column 0 of each bit, and the other three
 columns from the schematic. ``make slice-plot`` draws ``doc/slice_layout.png``.
 
-The array is a column of 16 mirrored tiles, 5.60 by 1.96 um, with tie rows
-below row 0, between rows 7 and 8 and above row 15. The periphery hangs below
-it, two column pitches wide, with VSS and VDD on Metal3 spines down both sides.
+The array is a column of 16 tiles, 5.60 by 1.96 um and every second one
+mirrored, with tie rows below row 0, between rows 7 and 8 and above row 15.
+The periphery hangs below it, two column pitches wide, with VSS and VDD on
+Metal3 spines down both sides.
 
 Sense amplifier
 ---------------
@@ -83,6 +84,17 @@ The mirror image costs the slice bench's read 3 to 5 mV of split at SAE (row
 slice_read_split, printed, every read right): SBLB now carries 0.27 fF more
 wiring than before and SBL 0.07 fF more, 3.84 fF each, where the first drawing
 left SBLB with 0.2 fF less than SBL.
+
+In the access bench at tt the mirror image gives 1.0208 ns (read of 0
+0.971 ns), a split of 214.9 mV on the read of 0 and 222.0 mV on the read of
+1, and a bitline swing of 918 mV (4.24 times the smaller split), against
+1.0245 ns, 220.3 and 219.8 mV and 920 mV with the first drawing; at -40 C and
+1.08 V the splits are 197.6 and 204.0 mV against 202.4 and 202.5 mV (runs
+sim_access_final_tt on commit 0194521 and sim_access_e3_tt on commit 48ad497,
+``signoff sim signoff/passram.toml access --corner tt``, extracted slice in
+column 0, new junctions in both). Both lines now load alike, so the two reads
+show the bitlines' own imbalance: PCH_N couples 0.130 fF into BL and 0.058 fF
+into BLB in the precharge row, and lifts BL at the start of every read.
 
 Bit cell junctions
 ------------------

@@ -17,10 +17,11 @@ Cause
   0.09 fF to XR (XL's reset drain came down on Metal3 beside SBL's Metal2 run,
   XR's in the middle of the column), SBL saw 0.09 fF to TAIL against 0.06 fF,
   and XL carried 0.61 fF to WBL where XR carried 0.66 fF to SAE instead.
-  Scratch runs at sf on copies of the extracted netlist, with the coupling
-  capacitors of a pair of nets set to the mean of each capacitor and its mirror
-  image, separated the causes: XL and XR alone gave 2.89 mV, OUT and OUTB alone
-  3.98 mV, SBL and SBLB alone -4.84 mV, all three pairs -0.09 mV, and no wiring
+  Scratch runs of the offset deck at sf on copies of the extracted netlist
+  separated the causes. In each, every coupling capacitor of one pair of nets
+  was set to the mean of itself and its mirror image. With only XL and XR made
+  symmetric the offset was 2.89 mV, with only OUT and OUTB 3.98 mV, with only
+  SBL and SBLB -4.84 mV, with all three pairs -0.09 mV, and with no wiring
   capacitance at all -0.24 mV.
 
 Fix
