@@ -92,9 +92,10 @@ In the access bench at tt the mirror image gives 1.0208 ns (read of 0
 1.08 V the splits are 197.6 and 204.0 mV against 202.4 and 202.5 mV (runs
 sim_access_final_tt on commit 0194521 and sim_access_e3_tt on commit 48ad497,
 ``signoff sim signoff/passram.toml access --corner tt``, extracted slice in
-column 0, new junctions in both). Both lines now load alike, so the two reads
-show the bitlines' own imbalance: PCH_N couples 0.130 fF into BL and 0.058 fF
-into BLB in the precharge row, and lifts BL at the start of every read.
+column 0, new junctions in both). SBL and SBLB now load alike, and the two
+reads differ by 7 mV. The likely cause is in the bitline precharge row, where
+PCH_N couples 0.130 fF into BL and 0.058 fF into BLB and so lifts BL more as
+precharge ends; no run has tested this yet.
 
 Bit cell junctions
 ------------------
