@@ -121,3 +121,11 @@ def test_unreadable_netlist_values_fail(tmp_path):
     garbled.write_text(text.replace("ad=0.153p", "ad=0.153x", 1))
     with pytest.raises(junctions.JunctionError, match="ad"):
         junctions.schematic(garbled)
+
+
+def test_replica_cell_junctions_are_the_bit_cells():
+    cell = junctions.schematic(ROOT / "netlist" / "bitcell.sp")
+    replica = junctions.schematic(ROOT / "netlist" / "replica_cell.sp")
+    assert sorted(replica) == sorted(cell)
+    for name, values in cell.items():
+        assert replica[name] == values, name
