@@ -1,9 +1,9 @@
-* passram access measurements, shared by the access, shortclock and powerup benches
+* passram access measurements, shared by the access, powerup and shortlow benches
 .control
 set num_threads=1
 save v(clk) v(q0) v(vdd) v(xmac.sae) v(xmac.pch_n) v(xmac.done0) v(xmac.wl15) v(xmac.xctl.acc)
 + v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb) v($cell_q)
-+ v(xmac.xarr.xbit0.bl0) v(xmac.xarr.xbit0.blb0)
++ v(xmac.xarr.xbit0.bl0) v(xmac.xarr.xbit0.blb0) v(xmac.rdone) v(xmac.wloff)
 run
 
 * Every measure starts at -1. A measure that finds nothing keeps that value, and a figure
@@ -32,6 +32,12 @@ let wl4 = -1
 let wloff1 = -1
 let wloff3 = -1
 let wloff5 = -1
+let rdone1 = -1
+let rdone3 = -1
+let rdone5 = -1
+let wlo1 = -1
+let wlo3 = -1
+let wlo5 = -1
 
 meas tran vdd_level find v(vdd) at=4.9n
 let half = vdd_level / 2
@@ -137,6 +143,27 @@ if (wloff1 gt 0) and (wloff3 gt 0) and (wloff5 gt 0) and (sae1 gt 0) and (sae3 g
   end
   echo "bitline_swing_mv = $&bitline_swing_mv"
   echo "swing_over_split = $&swing_over_split"
+end
+
+* RDONE to WLOFF on each read, the wordline pulse's own delay
+meas tran rdone1 when v(xmac.rdone)=$&half rise=1 from=13n to=21n
+meas tran rdone3 when v(xmac.rdone)=$&half rise=1 from=29n to=37n
+meas tran rdone5 when v(xmac.rdone)=$&half rise=1 from=45n to=53n
+meas tran wlo1 when v(xmac.wloff)=$&half rise=1 from=13n to=21n
+meas tran wlo3 when v(xmac.wloff)=$&half rise=1 from=29n to=37n
+meas tran wlo5 when v(xmac.wloff)=$&half rise=1 from=45n to=53n
+if (rdone1 gt 0) and (rdone3 gt 0) and (rdone5 gt 0) and (wlo1 gt 0) and (wlo3 gt 0) and (wlo5 gt 0)
+  let pulse1 = (wlo1 - rdone1) * 1e12
+  let pulse3 = (wlo3 - rdone3) * 1e12
+  let pulse5 = (wlo5 - rdone5) * 1e12
+  let rdone_wloff_ps = pulse1
+  if pulse3 gt rdone_wloff_ps
+    let rdone_wloff_ps = pulse3
+  end
+  if pulse5 gt rdone_wloff_ps
+    let rdone_wloff_ps = pulse5
+  end
+  echo "rdone_wloff_ps = $&rdone_wloff_ps"
 end
 
 * sense done against the precharge edge that follows it

@@ -43,6 +43,13 @@ def access():
     return cycles
 
 
+def short_clock():
+    """Row 15, column 0 after the access sequence: write and read 0, then 1, each read moving Q."""
+    address = 15 << 2
+    return [Cycle(True, address, 0x0), Cycle(False, address, 0x0),
+            Cycle(True, address, 0xF), Cycle(False, address, 0xF)]
+
+
 def first(count, cycles):
     """The first count cycles, for a short timing run."""
     return cycles[:count]
@@ -77,4 +84,5 @@ class Timing:
         return self.start_ns + k * self.period_ns
 
 
-SEQUENCES = {"checkerboard": checkerboard, "access": access, "short": short, "alternating": alternating}
+SEQUENCES = {"checkerboard": checkerboard, "access": access, "short": short, "alternating": alternating,
+             "short_clock": short_clock}

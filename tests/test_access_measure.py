@@ -1,7 +1,7 @@
 """Tests of benches/access_measure.sp on synthetic node waveforms with known answers.
 
 The waveforms are written by tests/cases/access_make_cases.py. Each case is run in ngspice
-with the measurement block that the access, shortclock and powerup benches include.
+with the measurement block that the access, powerup and shortlow benches include.
 """
 import re
 import shutil
@@ -44,6 +44,7 @@ def test_read0_slowest(tmp_path):
     assert values["bitline_swing_mv"] == pytest.approx(450, abs=2)
     assert values["swing_over_split"] == pytest.approx(3.0, abs=0.03)
     assert values["read_errors"] == 0
+    assert values["rdone_wloff_ps"] == pytest.approx(170, abs=3)
 
 
 def test_read1_slowest(tmp_path):
@@ -59,6 +60,7 @@ def test_read1_slowest(tmp_path):
     assert values["bitline_swing_mv"] == pytest.approx(500, abs=2)
     assert values["swing_over_split"] == pytest.approx(500 / 120, abs=0.03)
     assert values["read_errors"] == 0
+    assert values["rdone_wloff_ps"] == pytest.approx(190, abs=3)
 
 
 def test_last_crossing_is_taken(tmp_path):
@@ -73,3 +75,8 @@ def test_missing_edge_gives_no_access_figure(tmp_path):
     values = figures("access_no_read0.sp", tmp_path)
     assert "access_ns" not in values
     assert values["read_errors"] == 1
+
+
+def test_missing_wloff_gives_no_pulse_figure(tmp_path):
+    values = figures("access_no_read0.sp", tmp_path)
+    assert "rdone_wloff_ps" not in values
