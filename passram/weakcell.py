@@ -1,23 +1,27 @@
-"""Weak-cell benches: one cell of the macro at its 4 sigma worst point for writing or reading.
+"""Weak-cell bench: cells of the macro at their 4 sigma worst points for writing and for reading.
 
 A figure of the lone cell is taken with each device weakened by one threshold sigma in turn,
 and the point 4 sigma away along the gradient that lowers the figure most is the most likely
 failing cell. For writing, the figure is the write trip voltage: the bitline level, swept down
 with the wordline and the other bitline at the supply, at which the cell flips. For reading, it
-is the read current out of the bitline. The macro then runs the access sequence with that cell
-at row 15, column 0 of bit 0, once with the point for the 0 side and once with its mirror image.
+is the read current out of the bitline.
+
+The macro then runs the access sequence with the read-worst cell at row 15, column 0 of bit 0
+and the write-worst cell at the same place in bit 1, twice side by side: once with the points
+for the 0 side and once with their mirror images. The first run stops after the write of 0 and
+the read of 0; the second runs the whole sequence for the write of 1 and the read of 1.
 
   write: the time from the flip to the wordline falling, for writing 0 and writing 1
   read:  the split at SBL/SBLB when SAE rises, for a read of 0 right after a read of 1 and
          a read of 1 right after a read of 0
 
-The macro runs on the extracted slice, as the access bench does. The cell of row 15 is shifted
-inside it: the slice's extracted subcircuit is copied as slice_weak with each of that cell's six
-gates reached through a DC source of its shift, as in benches/weak_cell.sp.
+The macro runs on the extracted slice, as the access bench does. The shifted cells sit inside
+it: the slice's extracted subcircuit is copied as slice_weak with each of the cell's six gates
+reached through a DC source of its shift, as in benches/weak_cell.sp.
 
-Run as a signoff command bench (python3 -m passram.weakcell write|read): it reads
-$SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, and exits non-zero when a
-simulation or a measure fails.
+Run as a signoff command bench (python3 -m passram.weakcell): it reads $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, and exits non-zero when a simulation or a
+measure fails.
 """
 import math
 import os
@@ -31,9 +35,14 @@ from passram.nets import PROBED_CELL, cell_net
 ROOT = Path(__file__).resolve().parents[1]
 DEVICES = ("pul", "pdl", "pgl", "pur", "pdr", "pgr")
 MIRROR = {"pul": "pur", "pdl": "pdr", "pgl": "pgr", "pur": "pul", "pdr": "pdl", "pgr": "pgl"}
-CELL_Q = cell_net(*PROBED_CELL, "q")
-CELL_QB = cell_net(*PROBED_CELL, "qb")
 SHIFTED_ROW = PROBED_CELL[2]
+
+# the read-worst cell where the access bench measures the split, the write-worst one beside it
+READ_BIT = PROBED_CELL[0]
+WRITE_BIT = 1
+READ_Q = cell_net(READ_BIT, 0, SHIFTED_ROW, "q")
+READ_QB = cell_net(READ_BIT, 0, SHIFTED_ROW, "qb")
+WRITE_Q = cell_net(WRITE_BIT, 0, SHIFTED_ROW, "q")
 
 # threshold sigma of each device, from the kit's coefficients over sqrt(W L)
 NMOS_MV_UM = 3.9
@@ -82,17 +91,31 @@ def figures(text):
     return values
 
 
-def run(deck, folder, name):
+STOPPED = ("Timestep too small", "aborted", "could not be simulated", "IC on non-existent node")
+
+
+def start(deck, folder, name):
+    """ngspice on the deck, its output going to files, so that a long run never fills a pipe."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    with open(folder / f"{name}.out", "w") as stdout, open(folder / f"{name}.err", "w") as stderr:
+        return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stdout, stderr=stderr)
+
+
+def finish(process, folder, name):
+    process.wait()
+    stdout = (folder / f"{name}.out").read_text(errors="replace")
+    output = stdout + (folder / f"{name}.err").read_text(errors="replace")
+    (folder / f"{name}.out").unlink()
+    (folder / f"{name}.err").unlink()
     (folder / f"{name}.log").write_text(output)
-    stopped = any(text in output for text in ("Timestep too small", "aborted", "could not be simulated",
-                                              "IC on non-existent node"))
-    if result.returncode != 0 or stopped:
+    if process.returncode != 0 or any(text in output for text in STOPPED):
         raise WeakCellError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-    return figures(result.stdout)
+    return figures(stdout)
+
+
+def run(deck, folder, name):
+    return finish(start(deck, folder, name), folder, name)
 
 
 def includes(paths):
@@ -202,29 +225,72 @@ def shifted_slice(text, row=SHIFTED_ROW):
     return "\n".join(out) + "\n"
 
 
-def macro_deck(header, netlist, runs, folder):
-    """The access sequence once for each (shifts, measure lines) run."""
+def renamed(lines, new):
+    """A subcircuit's lines under another name."""
+    first = lines[0].split()
+    return [" ".join([first[0], new] + first[2:])] + lines[1:-1] + [f".ends {new}"]
+
+
+def pair_levels(text, bit=WRITE_BIT):
+    """The weak variant's bit, array and macro, copied so that `bit` holds a shifted slice too.
+
+    netlist/weak.sp puts slice_weak, shifted by the weak_ parameters, in bit 0. The copy
+    bit_weak_write takes its shifts from the write_ parameters, array_weak_pair puts it in
+    `bit`, and passram_weak_pair holds that array.
+    """
+    bit_lines = renamed(subcircuit(text, "bit_weak"), "bit_weak_write")
+    shifted = [line.replace("{weak_", "{write_") for line in bit_lines]
+    if sum(line.count("{write_") for line in shifted) != len(DEVICES):
+        raise WeakCellError("bit_weak does not pass the six weak_ shifts to its slice")
+
+    array_lines = renamed(subcircuit(text, "array_weak"), "array_weak_pair")
+    found = 0
+    for k, line in enumerate(array_lines):
+        words = line.split()
+        if words and words[0].lower() == f"xbit{bit}" and words[-1].lower() == "bit":
+            array_lines[k] = " ".join(words[:-1] + ["bit_weak_write"])
+            found += 1
+    if found != 1:
+        raise WeakCellError(f"array_weak has no plain bit {bit}")
+
+    macro_lines = renamed(subcircuit(text, "passram_weak"), "passram_weak_pair")
+    found = 0
+    for k, line in enumerate(macro_lines):
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == "array_weak":
+            macro_lines[k] = " ".join(words[:-1] + ["array_weak_pair"])
+            found += 1
+    if found != 1:
+        raise WeakCellError("passram_weak holds no array_weak")
+    return "\n".join(shifted + array_lines + macro_lines) + "\n"
+
+
+def macro_deck(header, netlist, folder, read_shifts, write_shifts, measures, stop_ns=None):
+    """The access sequence with the read-worst cell in bit 0 and the write-worst cell in bit 1."""
     weak_slice = folder / "slice_weak.sp"
     weak_slice.write_text(shifted_slice(Path(netlist).read_text()))
+    pair = folder / "weak_pair.sp"
+    pair.write_text(pair_levels((ROOT / "netlist" / "weak.sp").read_text()))
     levels = [ROOT / "netlist" / f"{name}.sp" for name in ("column", "bit", "weak")]
+    stop = f"{stop_ns}n" if stop_ns else "{tstop}"
     lines = ["passram weak-cell access sequence through the macro",
-             includes([header, netlist, weak_slice, ROOT / "benches" / "weak_cell.sp"] + levels
+             includes([header, netlist, weak_slice] + levels + [pair]
                       + [ROOT / "benches" / "stimulus" / "access.sp",
                          ROOT / "benches" / "stimulus" / "macro_state.sp"])]
-    lines.append(".param " + " ".join(f"weak_{d}=0" for d in DEVICES))
+    lines.append(".param " + " ".join(f"weak_{d}={read_shifts[d]:.6g}" for d in DEVICES))
+    lines.append(".param " + " ".join(f"write_{d}={write_shifts[d]:.6g}" for d in DEVICES))
     lines += ["VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}",
-              "XMAC CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 passram_weak",
+              "XMAC CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 passram_weak_pair",
               "CQ0 Q0 0 20f", "CQ1 Q1 0 20f", "CQ2 Q2 0 20f", "CQ3 Q3 0 20f",
               ".ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}",
-              f".ic v({CELL_Q})=0 v({CELL_QB})={{vdd}}",
-              ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
-              ".tran 20p {tstop} 0 0.5n", ".control", "set num_threads=1",
-              f"save v(vdd) v(q0) v(xmac.wl15) v(xmac.sae) v({CELL_Q})"
-              " v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb)"]
-    for shifts, measures in runs:
-        for d in DEVICES:
-            lines.append(f"alterparam weak_{d}={shifts[d]:.6g}")
-        lines += ["reset", "run", "let half = v(vdd)[0] / 2"] + measures
+              f".ic v({READ_Q})=0 v({READ_QB})={{vdd}}",
+              "* KLU changes no figure of the access bench (doc/solver_settings_access.rst)",
+              ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 klu",
+              f".tran 20p {stop} 0 0.5n", ".control", "set num_threads=1",
+              f"save v(vdd) v(q0) v(q{WRITE_BIT}) v(xmac.wl15) v(xmac.sae) v({WRITE_Q})"
+              " v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb)",
+              "run", "let half = v(vdd)[0] / 2"]
+    lines += measures
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -238,31 +304,32 @@ def edge(cycle):
     return 5 + 8 * cycle
 
 
-def write_runs(worst0, worst1):
-    """Cycle 2 writes 0 over a 1, cycle 4 writes 1 over a 0; the read after each is sampled."""
-    runs = []
-    for label, shifts, cycle, direction in (("write0", worst0, 2, "fall"), ("write1", worst1, 4, "rise")):
-        start = edge(cycle)
-        lines = measure(f"flip_{label}", f"when v({CELL_Q})=$&half {direction}=1 from={start}n to={start + 8}n")
-        lines += measure(f"wl_{label}", f"when v(xmac.wl15)=$&half fall=1 from={start}n to={start + 8}n")
-        lines += measure(f"level_{label}", f"find v(q0) at={start + 15}n")
-        runs.append((shifts, lines))
-    return runs
+def write_measures(label, cycle, direction):
+    """The write-worst cell flips against the wordline falling; the read of the next cycle is sampled."""
+    start = edge(cycle)
+    lines = measure(f"flip_{label}", f"when v({WRITE_Q})=$&half {direction}=1 from={start}n to={start + 8}n")
+    lines += measure(f"wl_{label}", f"when v(xmac.wl15)=$&half fall=1 from={start}n to={start + 8}n")
+    lines += measure(f"level_{label}", f"find v(q{WRITE_BIT}) at={start + 15}n")
+    return lines
 
 
-def read_runs(worst0, worst1):
-    """Cycle 3 reads 0 after a read of 1, cycle 5 reads 1 after a read of 0."""
-    runs = []
-    for label, shifts, cycle in (("read0", worst0, 3), ("read1", worst1, 5)):
-        start = edge(cycle)
-        lines = measure(f"sae_{label}", f"when v(xmac.sae)=$&half rise=1 from={start}n to={start + 8}n")
-        lines += [f"let sbl_{label} = -1", f"let sblb_{label} = -1", f"if sae_{label} gt 0",
-                  f"  meas tran sbl_{label} find v(xmac.xarr.xbit0.sbl) at=$&sae_{label}",
-                  f"  meas tran sblb_{label} find v(xmac.xarr.xbit0.sblb) at=$&sae_{label}", "end",
-                  f'echo "sbl_{label} = $&sbl_{label}"', f'echo "sblb_{label} = $&sblb_{label}"']
-        lines += measure(f"level_{label}", f"find v(q0) at={start + 7}n")
-        runs.append((shifts, lines))
-    return runs
+def read_measures(label, cycle):
+    """The split of the read-worst cell's read at SAE and the level that it returns."""
+    start = edge(cycle)
+    lines = measure(f"sae_{label}", f"when v(xmac.sae)=$&half rise=1 from={start}n to={start + 8}n")
+    lines += [f"let sbl_{label} = -1", f"let sblb_{label} = -1", f"if sae_{label} gt 0",
+              f"  meas tran sbl_{label} find v(xmac.xarr.xbit0.sbl) at=$&sae_{label}",
+              f"  meas tran sblb_{label} find v(xmac.xarr.xbit0.sblb) at=$&sae_{label}", "end",
+              f'echo "sbl_{label} = $&sbl_{label}"', f'echo "sblb_{label} = $&sblb_{label}"']
+    lines += measure(f"level_{label}", f"find v(q{READ_BIT}) at={start + 7}n")
+    return lines
+
+
+# (side, measures, stop in ns): cycle 2 writes 0 over a 1 and cycle 3 reads 0 after a read of 1,
+# so the first side stops after cycle 3; cycle 4 writes 1 over a 0 and cycle 5 reads 1 after a
+# read of 0, so the mirror side runs the whole sequence
+SIDES = (("side0", write_measures("write0", 2, "fall") + read_measures("read0", 3), edge(4)),
+         ("side1", write_measures("write1", 4, "rise") + read_measures("read1", 5), None))
 
 
 def lone_cell(header, netlist, vdd, sigmas, mode, folder):
@@ -287,7 +354,7 @@ def write_figures(result, vdd):
         raise WeakCellError("a read after a weak write was not sampled")
     errors = int(level0 > vdd / 2) + int(level1 < vdd / 2)
     return {"weak_write0_margin_ns": margins[0], "weak_write1_margin_ns": margins[1],
-            "weak_write_margin_ns": min(margins), "weak_read_errors": errors}
+            "weak_write_margin_ns": min(margins), "weak_write_errors": errors}
 
 
 def read_figures(result, vdd):
@@ -307,29 +374,46 @@ def read_figures(result, vdd):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in (["write"], ["read"]):
-        print("usage: python3 -m passram.weakcell write|read", file=sys.stderr)
+    if argv:
+        print("usage: python3 -m passram.weakcell", file=sys.stderr)
         return 2
-    mode = argv[0]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     sigmas = {d: sigma_v(d) for d in DEVICES}
+    printed = {}
+    processes = {}
     try:
-        nominal, shift, worst0 = lone_cell(header, netlist, vdd, sigmas, mode, folder)
-        runs = (write_runs if mode == "write" else read_runs)(worst0, mirrored(worst0))
-        result = run(macro_deck(header, netlist, runs, folder), folder, f"macro_{mode}")
-        values = (write_figures if mode == "write" else read_figures)(result, vdd)
+        points = {}
+        for mode, unit in (("write", "v"), ("read", "a")):
+            nominal, shift, worst0 = lone_cell(header, netlist, vdd, sigmas, mode, folder)
+            points[mode] = worst0
+            printed[f"cell_nominal_{unit}"] = nominal
+            printed[f"cell_shift_{unit}"] = -shift
+            printed.update({f"{mode}_worst_{d}_mv": worst0[d] * 1e3 for d in DEVICES})
+
+        # both sides at once, one ngspice process each
+        result = {}
+        for side, measures, stop_ns in SIDES:
+            mirror = side == "side1"
+            read_shifts = mirrored(points["read"]) if mirror else points["read"]
+            write_shifts = mirrored(points["write"]) if mirror else points["write"]
+            deck = macro_deck(header, netlist, folder, read_shifts, write_shifts, measures, stop_ns)
+            processes[side] = start(deck, folder, f"macro_{side}")
+        for side, process in processes.items():
+            result.update(finish(process, folder, f"macro_{side}"))
+        printed.update(write_figures(result, vdd))
+        printed.update(read_figures(result, vdd))
     except WeakCellError as error:
         print(f"weakcell: {error}", file=sys.stderr)
         return 1
-    unit = "v" if mode == "write" else "a"
-    print(f"cell_nominal_{unit} = {nominal:.6g}")
-    print(f"cell_shift_{unit} = {-shift:.6g}")
-    for d in DEVICES:
-        print(f"worst_{d}_mv = {worst0[d] * 1e3:.4g}")
-    for name, value in values.items():
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     return 0
 

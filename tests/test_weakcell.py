@@ -71,7 +71,7 @@ def test_write_figures_take_the_smaller_margin():
     assert values["weak_write0_margin_ns"] == pytest.approx(0.8)
     assert values["weak_write1_margin_ns"] == pytest.approx(0.5)
     assert values["weak_write_margin_ns"] == pytest.approx(0.5)
-    assert values["weak_read_errors"] == 0
+    assert values["weak_write_errors"] == 0
     # the other way round
     result["flip_write0"], result["flip_write1"] = 21.9e-9, 37.0e-9
     assert weakcell.write_figures(result, 1.2)["weak_write_margin_ns"] == pytest.approx(0.4)
@@ -157,3 +157,91 @@ def test_shifted_slice_fails_without_a_device_or_a_slice():
         weakcell.shifted_slice(EXTRACTED.replace(".subckt slice", ".subckt column"))
     with pytest.raises(weakcell.WeakCellError, match="no .ends"):
         weakcell.shifted_slice(EXTRACTED.replace(".ends", ""))
+
+
+LEVELS = """* weak levels cut down to two bits
+.subckt bit_weak WL15 SAE D Q VDD VDDA VSS
+XSLICE BL0 BLB0 WL15 SAE D VDD VDDA VSS slice_weak pul={weak_pul} pdl={weak_pdl} pgl={weak_pgl}
++ pur={weak_pur} pdr={weak_pdr} pgr={weak_pgr}
+CBL1 BL1 VSS 9.0f $ wire estimate
+.ends bit_weak
+.subckt array_weak WL15 SAE D0 D1 Q0 Q1 VDD VDDA VSS
+XBIT0 WL15 SAE D0 Q0 VDD VDDA VSS bit_weak
+XBIT1 WL15 SAE D1 Q1 VDD VDDA VSS bit
+.ends array_weak
+.subckt passram_weak CLK D0 D1 Q0 Q1 VDD VDDA VSS
+XCTL CLK SAE VDD VSS control
+XARR WL15 SAE D0 D1 Q0 Q1 VDD VDDA VSS array_weak
+.ends passram_weak
+"""
+
+
+def test_pair_levels_put_the_write_shifts_in_bit_1():
+    lines = weakcell.pair_levels(LEVELS).splitlines()
+    heads = [line.split()[1] for line in lines if line.startswith(".subckt")]
+    assert heads == ["bit_weak_write", "array_weak_pair", "passram_weak_pair"]
+    assert [line for line in lines if line.startswith(".ends")] == \
+        [".ends bit_weak_write", ".ends array_weak_pair", ".ends passram_weak_pair"]
+    slice_line = next(line for line in lines if line.startswith("XSLICE"))
+    assert slice_line.endswith("pur={write_pur} pdr={write_pdr} pgr={write_pgr}")
+    assert "{weak_" not in slice_line
+    bits = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("XBIT")}
+    assert bits == {"XBIT0": "bit_weak", "XBIT1": "bit_weak_write"}
+    assert next(line for line in lines if line.startswith("XARR")).endswith("array_weak_pair")
+    assert "CBL1 BL1 VSS 9.0f $ wire estimate" in lines
+
+
+def test_pair_levels_in_the_other_bit():
+    text = LEVELS.replace("XBIT1 WL15 SAE D1 Q1 VDD VDDA VSS bit", "XBIT1 WL15 SAE D1 Q1 VDD VDDA VSS bit_weak")
+    text = text.replace("XBIT0 WL15 SAE D0 Q0 VDD VDDA VSS bit_weak", "XBIT0 WL15 SAE D0 Q0 VDD VDDA VSS bit")
+    bits = {line.split()[0]: line.split()[-1] for line in weakcell.pair_levels(text, bit=0).splitlines()
+            if line.startswith("XBIT")}
+    assert bits == {"XBIT0": "bit_weak_write", "XBIT1": "bit_weak"}
+
+
+def test_pair_levels_fail_on_a_changed_variant():
+    with pytest.raises(weakcell.WeakCellError, match="no plain bit 1"):
+        weakcell.pair_levels(LEVELS.replace("VSS bit\n", "VSS bit_weak\n"))
+    with pytest.raises(weakcell.WeakCellError, match="six weak_ shifts"):
+        weakcell.pair_levels(LEVELS.replace("pgr={weak_pgr}", "pgr=0"))
+    with pytest.raises(weakcell.WeakCellError, match="holds no array_weak"):
+        weakcell.pair_levels(LEVELS.replace("VSS array_weak\n", "VSS array\n"))
+    with pytest.raises(weakcell.WeakCellError, match="no subcircuit array_weak"):
+        weakcell.pair_levels(LEVELS.replace(".subckt array_weak", ".subckt array_other"))
+
+
+def test_pair_levels_of_the_generated_variant():
+    text = weakcell.pair_levels((ROOT / "netlist" / "weak.sp").read_text())
+    assert text.count("slice_weak pul={write_pul}") == 1
+    assert f"XBIT{weakcell.WRITE_BIT} " in text
+
+
+def test_the_two_cells_sit_in_different_bits():
+    assert weakcell.READ_BIT != weakcell.WRITE_BIT
+    assert weakcell.READ_Q != weakcell.WRITE_Q
+
+
+def test_each_side_measures_one_write_and_one_read():
+    (first, first_lines, first_stop), (second, second_lines, second_stop) = weakcell.SIDES
+    text = "\n".join(first_lines)
+    assert "flip_write0" in text and "sae_read0" in text and "write1" not in text and "read1" not in text
+    assert f"v({weakcell.WRITE_Q})=$&half fall=1 from=21n" in text
+    assert f"find v(q{weakcell.WRITE_BIT}) at=36n" in text and "find v(q0) at=36n" in text
+    text = "\n".join(second_lines)
+    assert "flip_write1" in text and "sae_read1" in text and "write0" not in text and "read0" not in text
+    assert f"v({weakcell.WRITE_Q})=$&half rise=1 from=37n" in text
+    # the first side stops after the sample of cycle 3, the second runs the whole sequence
+    assert first_stop == 37 and second_stop is None
+
+
+def test_macro_deck_sets_both_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    shifts = {d: 0.001 * (k + 1) for k, d in enumerate(weakcell.DEVICES)}
+    deck = weakcell.macro_deck("header.spice", netlist, tmp_path, shifts, weakcell.mirrored(shifts),
+                               ["echo done"], stop_ns=37)
+    assert ".param weak_pul=0.001 weak_pdl=0.002" in deck
+    assert ".param write_pul=0.004 write_pdl=0.005" in deck
+    assert ".tran 20p 37n 0 0.5n" in deck
+    assert "passram_weak_pair" in deck and "klu" in deck
+    assert (tmp_path / "weak_pair.sp").is_file() and (tmp_path / "slice_weak.sp").is_file()
