@@ -65,6 +65,7 @@ STIMULI = {
     "access_short_high": ("access", Timing(high_ns=0.5)),
     "access_short_low": ("access", Timing(high_ns=7.0)),
     "alternating": ("alternating", Timing()),
+    "access_first": ("access_first", Timing()),
 }
 
 

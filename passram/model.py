@@ -680,10 +680,62 @@ def read_split(path, t_wl):
 
 # Whole-macro access run
 
-def expanded(path, cells, seen=()):
-    """A deck with its $ROOT includes inlined, less the files of cells that the netlist holds."""
+ACCESS_BENCH = """passram error model: write 1 and read 1 on bit 0 of row 15, column 0 through the whole macro
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/stimulus/access_first.sp
+.include $ROOT/benches/stimulus/macro_state.sp
+VVDD VDD 0 {vdd}
+VVDDA VDDA 0 {vdd}
+.include $ROOT/benches/stimulus/access_state.sp
+.options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 klu
+.tran 20p {tstop} 0 0.5n
+"""
+
+# the read of cycle 1, its edge at 13 ns, measured as the access bench measures it
+ACCESS_MEASURES = """.control
+set num_threads=1
+save v(clk) v(q0) v(vdd) v(xmac.sae) v(xmac.wl15) v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb)
+run
+let vdd_level = -1
+let clk1 = -1
+let q1 = -1
+let sae1 = -1
+let wl1 = -1
+let sbl1 = -1
+let sblb1 = -1
+meas tran vdd_level find v(vdd) at=4.9n
+let half = vdd_level / 2
+let high = 0.9 * vdd_level
+meas tran clk1 when v(clk)=$&half rise=2
+meas tran q1 when v(q0)=$&high rise=last from=13n to=21n
+meas tran sae1 when v(xmac.sae)=$&half rise=1 from=13n to=21n
+meas tran wl1 when v(xmac.wl15)=$&half rise=1 from=13n to=21n
+if (sae1 gt 0)
+  meas tran sbl1 find v(xmac.xarr.xbit0.sbl) at=$&sae1
+  meas tran sblb1 find v(xmac.xarr.xbit0.sblb) at=$&sae1
+end
+if (clk1 gt 0) and (q1 gt 0) and (sae1 gt 0) and (wl1 gt 0) and (sbl1 gt 0) and (sblb1 gt 0)
+  let access_ns = (q1 - clk1) * 1e9
+  let split_min_mv = (sbl1 - sblb1) * 1000
+  let sim_clk_wl1_ns = (wl1 - clk1) * 1e9
+  let sim_wl_sae1_ns = (sae1 - wl1) * 1e9
+  let sim_sae_q1_ns = (q1 - sae1) * 1e9
+  echo "access_ns = $&access_ns"
+  echo "split_min_mv = $&split_min_mv"
+  echo "sim_clk_wl1_ns = $&sim_clk_wl1_ns"
+  echo "sim_wl_sae1_ns = $&sim_wl_sae1_ns"
+  echo "sim_sae_q1_ns = $&sim_sae_q1_ns"
+end
+rusage all
+.endc
+.end
+"""
+
+
+def expanded(text, cells, seen=()):
+    """Deck text with its $ROOT includes inlined, less the files of cells that the netlist holds."""
     lines = []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
         if not match:
             lines.append(line)
@@ -693,30 +745,16 @@ def expanded(path, cells, seen=()):
             continue
         if target in seen:
             raise ModelError(f"{target} includes itself")
-        lines.append(expanded(target, cells, seen + (target,)))
+        if not target.is_file():
+            raise ModelError(f"the model's macro run includes {target}, which does not exist")
+        lines.append(expanded(target.read_text(), cells, seen + (target,)))
     return "\n".join(lines)
 
 
 def access_deck(header, netlist, cells):
-    """The access bench on the whole macro, with the three steps of each read printed too."""
-    text = expanded(ROOT / "benches" / "access.sp", cells)
-    title, _, body = text.partition("\n")
-    steps = []
-    for read, start in ((1, 13), (3, 29), (5, 45)):
-        stop = start + 8
-        steps += [f"let step_wl{read} = -1",
-                  f"meas tran step_wl{read} when v(xmac.wl15)=$&half rise=1 from={start}n to={stop}n",
-                  f"if (step_wl{read} gt 0) and (sae{read} gt 0) and (clk{read} gt 0) and (q{read} gt 0)",
-                  f"  let sim_clk_wl{read}_ns = (step_wl{read} - clk{read}) * 1e9",
-                  f"  let sim_wl_sae{read}_ns = (sae{read} - step_wl{read}) * 1e9",
-                  f"  let sim_sae_q{read}_ns = (q{read} - sae{read}) * 1e9",
-                  f'  echo "sim_clk_wl{read}_ns = $&sim_clk_wl{read}_ns"',
-                  f'  echo "sim_wl_sae{read}_ns = $&sim_wl_sae{read}_ns"',
-                  f'  echo "sim_sae_q{read}_ns = $&sim_sae_q{read}_ns"', "end"]
-    head, _, tail = body.rpartition(".endc")
-    if not tail:
-        raise ModelError("the access bench has no .control section")
-    return f"{title}\n{includes([header, netlist])}{head}" + "\n".join(steps) + f"\n.endc{tail}\n"
+    """One write and one read through the whole macro, with the read's three steps."""
+    title, _, body = expanded(ACCESS_BENCH, cells).partition("\n")
+    return f"{title}\n{includes([header, netlist])}{body}\n{ACCESS_MEASURES}"
 
 
 def relative_error_pct(model_value, sim_value):

@@ -50,6 +50,11 @@ def short_clock():
             Cycle(True, address, 0xF), Cycle(False, address, 0xF)]
 
 
+def access_first():
+    """The first write and read of the access sequence, for the error model's run of the macro."""
+    return first(2, access())
+
+
 def first(count, cycles):
     """The first count cycles, for a short timing run."""
     return cycles[:count]
@@ -85,4 +90,4 @@ class Timing:
 
 
 SEQUENCES = {"checkerboard": checkerboard, "access": access, "short": short, "alternating": alternating,
-             "short_clock": short_clock}
+             "short_clock": short_clock, "access_first": access_first}

@@ -247,3 +247,21 @@ def test_relative_error():
     assert model.relative_error_pct(153.0, 180.0) == pytest.approx(15.0)
     with pytest.raises(model.ModelError):
         model.relative_error_pct(1.0, 0.0)
+
+
+def test_the_macro_run_holds_one_write_and_one_read():
+    deck = model.access_deck("header.spice", "cells.spice", {"slice"})
+    assert ".param tstop=21.500n" in deck
+    assert "2 cycles of 8.0 ns" in deck
+    assert ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 klu" in deck
+    assert "$ROOT" not in deck
+    # the slice comes from the netlist that signoff writes, the levels above from netlist/
+    assert "netlist/slice.sp" not in deck and ".subckt passram " in deck
+    assert deck.index(".include cells.spice") < deck.index(".subckt passram ")
+    for name in ("access_ns", "split_min_mv", "sim_clk_wl1_ns", "sim_wl_sae1_ns", "sim_sae_q1_ns"):
+        assert f'echo "{name} = $&{name}"' in deck
+
+
+def test_a_missing_include_fails_the_macro_run(tmp_path):
+    with pytest.raises(model.ModelError, match="does not exist"):
+        model.expanded(".include $ROOT/benches/stimulus/nothing_here.sp\n", set())

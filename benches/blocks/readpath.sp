@@ -57,6 +57,25 @@ let vnear = vfull - 0.02
 let vlow = 0.1 * vfull
 let vhigh = 0.9 * vfull
 
+* Every measure starts at -1 and a figure is printed only when its measures were found, so
+* that a read path that returns the wrong data still runs through and prints read_errors.
+let t_pch = -1
+let t_read = -1
+let t_write = -1
+let t_sense = -1
+let v_rblb_before = -1
+let v_wblb_before = -1
+let t_sae1 = -1
+let t_outb1 = -1
+let t_q1 = -1
+let t_done1 = -1
+let t_sae0 = -1
+let t_out0 = -1
+let t_q0 = -1
+let level_first = -1
+let level_second = -1
+let level_third = -1
+
 * precharge recovery from PCH_N falling at 2.3 ns, on the lower line of each pair
 * The equalizer first pulls the high line down, so each pair is judged on min(a, b) = (a + b - |a - b|) / 2.
 let read_low = (v(rbl) + v(rblb) - abs(v(rbl) - v(rblb))) / 2
@@ -65,39 +84,61 @@ let sense_low = (v(sbl) + v(sblb) - abs(v(sbl) - v(sblb))) / 2
 meas tran t_pch when v(pch_n)=$&vhalf fall=1
 meas tran t_read when read_low=$&vnear rise=last
 meas tran t_write when write_low=$&vnear rise=last
-meas tran t_sense when sense_low=$&vnear rise=1 from=$&t_pch
 meas tran v_rblb_before find v(rblb) at=2.2n
 meas tran v_wblb_before find v(wblb) at=2.2n
-let read_recover_ps = 1e12 * (t_read - t_pch)
-let write_recover_ps = 1e12 * (t_write - t_pch)
-let sense_recover_ps = 1e12 * (t_sense - t_pch)
-let read_split_mv = 1000 * (vfull - v_rblb_before)
-let write_low_mv = 1000 * v_wblb_before
+if t_pch gt 0
+  meas tran t_sense when sense_low=$&vnear rise=1 from=$&t_pch
+end
+if (t_pch gt 0) and (t_read gt 0) and (t_write gt 0) and (t_sense gt 0)
+  let read_recover_ps = 1e12 * (t_read - t_pch)
+  let write_recover_ps = 1e12 * (t_write - t_pch)
+  let sense_recover_ps = 1e12 * (t_sense - t_pch)
+  echo "read_recover_ps = $&read_recover_ps"
+  echo "write_recover_ps = $&write_recover_ps"
+  echo "sense_recover_ps = $&sense_recover_ps"
+end
+if (v_rblb_before gt -1) and (v_wblb_before gt -1)
+  let read_split_mv = 1000 * (vfull - v_rblb_before)
+  let write_low_mv = 1000 * v_wblb_before
+  echo "read_split_mv = $&read_split_mv"
+  echo "write_low_mv = $&write_low_mv"
+end
 
 * second read (1) and third read (0), from SAE at 50%
 meas tran t_sae1 when v(sae)=$&vhalf rise=2
-meas tran t_outb1 when v(outb)=$&vhalf fall=1 from=$&t_sae1
-meas tran t_q1 when v(q)=$&vhigh rise=1 from=$&t_sae1
-meas tran t_done1 when v(done)=$&vhalf rise=1 from=$&t_sae1
 meas tran t_sae0 when v(sae)=$&vhalf rise=3
-meas tran t_out0 when v(out)=$&vhalf fall=1 from=$&t_sae0
-meas tran t_q0 when v(q)=$&vlow fall=1 from=$&t_sae0
-let decide1_ps = 1e12 * (t_outb1 - t_sae1)
-let decide0_ps = 1e12 * (t_out0 - t_sae0)
-let q1_ps = 1e12 * (t_q1 - t_sae1)
-let q0_ps = 1e12 * (t_q0 - t_sae0)
-let done_ps = 1e12 * (t_done1 - t_sae1)
+if (t_sae1 gt 0) and (t_sae0 gt 0)
+  meas tran t_outb1 when v(outb)=$&vhalf fall=1 from=$&t_sae1
+  meas tran t_q1 when v(q)=$&vhigh rise=1 from=$&t_sae1 to=$&t_sae0
+  meas tran t_done1 when v(done)=$&vhalf rise=1 from=$&t_sae1
+  meas tran t_out0 when v(out)=$&vhalf fall=1 from=$&t_sae0
+  meas tran t_q0 when v(q)=$&vlow fall=1 from=$&t_sae0
+end
+if (t_outb1 gt 0) and (t_out0 gt 0)
+  let decide1_ps = 1e12 * (t_outb1 - t_sae1)
+  let decide0_ps = 1e12 * (t_out0 - t_sae0)
+  echo "decide1_ps = $&decide1_ps"
+  echo "decide0_ps = $&decide0_ps"
+end
+if (t_q1 gt 0) and (t_q0 gt 0)
+  let q1_ps = 1e12 * (t_q1 - t_sae1)
+  let q0_ps = 1e12 * (t_q0 - t_sae0)
+  echo "q1_ps = $&q1_ps"
+  echo "q0_ps = $&q0_ps"
+end
+if t_done1 gt 0
+  let done_ps = 1e12 * (t_done1 - t_sae1)
+  echo "done_ps = $&done_ps"
+end
 
-echo "read_split_mv = $&read_split_mv"
-echo "read_recover_ps = $&read_recover_ps"
-echo "write_low_mv = $&write_low_mv"
-echo "write_recover_ps = $&write_recover_ps"
-echo "sense_recover_ps = $&sense_recover_ps"
-echo "decide1_ps = $&decide1_ps"
-echo "decide0_ps = $&decide0_ps"
-echo "q1_ps = $&q1_ps"
-echo "q0_ps = $&q0_ps"
-echo "done_ps = $&done_ps"
+* read data: Q of the reads of 0, 1 and 0, each sampled just before the next cycle
+meas tran level_first find v(q) at=2.45n
+meas tran level_second find v(q) at=4.95n
+meas tran level_third find v(q) at=7.45n
+if (level_first gt -1) and (level_second gt -1) and (level_third gt -1)
+  let read_errors = (level_first gt vhalf) + (level_second lt vhalf) + (level_third gt vhalf)
+  echo "read_errors = $&read_errors"
+end
 quit 0
 .endc
 .end
