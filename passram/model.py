@@ -777,18 +777,20 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     printed = {}
-    access = None
+    background = {}
     try:
         coefficients = kit_coefficients(models / KIT_MISMATCH)
         text = Path(netlist).read_text()
-
-        # The whole-macro access run needs nothing from the steps below and takes as long as
-        # all of them, so it runs beside them on a second core.
-        access = start(access_deck(header, netlist, subcircuit_names(text)), folder, "model_access")
         cell_devices = devices(text, "bitcell")
         sense_devices = devices(text, "sense_amp")
         cell_cases = cases(cell_devices, coefficients)
         sense_cases = one_sided(cases(sense_devices, coefficients))
+
+        # The whole-macro run and the offset search need nothing from the other steps and take
+        # about as long as the access steps together, so each runs beside them on a core of its own.
+        background["model_access"] = start(access_deck(header, netlist, subcircuit_names(text)),
+                                           folder, "model_access")
+        background["model_sense"] = start(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense")
 
         # cell margins and read current
         run(ncurve_deck(header, netlist, vdd, cell_cases), folder, "model_ncurve")
@@ -802,13 +804,6 @@ def main(argv=None):
                     f"read N-curve, QB swept: v (V), i (A); A = {curve.a:.6g} V, B = {curve.b:.6g} V, "
                     f"C = {curve.c:.6g} V", [voltage, current])
 
-        # sense amplifier offset
-        values = run(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense")
-        offset_nominal, offset_sigma, offset_sigma_vth = offset_statistics(values, sense_cases)
-        printed["offset_nominal_mv"] = offset_nominal
-        printed["offset_sigma_mv"] = offset_sigma
-        printed["offset_sigma_vth_mv"] = offset_sigma_vth
-
         # access steps on the blocks
         slice_caps = port_capacitance(text, "slice", ("wl15", "sae", "pch_n", "rsel_n", "wsel", "wpulse"))
         front = run(front_deck(header, netlist, slice_caps), folder, "model_front")
@@ -821,6 +816,13 @@ def main(argv=None):
         access_ns = front["clk_wl_ns"] + front["wl_sae_ns"] + sae_q_ns
         printed.update({"clk_wl_ns": front["clk_wl_ns"], "wl_sae_ns": front["wl_sae_ns"],
                         "sae_q_ns": sae_q_ns, "access_ns": access_ns})
+
+        # sense amplifier offset
+        values = finish(background["model_sense"], folder, "model_sense")
+        offset_nominal, offset_sigma, offset_sigma_vth = offset_statistics(values, sense_cases)
+        printed["offset_nominal_mv"] = offset_nominal
+        printed["offset_sigma_mv"] = offset_sigma
+        printed["offset_sigma_vth_mv"] = offset_sigma_vth
 
         # read failure against SAE time
         # mu_split(t) is the swept split of the nominal cell on the extracted bit; the split
@@ -844,7 +846,7 @@ def main(argv=None):
             printed["sae_time_1e9_ns"] = reached * 1e9
 
         # whole-macro access on the extracted slice
-        sim = finish(access, folder, "model_access")
+        sim = finish(background["model_access"], folder, "model_access")
         expect(sim, ("access_ns", "split_min_mv"), "model_access")
         printed["access_sim_ns"] = sim["access_ns"]
         printed.update({name: value for name, value in sim.items() if name.startswith("sim_")})
@@ -855,9 +857,10 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
     finally:
-        if access is not None and access.poll() is None:
-            access.kill()
-            access.wait()
+        for process in background.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
