@@ -13,15 +13,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 MEASURE = ROOT / "benches" / "access_measure.sp"
+SHORT_MEASURE = ROOT / "benches" / "access_short_measure.sp"
 PROBES = ROOT / "benches" / "stimulus" / "probes.sp"
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 
 
-def figures(case, tmp_path):
+def figures(case, tmp_path, stop="54n"):
     deck = tmp_path / "deck.sp"
-    deck.write_text(f"access measurement test\n.include {CASES / case}\n.tran 5p 54n\n"
-                    f".include {PROBES}\n.include {MEASURE}\n.end\n")
+    deck.write_text(f"access measurement test\n.include {CASES / case}\n.tran 5p {stop}\n"
+                    f".include {PROBES}\n.include {MEASURE}\n.include {SHORT_MEASURE}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     values = {}
     for line in result.stdout.splitlines():
@@ -80,3 +81,22 @@ def test_missing_edge_gives_no_access_figure(tmp_path):
 def test_missing_wloff_gives_no_pulse_figure(tmp_path):
     values = figures("access_no_read0.sp", tmp_path)
     assert "rdone_wloff_ps" not in values
+
+
+def test_short_clock_reads_right(tmp_path):
+    values = figures("access_short_clock.sp", tmp_path, stop="86n")
+    assert values["short_read_errors"] == 0
+    assert values["read_errors"] == 0
+    assert values["access_ns"] == pytest.approx(1.2, abs=0.003)
+
+
+def test_short_clock_read_of_0_left_high(tmp_path):
+    values = figures("access_short_clock_read0_wrong.sp", tmp_path, stop="86n")
+    assert values["short_read_errors"] == 1
+    assert values["read_errors"] == 0
+
+
+def test_a_run_that_stops_before_the_short_clock_reads_gives_no_figure(tmp_path):
+    values = figures("access_short_clock.sp", tmp_path, stop="70n")
+    assert "short_read_errors" not in values
+    assert values["read_errors"] == 0

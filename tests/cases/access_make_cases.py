@@ -7,7 +7,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 VDD = 1.2
-EDGES = [5 + 8 * k for k in range(6)]      # ns, as in benches/stimulus/access.sp
+EDGES = [5 + 8 * k for k in range(6)]      # ns, as in benches/stimulus/access_shortclock.sp
+SHORT_READS = [61, 77]                     # ns, the short-clock cycles' reads of 0 and 1
 RAMP = 0.1                                 # ns, full swing of every synthetic edge
 
 
@@ -26,7 +27,8 @@ def rising_at(fraction, at):
 
 
 def case(name, access, splits, decide_ps, precharge_ps, flip, wordline_off, read_off=(0.8, 0.8, 0.8),
-         swings=(400, 400, 400), glitch=False, drop_read0=False, pulse_ps=(150, 150, 150), drop_wloff=False):
+         swings=(400, 400, 400), glitch=False, drop_read0=False, pulse_ps=(150, 150, 150), drop_wloff=False,
+         short_levels=None):
     a1, a3, a5 = access
     clk = [(0, 0)]
     for edge in EDGES:
@@ -40,6 +42,9 @@ def case(name, access, splits, decide_ps, precharge_ps, flip, wordline_off, read
     if not drop_read0:
         q0 += [(rising_at(0.9, EDGES[3] + a3), 0)]
     q0 += [(rising_at(0.9, EDGES[5] + a5), VDD)]
+    if short_levels is not None:
+        for edge, level in zip(SHORT_READS, short_levels):
+            q0 += [(rising_at(0.9, edge + 1.0), level)]
     sae, done, pch, sbl, sblb = [(0, 0)], [(0, 0)], [(0, VDD)], [(0, VDD)], [(0, VDD)]
     for k, read, split in ((1, 1, splits[0]), (3, 0, splits[1]), (5, 1, splits[2])):
         rise = EDGES[k] + 0.5
@@ -99,6 +104,11 @@ if __name__ == "__main__":
          read_off=(0.9, 0.8, 0.7), swings=(500, 390, 270), pulse_ps=(120, 140, 190))
     # Q crosses 90 % early, dips and crosses again at 1.0 ns
     case("glitch", (1.0, 0.8, 0.9), (200, 200, 200), (150, 150), (300, 300), (0.4, 0.4), (1.0, 1.0), glitch=True)
+    # the short-clock reads of 0 and 1 right, then the read of 0 left at 1
+    case("short_clock", (1.0, 1.2, 1.1), (200, 200, 200), (150, 150), (300, 300), (0.4, 0.4), (1.0, 1.0),
+         short_levels=(0, VDD))
+    case("short_clock_read0_wrong", (1.0, 1.2, 1.1), (200, 200, 200), (150, 150), (300, 300), (0.4, 0.4),
+         (1.0, 1.0), short_levels=(VDD, VDD))
     # Q never falls on the read of 0
     case("no_read0", (1.0, 1.2, 1.1), (200, 200, 200), (150, 150), (300, 300), (0.4, 0.4), (1.0, 1.0), drop_read0=True,
          drop_wloff=True)
