@@ -284,8 +284,8 @@ def macro_deck(header, netlist, folder, read_shifts, write_shifts, measures, sto
               "CQ0 Q0 0 20f", "CQ1 Q1 0 20f", "CQ2 Q2 0 20f", "CQ3 Q3 0 20f",
               ".ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}",
               f".ic v({READ_Q})=0 v({READ_QB})={{vdd}}",
-              "* KLU changes no figure of the access bench (doc/solver_settings_access.rst)",
-              ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 klu",
+              "* No KLU: with it the transient of this deck slowed to a crawl (doc/solver_settings_access.rst)",
+              ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
               f".tran 20p {stop} 0 0.5n", ".control", "set num_threads=1",
               f"save v(vdd) v(q0) v(q{WRITE_BIT}) v(xmac.wl15) v(xmac.sae) v({WRITE_Q})"
               " v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb)",

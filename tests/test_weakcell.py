@@ -243,5 +243,6 @@ def test_macro_deck_sets_both_cells(tmp_path):
     assert ".param weak_pul=0.001 weak_pdl=0.002" in deck
     assert ".param write_pul=0.004 write_pdl=0.005" in deck
     assert ".tran 20p 37n 0 0.5n" in deck
-    assert "passram_weak_pair" in deck and "klu" in deck
+    assert "passram_weak_pair" in deck
+    assert ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100\n" in deck
     assert (tmp_path / "weak_pair.sp").is_file() and (tmp_path / "slice_weak.sp").is_file()
