@@ -1,12 +1,13 @@
-Weak-cell benches
-=================
+Weak-cell bench
+===============
 
 The N-curve rows show that a cell holds its data, but not that the macro can
 write a weak cell or read it with enough split. The WTV rows cannot show the
 first, because WTV is taken with both bitlines at the supply, so the access
-device never has to overpower the pull-up. Two command benches therefore put
-one cell of the macro at its most likely failing point and run the access
-sequence on it.
+device never has to overpower the pull-up. The weak-cell bench
+(``python3 -m passram.weakcell``, bench ``weak``) therefore puts cells of the
+macro at their most likely failing points and runs the access sequence on
+them.
 
 Worst point
 -----------
@@ -25,24 +26,34 @@ is 4 sigma from the nominal cell in the direction that lowers the figure
 fastest. Its mirror image, with the two halves of the cell exchanged, is the
 worst point for the other data value.
 
-=========  =======================================================  ==================
-Bench      Figure of the lone cell                                  Macro check
-=========  =======================================================  ==================
-weakwrite  write trip: BL level, swept down with WL and BLB at the  the cell flips 0 and 1 before the
+=========  =======================================================  ==================================
+Cell       Figure of the lone cell                                  Macro check
+=========  =======================================================  ==================================
+write      write trip: BL level, swept down with WL and BLB at the  the cell flips 0 and 1 before the
            supply, at which Q falls through half the supply          wordline falls, and reads back
-weakread   read current out of BL with Q at 0 and WL, BL, BLB at    split at SBL/SBLB when SAE rises,
+read       read current out of BL with Q at 0 and WL, BL, BLB at    split at SBL/SBLB when SAE rises,
            the supply                                               read right after the opposite value
-=========  =======================================================  ==================
+=========  =======================================================  ==================================
 
-The shifted cell is the cell of row 15 in column 0 of bit 0, inside the
-extracted slice. The command copies the slice's extracted subcircuit as
-slice_weak and puts each of that cell's six gates behind a DC source of its
-shift, the same construction as the lone cell; its devices are found by
-their nets (``xc15_q``, ``xc15_qb`` and ``WL15``). The variant levels in
-``netlist/weak.sp`` put slice_weak in bit 0, so the weak cell sees the same
-extracted column, replica and control as the access bench. The access
-sequence writes 1, reads 1, writes 0, reads 0, writes 1 and reads 1, once
-with the point for the 0 side and once with its mirror image.
+The read-worst cell is the cell of row 15 in column 0 of bit 0, where the
+access bench measures the split, and the write-worst cell is the cell at the
+same place in bit 1. Both sit inside the extracted slice. The command copies
+the slice's extracted subcircuit as slice_weak and puts each of the cell's
+six gates behind a DC source of its shift, the same construction as the lone
+cell. Its devices are found by their nets (``xc15_q``, ``xc15_qb`` and
+``WL15``). The variant levels in ``netlist/weak.sp`` put slice_weak in bit 0
+with the read shifts; the command copies that variant's bit, array and macro
+so that bit 1 holds a second slice_weak with the write shifts
+(``passram_weak_pair``). The two cells see the same extracted columns,
+replica and control as the access bench.
+
+The access sequence writes 1, reads 1, writes 0, reads 0, writes 1 and reads 1
+on both bits at once. Two macro runs go side by side, one ngspice process
+each. The first holds both cells at their points for the 0 side and stops
+after cycle 3, which has the write of 0 over a 1 (cycle 2) and the read of 0
+right after a read of 1 (cycle 3). The second holds the mirror images and
+runs all six cycles for the write of 1 (cycle 4) and the read of 1 (cycle 5).
+The read after each write is taken on Q1 and the weak-cell reads on Q0.
 
 For writing, the access device on the side being pulled down dominates: at
 ss the worst point weakens it by 101 mV, strengthens its pull-up by 18 mV,

@@ -1,0 +1,96 @@
+Solver settings of the access-sequence benches
+===============================================
+
+The access, weak-cell and model benches time a read or a write on the whole
+macro, so their figures are times, splits and margins. They use trapezoidal
+integration at reltol 1e-4. The access bench and the model's macro run also
+use KLU. The weak-cell bench does not, because with KLU its transient slowed
+to a crawl (below). Every run here is `signoff sim` on the extracted slice in
+all four bits, with every other block on its schematic. CPU is the "Total
+analysis time" of each run's log, and iterations are ngspice's transient
+iterations, which do not depend on the machine's load.
+
+Why reltol 1e-4
+---------------
+
+On commit 169ce0f, the access bench at tt gave these figures:
+
+==============================  ==========  ==========  ====================
+Setting                         access, ns  split, mV   transient iterations
+==============================  ==========  ==========  ====================
+trap, reltol 1e-5               1.0218      219.3       16,043
+trap, reltol 1e-4               1.0247      219.9       7,976
+trap, reltol 1e-4, KLU          1.0247      219.9       7,981
+gear, reltol 1e-3               1.0470
+trap, reltol 1e-3               1.0715
+gear, reltol 2e-3               1.0563      204.2
+==============================  ==========  ==========  ====================
+
+Trap at 1e-4 is within 0.3% of 1e-5. At reltol 1e-3 the access time moves by
+2.5% (gear) to 4.6% (trap), and gear at 2e-3 moves the split by 15.7 mV. Both
+are more than the 1% and 3 mV that a kept setting may move a figure, so these
+benches stay at 1e-4.
+
+KLU on the access bench
+-----------------------
+
+Two runs at tt compare the access bench before and after the change:
+
+* build/sim_base_acc_tt: the bench of commit 169ce0f (six cycles, no KLU),
+  296 CPU s, 7,976 transient iterations, 2,026 timepoints, 119 s of it the
+  operating point.
+* build/sim_acc_tt: the bench of commit 70335f0 (the same six cycles, then
+  the four short-clock cycles, with KLU), 306 CPU s, 12,747 transient
+  iterations, 3,233 timepoints, 68 s of it the operating point.
+
+Every figure that both print agrees to the digits printed, except
+split_max_mv (220.307 against 220.310 mV), the write's flip and wordline
+times (within 0.4 ps) and the bitline level at wordline fall (within 8 uV).
+KLU makes the operating point cheaper (68 against 119 s) and leaves the
+transient's iterations per cycle as they were (about 1,330 a cycle for the six
+cycles of the access sequence, 1,190 for the short-clock cycles).
+
+Access figures at every corner
+------------------------------
+
+The bench of commit 70335f0 against the CI run of commit ed50861 (the README's
+table), which ran the access and shortclock benches apart without KLU:
+
+=====================================  ==============  ==============  ==============  ==============  ==============  =============  =============
+Figure                                 tt              ss              ff              sf              fs              ss -40 C       fs -40 C
+                                                                                                                       1.08 V         1.08 V
+=====================================  ==============  ==============  ==============  ==============  ==============  =============  =============
+access_ns, before / after              1.025 / 1.0247  1.638 / 1.6378  0.677 / 0.6770  1.294 / 1.2938  1.320 / 1.3201  - / 1.6438     - / 1.3136
+split_min_mv                           219.9 / 219.9   186.4 / 186.4   247.2 / 247.2   186.5 / 186.5   203.8 / 203.8   192.3 / 192.3  215.0 / 215.0
+split_max_mv                           220.3 / 220.3   186.8 / 186.8   247.6 / 247.6   186.6 / 186.6   204.2 / 204.2   192.4 / 192.6  215.4 / 215.4
+bitline_swing_mv                       919 / 919       756 / 756       1025 / 1025     752 / 752       864 / 864
+swing_over_split                       4.18 / 4.18     4.05 / 4.05     4.14 / 4.14     4.03 / 4.03     4.24 / 4.24
+precharge_after_done_ps                775 / 775       1206 / 1206     513 / 513       951 / 951       982 / 982
+write_margin_ns                        0.719 / 0.719   1.189 / 1.189   0.477 / 0.477   0.755 / 0.755   1.026 / 1.026
+read_errors                            0 / 0           0 / 0           0 / 0           0 / 0           0 / 0          0              0
+short_read_errors (shortclock before)  0 / 0           0 / 0           0 / 0           0 / 0           0 / 0          0              0
+rdone_wloff_ps (new)                   156.4           241.7           106.5           190.2           203.6          237.6          200.4
+CPU s                                  306             309             298             302             300            322            287
+transient iterations                   12,747          12,017          12,745          12,805          12,118         13,013         13,144
+=====================================  ==============  ==============  ==============  ==============  ==============  =============  =============
+
+The runs are build/sim_acc_tt, sim_acc_ss (with the ss crossing), sim_acc_ff,
+sim_acc_sf, sim_acc_fs and sim_acc_fs_cold. Every figure is within 1% or
+3 mV of the CI run. The largest gap is split_max_mv at the ss crossing,
+0.2 mV. The cold crossings' access times were not in the README's table.
+
+One run now costs 287 to 322 CPU s for ten cycles, where the access bench
+took 4.2 to 5.4 CPU minutes and the shortclock bench 3.8 to 5.1 for six
+cycles each in the CI run of commit ed50861.
+
+The weak-cell bench and KLU
+---------------------------
+
+The first weak-cell deck of commit 8e4e61f had KLU. At tt both of its macro
+runs were still in the transient after 11 CPU minutes, where the access bench
+takes 4 for the whole run. The same deck cut to 8 ns without KLU took
+144 CPU s (114 s of it the operating point, then 1,350 transient iterations in
+30 s), while with KLU it had not reached 8 ns after 169 CPU s. The weak-cell
+deck therefore runs without KLU (commit e27028d), as it did in the CI run of
+commit ed50861. The only difference from the access bench is the two shifted
+slices, whose six gates each sit behind a DC source.
