@@ -94,3 +94,23 @@ takes 4 for the whole run. The same deck cut to 8 ns without KLU took
 deck therefore runs without KLU (commit e27028d), as it did in the CI run of
 commit ed50861. The only difference from the access bench is the two shifted
 slices, whose six gates each sit behind a DC source.
+
+Weak-cell figures at every corner
+---------------------------------
+
+The weak-cell bench of commit e27028d (trap at reltol 1e-4, no KLU, both
+cells in one netlist) against the weakwrite and weakread benches of the CI
+run of commit ed50861:
+
+=======================  ===============  ===============  ===============  ===============  ===============
+Figure                   tt               ss               ff               sf               fs
+=======================  ===============  ===============  ===============  ===============  ===============
+weak_write_margin_ns     0.694 / 0.6941   1.137 / 1.1344   0.465 / 0.4652   0.690 / 0.6880   0.997 / 0.9967
+weak_split_mv            178.7 / 178.75   142.8 / 142.74   210.4 / 210.34   137.3 / 137.22   165.2 / 165.32
+wrong reads              0 / 0            0 / 0            0 / 0            0 / 0            0 / 0
+CPU s, the two sides     237, 293         527, 606         214, 257         242, 285         229, 285
+transient iterations     5,484, 8,004     5,099, 7,428     5,527, 8,084     5,453, 8,000     5,166, 7,550
+=======================  ===============  ===============  ===============  ===============  ===============
+
+The largest move is 2.6 ps (0.23%) at ss, from the write-worst cell now
+sitting in bit 1.

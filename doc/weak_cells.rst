@@ -64,27 +64,37 @@ and pull-down of the discharging side take almost all of it (110 mV and
 Results
 -------
 
-From the CI run of commit 48cd2bc (``signoff run``, extracted slice in all
-four bits, every other block schematic). The write figure of the lone cell is
-its write trip voltage; the read figure is its read current. The margin is
-the time from the weak cell flipping to the wordline at 50 % falling, for the
-write of 0 and the write of 1; the split is taken at SBL/SBLB when SAE rises,
-for the read of 0 right after a read of 1 and the read of 1 right after a
-read of 0.
+From ``signoff sim signoff/passram.toml weak`` at each corner on commit
+e27028d (runs build/sim_weak_tt to sim_weak_fs, extracted slice in all four
+bits, every other block schematic). The write figure of the lone cell is its
+write trip voltage, and the read figure is its read current. The margin is
+the time from the write-worst cell flipping to the wordline at 50 % falling,
+for the write of 0 and the write of 1. The split is taken at SBL/SBLB when
+SAE rises, for the read of 0 right after a read of 1 and the read of 1 right
+after a read of 0.
 
 ======  =================  ===================  =================  ==================  ===============
 Corner  write trip, V      write margin, ns     read current, uA   split, mV           wrong reads
         nominal / shifted  write 0 / write 1    nominal / shifted  read 0 / read 1     write / read
 ======  =================  ===================  =================  ==================  ===============
-tt      0.373 / 0.274      0.757 / 0.693        61.7 / 50.2        171.5 / 169.8       0 / 0
-ss      0.321 / 0.223      1.247 / 1.129        32.9 / 25.1        151.9 / 151.2       0 / 0
-ff      0.437 / 0.340      0.503 / 0.465        100.9 / 86.2       229.6 / 228.4       0 / 0
-sf      0.243 / 0.137      0.773 / 0.682        40.3 / 29.6        169.6 / 169.2       0 / 0
-fs      0.411 / 0.312      1.080 / 0.995        47.7 / 38.5        137.3 / 134.3       0 / 0
+tt      0.373 / 0.274      0.757 / 0.694        61.7 / 50.2        179.4 / 178.8       0 / 0
+ss      0.321 / 0.223      1.256 / 1.134        32.9 / 25.1        143.1 / 142.7       0 / 0
+ff      0.437 / 0.340      0.504 / 0.465        100.9 / 86.2       210.9 / 210.3       0 / 0
+sf      0.243 / 0.137      0.774 / 0.688        40.3 / 29.6        137.9 / 137.2       0 / 0
+fs      0.411 / 0.312      1.081 / 0.997        47.7 / 38.5        166.0 / 165.3       0 / 0
 ======  =================  ===================  =================  ==================  ===============
 
-The weak cell flips both ways before the wordline falls at every corner,
-with the least time to spare at ff (0.465 ns). Its split stays above the
-100 mV row at every corner, lowest at fs (134.3 mV). At the crossing fs
--40 C 1.08 V it falls to 70.6 mV, and at ss -40 C to 100.4 mV
-(doc/crossings.rst); the cold case is listed in ``signoff/pending``.
+The write-worst cell flips both ways before the wordline falls at every
+corner, with the least time to spare at ff (0.465 ns). The read-worst cell's
+split stays above the 100 mV row at every corner, lowest at sf (137.2 mV).
+Against the CI run of commit ed50861, in which both cells sat in bit 0 and
+each bench ran its own pair of macro runs, the rows moved by at most 3 ps
+(weak_cell_write: 0.694, 1.137, 0.465, 0.690 and 0.997 ns then, at tt, ss,
+ff, sf and fs) and 0.1 mV (weak_cell_split: 178.7, 142.8, 210.4, 137.3 and
+165.2 mV then).
+
+One corner now costs two macro runs instead of four. The side that stops
+after cycle 3 took 214 to 242 CPU s and the whole sequence 257 to 293 CPU s
+at tt, ff, sf and fs. At ss they took 527 and 606 CPU s, of which about 430 s
+was the operating point, where gmin stepping fails and source stepping
+finds it.
