@@ -114,3 +114,31 @@ transient iterations     5,484, 8,004     5,099, 7,428     5,527, 8,084     5,45
 
 The largest move is 2.6 ps (0.23%) at ss, from the write-worst cell now
 sitting in bit 1.
+
+The model's macro run
+---------------------
+
+The model's run of the whole macro now holds only the write of 1 and the read
+of 1 of cycles 0 and 1 (benches/stimulus/access_first.sp), at trap, reltol
+1e-4 and KLU, and its offset search runs beside the other steps. The read of
+1 is the slowest of the access bench's three reads at every corner, so the
+model's simulated access equals the access bench's access_ns to the digits
+printed. The split it compares with is that read's own split, which lies
+0.1 to 0.4 mV above the bench's smallest of three. Runs build/sim_model3_tt
+to sim_model3_fs of commit ec6c795, against the CI run of commit ed50861:
+
+=============================  ============  ============  ============  ============  ============
+Figure                         tt            ss            ff            sf            fs
+=============================  ============  ============  ============  ============  ============
+access_error_pct               1.04 / 1.042  1.29 / 1.287  0.80 / 0.802  1.41 / 1.415  0.97 / 0.972
+split_error_pct                1.33 / 1.410  1.49 / 1.613  0.92 / 1.085  1.81 / 1.810  1.26 / 1.330
+access_sim_ns                  1.0247        1.6378        0.6770        1.2938        1.3201
+offset_sigma_mv                7.96 / 7.956  7.86 / 7.865  8.16 / 8.159  7.66 / 7.662  8.67 / 8.672
+macro run, CPU s               124           127           130           144           127
+macro run, iterations          2,896         2,691         2,921         2,865         2,709
+whole command, wall s          170           190           172           211           208
+=============================  ============  ============  ============  ============  ============
+
+The macro run took 4.5 to 6.5 CPU minutes with the whole access sequence.
+The command starts three ngspice processes at once; it took 399 to 491 CPU s
+in all (the user time of `signoff sim`).
