@@ -142,3 +142,31 @@ whole command, wall s          170           190           172           211    
 The macro run took 4.5 to 6.5 CPU minutes with the whole access sequence.
 The command starts three ngspice processes at once; it took 399 to 491 CPU s
 in all (the user time of `signoff sim`).
+
+Planted faults on short runs
+----------------------------
+
+Each planted fault reruns its row's bench at every corner of the row. Each was
+run on a copy of the project with its patch applied (commits e27028d to
+ec6c795), and each fails its row at every corner:
+
+=================  =================================  ==============================  ===========================
+Fault              Row and bench                      Figure with the fault           Cost
+=================  =================================  ==============================  ===========================
+slice_contact      lvs of signoff/column_slice.toml   BL lacks one source/drain       2 s (layout and LVS)
+march_read_skip    selftest_failures, selftest        58 of 59 tests fail             12 CPU s, no corners
+output_latch_swap  readpath_read_data, readpath       3 wrong reads at each corner    10.5 CPU s, five corners
+sense_pair         model_offset_sigma, model          52.0 to 60.6 mV (at most 15)    411 to 501 CPU s a corner
+=================  =================================  ==============================  ===========================
+
+The read path block bench (benches/blocks/readpath.sp) reads 0, 1 and 0
+through precharge, mux, sense amplifier and output latch, and its own row
+readpath_read_data counts the reads that leave Q at the wrong level. With
+the latch's inputs swapped, Q is the inverse at every read, and the bench
+still runs through, because the Q delays that it cannot find are listed in
+the bench's may_fail and printed only when found. The sense-pair fault moves
+the model's offset sigma to 56.6 (tt), 52.0 (ss), 60.6 (ff), 52.3 (sf) and
+55.7 mV (fs), in runs build/sim_model_fault_tt to sim_model_fault_fs, each
+taking 160 to 216 s of wall time with its three ngspice processes. Its five
+corners therefore take about 3.6 minutes if they run together and about
+11 minutes if they run one after the other.
