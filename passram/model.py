@@ -680,10 +680,62 @@ def read_split(path, t_wl):
 
 # Whole-macro access run
 
-def expanded(path, cells, seen=()):
-    """A deck with its $ROOT includes inlined, less the files of cells that the netlist holds."""
+ACCESS_BENCH = """passram error model: write 1 and read 1 on bit 0 of row 15, column 0 through the whole macro
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/stimulus/access_first.sp
+.include $ROOT/benches/stimulus/macro_state.sp
+VVDD VDD 0 {vdd}
+VVDDA VDDA 0 {vdd}
+.include $ROOT/benches/stimulus/access_state.sp
+.options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 klu
+.tran 20p {tstop} 0 0.5n
+"""
+
+# the read of cycle 1, its edge at 13 ns, measured as the access bench measures it
+ACCESS_MEASURES = """.control
+set num_threads=1
+save v(clk) v(q0) v(vdd) v(xmac.sae) v(xmac.wl15) v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb)
+run
+let vdd_level = -1
+let clk1 = -1
+let q1 = -1
+let sae1 = -1
+let wl1 = -1
+let sbl1 = -1
+let sblb1 = -1
+meas tran vdd_level find v(vdd) at=4.9n
+let half = vdd_level / 2
+let high = 0.9 * vdd_level
+meas tran clk1 when v(clk)=$&half rise=2
+meas tran q1 when v(q0)=$&high rise=last from=13n to=21n
+meas tran sae1 when v(xmac.sae)=$&half rise=1 from=13n to=21n
+meas tran wl1 when v(xmac.wl15)=$&half rise=1 from=13n to=21n
+if (sae1 gt 0)
+  meas tran sbl1 find v(xmac.xarr.xbit0.sbl) at=$&sae1
+  meas tran sblb1 find v(xmac.xarr.xbit0.sblb) at=$&sae1
+end
+if (clk1 gt 0) and (q1 gt 0) and (sae1 gt 0) and (wl1 gt 0) and (sbl1 gt 0) and (sblb1 gt 0)
+  let access_ns = (q1 - clk1) * 1e9
+  let split_min_mv = (sbl1 - sblb1) * 1000
+  let sim_clk_wl1_ns = (wl1 - clk1) * 1e9
+  let sim_wl_sae1_ns = (sae1 - wl1) * 1e9
+  let sim_sae_q1_ns = (q1 - sae1) * 1e9
+  echo "access_ns = $&access_ns"
+  echo "split_min_mv = $&split_min_mv"
+  echo "sim_clk_wl1_ns = $&sim_clk_wl1_ns"
+  echo "sim_wl_sae1_ns = $&sim_wl_sae1_ns"
+  echo "sim_sae_q1_ns = $&sim_sae_q1_ns"
+end
+rusage all
+.endc
+.end
+"""
+
+
+def expanded(text, cells, seen=()):
+    """Deck text with its $ROOT includes inlined, less the files of cells that the netlist holds."""
     lines = []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
         if not match:
             lines.append(line)
@@ -693,30 +745,16 @@ def expanded(path, cells, seen=()):
             continue
         if target in seen:
             raise ModelError(f"{target} includes itself")
-        lines.append(expanded(target, cells, seen + (target,)))
+        if not target.is_file():
+            raise ModelError(f"the model's macro run includes {target}, which does not exist")
+        lines.append(expanded(target.read_text(), cells, seen + (target,)))
     return "\n".join(lines)
 
 
 def access_deck(header, netlist, cells):
-    """The access bench on the whole macro, with the three steps of each read printed too."""
-    text = expanded(ROOT / "benches" / "access.sp", cells)
-    title, _, body = text.partition("\n")
-    steps = []
-    for read, start in ((1, 13), (3, 29), (5, 45)):
-        stop = start + 8
-        steps += [f"let step_wl{read} = -1",
-                  f"meas tran step_wl{read} when v(xmac.wl15)=$&half rise=1 from={start}n to={stop}n",
-                  f"if (step_wl{read} gt 0) and (sae{read} gt 0) and (clk{read} gt 0) and (q{read} gt 0)",
-                  f"  let sim_clk_wl{read}_ns = (step_wl{read} - clk{read}) * 1e9",
-                  f"  let sim_wl_sae{read}_ns = (sae{read} - step_wl{read}) * 1e9",
-                  f"  let sim_sae_q{read}_ns = (q{read} - sae{read}) * 1e9",
-                  f'  echo "sim_clk_wl{read}_ns = $&sim_clk_wl{read}_ns"',
-                  f'  echo "sim_wl_sae{read}_ns = $&sim_wl_sae{read}_ns"',
-                  f'  echo "sim_sae_q{read}_ns = $&sim_sae_q{read}_ns"', "end"]
-    head, _, tail = body.rpartition(".endc")
-    if not tail:
-        raise ModelError("the access bench has no .control section")
-    return f"{title}\n{includes([header, netlist])}{head}" + "\n".join(steps) + f"\n.endc{tail}\n"
+    """One write and one read through the whole macro, with the read's three steps."""
+    title, _, body = expanded(ACCESS_BENCH, cells).partition("\n")
+    return f"{title}\n{includes([header, netlist])}{body}\n{ACCESS_MEASURES}"
 
 
 def relative_error_pct(model_value, sim_value):
@@ -739,18 +777,20 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     printed = {}
-    access = None
+    background = {}
     try:
         coefficients = kit_coefficients(models / KIT_MISMATCH)
         text = Path(netlist).read_text()
-
-        # The whole-macro access run needs nothing from the steps below and takes as long as
-        # all of them, so it runs beside them on a second core.
-        access = start(access_deck(header, netlist, subcircuit_names(text)), folder, "model_access")
         cell_devices = devices(text, "bitcell")
         sense_devices = devices(text, "sense_amp")
         cell_cases = cases(cell_devices, coefficients)
         sense_cases = one_sided(cases(sense_devices, coefficients))
+
+        # The whole-macro run and the offset search need nothing from the other steps and take
+        # about as long as the access steps together, so each runs beside them on a core of its own.
+        background["model_access"] = start(access_deck(header, netlist, subcircuit_names(text)),
+                                           folder, "model_access")
+        background["model_sense"] = start(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense")
 
         # cell margins and read current
         run(ncurve_deck(header, netlist, vdd, cell_cases), folder, "model_ncurve")
@@ -764,13 +804,6 @@ def main(argv=None):
                     f"read N-curve, QB swept: v (V), i (A); A = {curve.a:.6g} V, B = {curve.b:.6g} V, "
                     f"C = {curve.c:.6g} V", [voltage, current])
 
-        # sense amplifier offset
-        values = run(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense")
-        offset_nominal, offset_sigma, offset_sigma_vth = offset_statistics(values, sense_cases)
-        printed["offset_nominal_mv"] = offset_nominal
-        printed["offset_sigma_mv"] = offset_sigma
-        printed["offset_sigma_vth_mv"] = offset_sigma_vth
-
         # access steps on the blocks
         slice_caps = port_capacitance(text, "slice", ("wl15", "sae", "pch_n", "rsel_n", "wsel", "wpulse"))
         front = run(front_deck(header, netlist, slice_caps), folder, "model_front")
@@ -783,6 +816,13 @@ def main(argv=None):
         access_ns = front["clk_wl_ns"] + front["wl_sae_ns"] + sae_q_ns
         printed.update({"clk_wl_ns": front["clk_wl_ns"], "wl_sae_ns": front["wl_sae_ns"],
                         "sae_q_ns": sae_q_ns, "access_ns": access_ns})
+
+        # sense amplifier offset
+        values = finish(background["model_sense"], folder, "model_sense")
+        offset_nominal, offset_sigma, offset_sigma_vth = offset_statistics(values, sense_cases)
+        printed["offset_nominal_mv"] = offset_nominal
+        printed["offset_sigma_mv"] = offset_sigma
+        printed["offset_sigma_vth_mv"] = offset_sigma_vth
 
         # read failure against SAE time
         # mu_split(t) is the swept split of the nominal cell on the extracted bit; the split
@@ -806,7 +846,7 @@ def main(argv=None):
             printed["sae_time_1e9_ns"] = reached * 1e9
 
         # whole-macro access on the extracted slice
-        sim = finish(access, folder, "model_access")
+        sim = finish(background["model_access"], folder, "model_access")
         expect(sim, ("access_ns", "split_min_mv"), "model_access")
         printed["access_sim_ns"] = sim["access_ns"]
         printed.update({name: value for name, value in sim.items() if name.startswith("sim_")})
@@ -817,9 +857,10 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
     finally:
-        if access is not None and access.poll() is None:
-            access.kill()
-            access.wait()
+        for process in background.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
