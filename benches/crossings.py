@@ -33,8 +33,8 @@ CROSSINGS = {
 # name: (configuration, signoff bench, netlist, block it stands for); longest first, so that
 # two runs at a time finish together
 BENCHES = {
-    "weakread": ("signoff/passram.toml", "weakread", "as configured",
-                 "4 sigma read-worst cell read after the opposite value, whole macro"),
+    "weak": ("signoff/passram.toml", "weak", "as configured",
+             "4 sigma read-worst cell read after the opposite value and write-worst cell written, whole macro"),
     "access": ("signoff/passram.toml", "access", "as configured", "access sequence, every periphery block of the macro"),
     "sense": ("signoff/passram.toml", "sense", "as configured", "sense amplifier offset search, 30 samples"),
     "ncurve": ("signoff/passram.toml", "ncurve", "as configured", "bit cell N-curves, 30 samples"),
