@@ -1,16 +1,18 @@
-passram macro: eight writes and eight reads, for timing the run at 125 MHz
+passram macro: eight writes and eight reads at 125 MHz, with the solver setting of the macro parts
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/stimulus/short.sp
+.include $ROOT/benches/stimulus/short_falling.sp
 .include $ROOT/benches/stimulus/macro_state.sp
 
 * supplies
 VVDD VDD 0 {vdd}
 VVDDA VDDA 0 {vdd}
 
-* the access flop starts clear, so that the operating point does not leave it halfway
-.ic v(xmac.xctl.acc)=0
+* idle: the access flop clear and the WE latch set, so that the operating point leaves neither halfway
+.ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 
-.options method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl4=100
+* Gear at reltol 2e-3 reads every bit right at every corner and keeps each clock-to-Q within
+* 2% of reltol 1e-3 (doc/solver_settings.rst); at 5e-3 bits read wrong.
+.options method=gear reltol=2e-3 klu rshunt=1e9 gminsteps=0 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 
 .control
@@ -27,6 +29,6 @@ if clock_period gt 0
   let clock_mhz = 1e-6 / clock_period
   echo "clock_mhz = $&clock_mhz"
 end
-wrdata q.txt v(q0) v(q1) v(q2) v(q3)
+wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(clk)
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from passram.nets import PROBED_CELL, cell_net  # noqa: E402
-from passram.pattern import SEQUENCES, Timing  # noqa: E402
+from passram.pattern import MACRO_PARTS, SEQUENCES, Timing, falling_inputs  # noqa: E402
 
 HERE = Path(__file__).resolve().parent / "stimulus"
 SOURCE_OHMS = 200     # pin driver impedance
@@ -65,7 +65,9 @@ STIMULI = {
     "access_short_high": ("access", Timing(high_ns=0.5)),
     "access_short_low": ("access", Timing(high_ns=7.0)),
     "alternating": ("alternating", Timing()),
+    "short_falling": ("short", falling_inputs()),
 }
+STIMULI.update({f"macro_{part}": (part, falling_inputs()) for part in MACRO_PARTS})
 
 
 def write(name):
@@ -117,8 +119,8 @@ def write_access_state():
     (HERE / "access_state.sp").write_text("\n".join(text) + "\n")
 
 
-def write_macro_state():
-    """Initial state of every cell of the macro: the inverse checkerboard.
+def write_macro_state(inverse=True, name="macro_state"):
+    """Initial state of every cell of the macro: the inverse checkerboard, or the checkerboard.
 
     Without it the operating point leaves each symmetric cell at its metastable
     point, half the supply on both nodes, and 255 cells then fall out of it
@@ -131,11 +133,11 @@ def write_macro_state():
     for bit in range(4):
         for column in range(4):
             for row in range(16):
-                level = checkerboard_word(row << 2 | column, inverse=True) >> bit & 1
+                level = checkerboard_word(row << 2 | column, inverse=inverse) >> bit & 1
                 q, qb = ("{vdd}", "0") if level else ("0", "{vdd}")
                 text.append(f".ic v({cell_net(bit, column, row, 'q')})={q}"
                             f" v({cell_net(bit, column, row, 'qb')})={qb}")
-    (HERE / "macro_state.sp").write_text("\n".join(text) + "\n")
+    (HERE / f"{name}.sp").write_text("\n".join(text) + "\n")
 
 
 if __name__ == "__main__":
@@ -143,5 +145,6 @@ if __name__ == "__main__":
         write(stimulus)
     write_leakage_state()
     write_macro_state()
+    write_macro_state(inverse=False, name="macro_state_checkerboard")
     write_access_state()
     write_probes()

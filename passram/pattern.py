@@ -1,5 +1,5 @@
 """Cycle sequences that the macro and access benches drive."""
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 WORDS = 64
 BITS = 4
@@ -31,6 +31,21 @@ def checkerboard():
         for address in range(WORDS):
             cycles.append(Cycle(False, address, checkerboard_word(address, inverse)))
     return cycles
+
+
+def macro_part(inverse, upper):
+    """One part of the macro run: a pattern written over its inverse in half of the words, then read back.
+
+    The lower half is rows 0 to 7 (addresses 0 to 31) and the upper half rows 8 to 15, so that
+    every column of a written row, and with it each half-selected cell, is read in the same part.
+    """
+    addresses = range(WORDS // 2, WORDS) if upper else range(WORDS // 2)
+    words = [(address, checkerboard_word(address, inverse)) for address in addresses]
+    return [Cycle(True, a, w) for a, w in words] + [Cycle(False, a, w) for a, w in words]
+
+
+MACRO_PARTS = {f"{pattern}_{half}": (pattern == "inverse", half == "upper")
+               for pattern in ("checkerboard", "inverse") for half in ("lower", "upper")}
 
 
 def access():
@@ -77,4 +92,12 @@ class Timing:
         return self.start_ns + k * self.period_ns
 
 
+def falling_inputs(timing=None):
+    """The same clock with the inputs moving at its falling edge, half a period before the rising one."""
+    timing = timing or Timing()
+    return replace(timing, setup_ns=timing.period_ns - timing.high_ns)
+
+
 SEQUENCES = {"checkerboard": checkerboard, "access": access, "short": short, "alternating": alternating}
+SEQUENCES.update({name: (lambda inverse=inverse, upper=upper: macro_part(inverse, upper))
+                  for name, (inverse, upper) in MACRO_PARTS.items()})
