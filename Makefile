@@ -7,8 +7,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: macro
 
+# signoff prints the figures when the command ends, so each part's progress line is followed from its log
 macro: generated layout
-	$(SIGNOFF) sim signoff/passram.toml macro --corner tt
+	@echo "$(SIGNOFF) sim signoff/passram.toml macro --corner tt --out build/macro_tt"
+	@$(SIGNOFF) sim signoff/passram.toml macro --corner tt --out build/macro_tt & sim=$$!; \
+	tail -F -n +1 --pid=$$sim build/macro_tt/spec/macro/tt/progress.log 2>/dev/null & \
+	wait $$sim; status=$$?; wait; exit $$status
 
 macro16: generated layout
 	$(SIGNOFF) sim benches/macro16.toml macro16 --corner tt

@@ -1,7 +1,21 @@
-passram macro: checkerboard and its inverse over all 64 words at 125 MHz
-.include $ROOT/benches/fixture.sp
-.include $ROOT/benches/stimulus/checkerboard.sp
-.include $ROOT/benches/stimulus/macro_state.sp
+passram macro part: a pattern written over its inverse in half of the words at 125 MHz, then read back
+* passram/macro.py fills in $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $ROOT, $PART and $STATE and runs one deck a part.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/netlist/column.sp
+.include $ROOT/netlist/bit.sp
+.include $ROOT/netlist/array.sp
+.include $ROOT/netlist/macro.sp
+.include $ROOT/benches/stimulus/macro_$PART.sp
+.include $ROOT/benches/stimulus/$STATE.sp
+
+XMAC CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 passram
+
+* output pin loads
+CQ0 Q0 0 20f
+CQ1 Q1 0 20f
+CQ2 Q2 0 20f
+CQ3 Q3 0 20f
 
 * supplies
 VVDD VDD 0 {vdd}
@@ -10,9 +24,11 @@ VVDDA VDDA 0 {vdd}
 * idle: the access flop clear and the WE latch set, so that the operating point leaves neither halfway
 .ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 
-* Both gmin stepping methods fail at ss on this operating point and cost 5 CPU minutes before
-* source stepping finds it, so we go to source stepping at once.
-.options method=gear reltol=1e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100
+* Gear at reltol 2e-3 with KLU reads every bit right at every corner and keeps each clock-to-Q
+* within 2% of reltol 1e-3 (doc/solver_settings.rst); at 5e-3 bits read wrong. With KLU the
+* operating point needs gmin stepping: source stepping failed at tt and ff, and the transient
+* operating point that followed left the WE latch clear.
+.options method=gear reltol=2e-3 klu rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 
 .control

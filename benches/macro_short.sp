@@ -10,9 +10,8 @@ VVDDA VDDA 0 {vdd}
 * idle: the access flop clear and the WE latch set, so that the operating point leaves neither halfway
 .ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 
-* Gear at reltol 2e-3 reads every bit right at every corner and keeps each clock-to-Q within
-* 2% of reltol 1e-3 (doc/solver_settings.rst); at 5e-3 bits read wrong.
-.options method=gear reltol=2e-3 klu rshunt=1e9 gminsteps=0 itl1=500 itl4=100
+* the setting of the macro parts (benches/macro.sp, doc/solver_settings.rst)
+.options method=gear reltol=2e-3 klu rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 
 .control

@@ -69,3 +69,45 @@ def test_command_line(capsys):
     assert "bit_errors = 0" in out and "bits_checked = 32" in out
     assert readback.main([str(CASES / "readback_truncated.txt"), "--sequence", "short", "--vdd", "1.2"]) == 1
     assert "bit_errors" not in capsys.readouterr().out
+
+
+def clocked(name):
+    time, table = readback.read_waves(CASES / name, extra=("clk",))
+    return readback.clock_to_q(time, table[:, :4], table[:, 4], short(), Timing(), 1.2)
+
+
+def test_clock_to_q_of_each_moving_bit():
+    # bit b starts to move 1.0 + 0.1 b ns after the clock edge starts and crosses half the supply
+    # 50 ps later; the clock crosses it 25 ps after its edge starts
+    delays = clocked("readback_clock.txt")
+    assert len(delays) == 26
+    for (cycle, bit), delay in delays.items():
+        assert delay == pytest.approx((1.025 + 0.1 * bit) * 1e-9, abs=1e-13)
+    # read 8 moves bits 1 and 3 from 0, read 12 rereads the word of read 11 and moves nothing
+    assert sorted(b for k, b in delays if k == 8) == [1, 3]
+    assert not [b for k, b in delays if k == 12]
+
+
+def test_clock_to_q_fails_when_a_bit_stays():
+    with pytest.raises(readback.ReadbackError, match="Q2"):
+        clocked("readback_clock_stuck.txt")
+
+
+def test_clock_to_q_fails_without_a_clock():
+    time, table = readback.read_waves(CASES / "readback_clock.txt", extra=("clk",))
+    with pytest.raises(readback.ReadbackError, match="clock"):
+        readback.clock_to_q(time, table[:, :4], np.zeros_like(time), short(), Timing(), 1.2)
+
+
+def test_clock_to_q_needs_the_clock_column():
+    with pytest.raises(readback.ReadbackError):
+        readback.read_waves(CASES / "readback_good.txt", extra=("clk",))
+
+
+def test_command_line_prints_clock_to_q(capsys):
+    assert readback.main([str(CASES / "readback_clock.txt"), "--sequence", "short", "--vdd", "1.2",
+                          "--clock-to-q"]) == 0
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out
+    assert "clock_to_q_cycle8_bit3_ns = 1.32500" in out
+    assert "clock_to_q_cycle12_bit0_ns" not in out

@@ -32,8 +32,49 @@ def waves(delay_ns=1.5, flip=None):
     return points
 
 
-def write(name, points):
-    lines = [" time              v(q0)             v(q1)             v(q2)             v(q3)"]
+def clocked_waves(delays_ns=(1.0, 1.1, 1.2, 1.3), ramp_ns=0.1):
+    """CLK and Q as straight ramps between their corners: bit b of a read starts to move
+    delays_ns[b] after the clock edge starts and takes ramp_ns, and the clock takes 0.05 ns."""
+    timing = Timing()
+    cycles = short()
+    clock_corners = [(0.0, 0.0)]
+    for k in range(len(cycles)):
+        edge = timing.edge(k)
+        clock_corners += [(edge, 0.0), (edge + 0.05, VDD), (edge + timing.high_ns, VDD),
+                          (edge + timing.high_ns + 0.05, 0.0)]
+    bit_corners = []
+    for b in range(4):
+        level, corners = 0.0, [(0.0, 0.0)]
+        for k, cycle in enumerate(cycles):
+            if cycle.write:
+                continue
+            target = VDD * (cycle.data >> b & 1)
+            if target != level:
+                start = timing.edge(k) + delays_ns[b]
+                corners += [(start, level), (start + ramp_ns, target)]
+                level = target
+        bit_corners.append(corners)
+    end = timing.edge(len(cycles)) + 0.5
+    times = sorted({at for at, _ in clock_corners} | {at for c in bit_corners for at, _ in c} | {end})
+
+    def at_time(corners, at):
+        xs = [x for x, _ in corners]
+        ys = [y for _, y in corners]
+        if at >= xs[-1]:
+            return ys[-1]
+        for k in range(len(xs) - 1):
+            if xs[k] <= at <= xs[k + 1]:
+                if xs[k + 1] == xs[k]:
+                    return ys[k + 1]
+                return ys[k] + (ys[k + 1] - ys[k]) * (at - xs[k]) / (xs[k + 1] - xs[k])
+        return ys[0]
+
+    return [(at * 1e-9, [at_time(c, at) for c in bit_corners] + [at_time(clock_corners, at)]) for at in times]
+
+
+def write(name, points, clock=False):
+    lines = [" time              v(q0)             v(q1)             v(q2)             v(q3)"
+             + ("             v(clk)" if clock else "")]
     for at, levels in points:
         lines.append(" " + "  ".join(f"{x:.10e}" for x in [at] + levels))
     (HERE / name).write_text("\n".join(lines) + "\n")
@@ -50,6 +91,8 @@ if __name__ == "__main__":
     text = (HERE / "readback_garbled.txt").read_text().splitlines()
     text[40] = " 1.0e-08  0.0  1.2  x.y  0.0"
     (HERE / "readback_garbled.txt").write_text("\n".join(text) + "\n")
+    write("readback_clock.txt", clocked_waves(), clock=True)
+    write("readback_clock_stuck.txt", clocked_waves(delays_ns=(1.0, 1.1, 7.5, 1.3)), clock=True)
     header_only = (HERE / "readback_good.txt").read_text().splitlines()
     (HERE / "readback_no_q3.txt").write_text(
         "\n".join(line.rsplit(None, 1)[0] for line in header_only) + "\n")

@@ -1,0 +1,224 @@
+"""Whole-macro checkerboard as a command bench: four parts a corner, two at a time.
+
+Each part writes one pattern (the checkerboard or its inverse) over the other in half of the
+words and reads it back: rows 0 to 7 or rows 8 to 15, so that the half-selected cells of every
+write are read in the same part. A part starts idle with every cell holding the other pattern,
+from the .ic states of benches/stimulus/, and runs as its own ngspice process on one thread in
+its own folder of $SIGNOFF_DIR. The figures are summed over the parts.
+
+Run as a signoff command bench (python3 -m passram.macro): it reads $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, and exits non-zero when a part crashes, times
+out, misses an initial condition or leaves no readback.
+"""
+import os
+import re
+import signal
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from passram.pattern import MACRO_PARTS, SEQUENCES, falling_inputs
+from passram.readback import ReadbackError, check, read_waves
+from passram.runlog import missed_conditions
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "macro.sp"
+
+# Two parts at a time: the bench's own signoff slot and one more core.
+PARALLEL = 2
+
+# A part took at most 16 CPU minutes at ff run alone; on a loaded machine its wall time can
+# double, and past this it has stalled.
+PART_TIMEOUT_S = 45 * 60
+
+NGSPICE = ("ngspice", "-b")
+STOPPED = ("Timestep too small", "timestep too small", "aborted", "could not be simulated")
+
+# When gmin and source stepping both fail, ngspice falls back to a transient operating point,
+# which can leave a latch away from its .ic (the WE latch came out clear with KLU at tt).
+FALLBACK = "Transient op started"
+
+
+class MacroError(RuntimeError):
+    pass
+
+
+@dataclass
+class PartResult:
+    name: str
+    errors: int
+    checked: int
+    cpu_s: float
+    clock_mhz: float
+
+
+def start_state(part):
+    """The state file that holds every cell at the pattern the part does not write."""
+    inverse, _ = MACRO_PARTS[part]
+    return "macro_state_checkerboard" if inverse else "macro_state"
+
+
+def part_deck(part, header, netlist, template=None):
+    text = DECK.read_text() if template is None else template
+    for name, value in (("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist), ("$ROOT", str(ROOT)),
+                        ("$PART", part), ("$STATE", start_state(part))):
+        text = text.replace(name, value)
+    return text
+
+
+def log_figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+def cpu_seconds(text):
+    """CPU time of the run from `rusage all`: its total analysis time, else its elapsed time."""
+    for pattern in (r"Total analysis time \(seconds\)\s*=\s*(\S+)", r"Total elapsed time \(seconds\)\s*=\s*(\S+)"):
+        match = re.search(pattern, text)
+        if match:
+            return float(match.group(1))
+    raise MacroError("the log has no CPU time from rusage")
+
+
+def judge(part, folder, returncode, vdd):
+    """The result of a finished part, from its exit code, its log and its Q waveforms."""
+    log = folder / f"{part}.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if returncode != 0 or any(mark in text for mark in STOPPED):
+        raise MacroError(f"part {part}: ngspice stopped (exit {returncode}); see {log}")
+    if FALLBACK in text:
+        raise MacroError(f"part {part}: the operating point fell back to a transient one, so the start is not idle")
+    missed = missed_conditions(text)
+    if missed:
+        raise MacroError(f"part {part}: {len(missed)} initial conditions missed their nets, first: {missed[0]}")
+    try:
+        time, q = read_waves(folder / "q.txt")
+        errors, checked = check(time, q, SEQUENCES[part](), falling_inputs(), vdd)
+    except ReadbackError as error:
+        raise MacroError(f"part {part}: no readback ({error})") from error
+    clock = log_figures(text).get("clock_mhz")
+    if clock is None:
+        raise MacroError(f"part {part}: the clock was not measured")
+    try:
+        cpu = cpu_seconds(text)
+    except MacroError as error:
+        raise MacroError(f"part {part}: {error}") from error
+    return PartResult(part, errors, checked, cpu, clock)
+
+
+def summary(results):
+    """bit_errors and bits_checked summed over the parts, and the slowest part's clock."""
+    if sorted(r.name for r in results) != sorted(MACRO_PARTS):
+        raise MacroError("parts missing from the summary: "
+                         + ", ".join(sorted(set(MACRO_PARTS) - {r.name for r in results})))
+    return {"bit_errors": sum(r.errors for r in results),
+            "bits_checked": sum(r.checked for r in results),
+            "clock_mhz": min(r.clock_mhz for r in results)}
+
+
+class Runner:
+    """Runs the parts' ngspice processes and ends the running ones when the command is stopped."""
+
+    def __init__(self, folder, header, netlist, vdd, timeout_s=PART_TIMEOUT_S, command=None):
+        self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+        self.timeout_s, self.command = timeout_s, list(command or NGSPICE)
+        self.lock = threading.Lock()
+        self.running = []
+        self.failed = False
+
+    def part(self, part):
+        with self.lock:
+            if self.failed:
+                return None
+        folder = self.folder / part
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{part}.sp"
+        deck.write_text(part_deck(part, self.header, self.netlist))
+        with open(folder / f"{part}.log", "w") as log:
+            process = subprocess.Popen(self.command + [str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            with self.lock:
+                self.running.append(process)
+            try:
+                returncode = process.wait(timeout=self.timeout_s)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.wait()
+                self.fail()
+                raise MacroError(f"part {part}: no result after {self.timeout_s / 60:.0f} minutes") from None
+            finally:
+                with self.lock:
+                    self.running.remove(process)
+        try:
+            result = judge(part, folder, returncode, self.vdd)
+        except MacroError:
+            self.fail()
+            raise
+        progress = (f"macro part {result.name}: {result.errors} of {result.checked} bits wrong,"
+                    f" {result.cpu_s:.0f} CPU s")
+        print(progress, flush=True)
+        with open(self.folder / "progress.log", "a") as handle:
+            handle.write(progress + "\n")
+        return result
+
+    def fail(self):
+        with self.lock:
+            self.failed = True
+
+    def stop(self, *_):
+        with self.lock:
+            self.failed = True
+            for process in self.running:
+                process.kill()
+        sys.exit(1)
+
+    def run(self, parts):
+        """Every part's result; the first failure stops new parts from starting and is raised."""
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            futures = [pool.submit(self.part, part) for part in parts]
+        failures, results = [], []
+        for future in futures:
+            try:
+                result = future.result()
+            except MacroError as error:
+                failures.append(str(error))
+                continue
+            if result is not None:
+                results.append(result)
+        if failures:
+            raise MacroError("; ".join(failures))
+        return results
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python3 -m passram.macro", file=sys.stderr)
+        return 2
+    runner = Runner(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                    float(os.environ["SIGNOFF_VDD"]))
+    before = signal.signal(signal.SIGTERM, runner.stop)
+    try:
+        figures = summary(runner.run(list(MACRO_PARTS)))
+    except MacroError as error:
+        print(f"macro: {error}", file=sys.stderr)
+        return 1
+    finally:
+        signal.signal(signal.SIGTERM, before)
+    print(f"bit_errors = {figures['bit_errors']}")
+    print(f"bits_checked = {figures['bits_checked']}")
+    print(f"clock_mhz = {figures['clock_mhz']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

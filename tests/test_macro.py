@@ -1,0 +1,148 @@
+"""Tests of the macro command: its parts, its decks, the sums and the ways a part fails.
+
+The parts run tests/cases/macro_fake_ngspice.py in place of ngspice, which writes each part's
+log and Q waveforms and breaks the part that MACRO_FAKE names.
+"""
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from passram import macro
+from passram.pattern import MACRO_PARTS, SEQUENCES, checkerboard_word
+
+ROOT = Path(__file__).resolve().parents[1]
+FAKE = (sys.executable, str(ROOT / "tests" / "cases" / "macro_fake_ngspice.py"))
+
+
+def test_parts_cover_every_word_once_a_pattern():
+    for inverse in (False, True):
+        parts = [p for p, (inv, _) in MACRO_PARTS.items() if inv == inverse]
+        writes = sorted(c.address for p in parts for c in SEQUENCES[p]() if c.write)
+        reads = sorted(c.address for p in parts for c in SEQUENCES[p]() if not c.write)
+        assert writes == reads == list(range(64))
+        words = {c.address: c.data for p in parts for c in SEQUENCES[p]()}
+        assert words == {a: checkerboard_word(a, inverse) for a in range(64)}
+
+
+def test_a_part_holds_whole_rows_and_reads_after_writing():
+    for part, (_, upper) in MACRO_PARTS.items():
+        cycles = SEQUENCES[part]()
+        assert len(cycles) == 64
+        assert all(c.write for c in cycles[:32]) and not any(c.write for c in cycles[32:])
+        rows = {c.address >> 2 for c in cycles}
+        assert rows == (set(range(8, 16)) if upper else set(range(8)))
+
+
+def test_each_part_starts_from_the_other_pattern():
+    assert macro.start_state("checkerboard_lower") == "macro_state"
+    assert macro.start_state("inverse_upper") == "macro_state_checkerboard"
+    inverse = (ROOT / "benches" / "stimulus" / "macro_state.sp").read_text().splitlines()[1:]
+    plain = (ROOT / "benches" / "stimulus" / "macro_state_checkerboard.sp").read_text().splitlines()[1:]
+    assert len(plain) == len(inverse) == 256
+    # same nets, every level the other way round
+    for a, b in zip(plain, inverse):
+        nets = lambda line: re.findall(r"v\(([^)]+)\)", line)
+        levels = lambda line: re.findall(r"=(\S+)", line)
+        assert nets(a) == nets(b)
+        assert levels(a) == levels(b)[::-1]
+
+
+def test_deck_fills_in_every_name():
+    deck = macro.part_deck("inverse_lower", "/run/header.spice", "/run/cells.spice")
+    assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
+    assert f".include {ROOT}/benches/stimulus/macro_inverse_lower.sp" in deck
+    assert f".include {ROOT}/benches/stimulus/macro_state_checkerboard.sp" in deck
+    assert not re.search(r"\$(ROOT|PART|STATE|SIGNOFF)", deck)
+    assert "set num_threads=1" in deck
+    # the drawn slice comes from the netlist that signoff extracts, never from its schematic
+    assert "netlist/slice.sp" not in deck
+
+
+def test_summary_sums_bits_and_takes_the_slowest_clock():
+    results = [macro.PartResult("checkerboard_lower", 0, 128, 700, 125.0),
+               macro.PartResult("checkerboard_upper", 3, 128, 800, 124.9),
+               macro.PartResult("inverse_lower", 1, 128, 900, 125.2),
+               macro.PartResult("inverse_upper", 0, 128, 600, 125.1)]
+    figures = macro.summary(results)
+    assert figures == {"bit_errors": 4, "bits_checked": 512, "clock_mhz": 124.9}
+    assert macro.summary(results[::-1]) == figures
+
+
+def test_summary_fails_with_a_part_missing():
+    results = [macro.PartResult(p, 0, 128, 700, 125.0) for p in list(MACRO_PARTS)[:3]]
+    with pytest.raises(macro.MacroError, match="inverse_upper"):
+        macro.summary(results)
+
+
+def test_cpu_time_from_rusage():
+    text = "Total elapsed time (seconds) = 812.4\nTotal analysis time (seconds) = 798.25\n"
+    assert macro.cpu_seconds(text) == pytest.approx(798.25)
+    with pytest.raises(macro.MacroError):
+        macro.cpu_seconds("no rusage here\n")
+
+
+def run_parts(tmp_path, monkeypatch, fake=""):
+    monkeypatch.setenv("MACRO_FAKE", fake)
+    runner = macro.Runner(tmp_path, "/run/header.spice", "/run/cells.spice", 1.2, timeout_s=60, command=FAKE)
+    return runner.run(list(MACRO_PARTS))
+
+
+def test_parts_run_and_sum(tmp_path, monkeypatch, capsys):
+    results = run_parts(tmp_path, monkeypatch)
+    assert macro.summary(results) == {"bit_errors": 0, "bits_checked": 512, "clock_mhz": 125.0}
+    assert {r.name: r.cpu_s for r in results} == {"checkerboard_lower": 100, "checkerboard_upper": 110,
+                                                  "inverse_lower": 120, "inverse_upper": 130}
+    # one progress line a part, also kept in the run folder
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 4
+    assert "macro part inverse_lower: 0 of 128 bits wrong, 120 CPU s" in lines
+    assert sorted((tmp_path / "progress.log").read_text().splitlines()) == sorted(lines)
+    # each part in its own folder
+    assert all((tmp_path / part / "q.txt").is_file() for part in MACRO_PARTS)
+
+
+def test_a_wrong_bit_is_counted(tmp_path, monkeypatch):
+    results = run_parts(tmp_path, monkeypatch, "inverse_upper:flip")
+    errors = {r.name: r.errors for r in results}
+    assert errors == {"checkerboard_lower": 0, "checkerboard_upper": 0, "inverse_lower": 0, "inverse_upper": 1}
+    assert macro.summary(results)["bit_errors"] == 1
+
+
+@pytest.mark.parametrize("fault, message", [("crash", "ngspice stopped"), ("stopped", "ngspice stopped"),
+                                            ("fallback", "transient one"),
+                                            ("missed_ic", "initial conditions missed"),
+                                            ("no_readback", "no readback"), ("no_clock", "clock"),
+                                            ("no_cpu", "CPU time")])
+def test_a_failed_part_fails_the_run(tmp_path, monkeypatch, fault, message):
+    with pytest.raises(macro.MacroError, match=f"checkerboard_upper: .*{message}"):
+        run_parts(tmp_path, monkeypatch, f"checkerboard_upper:{fault}")
+
+
+def test_a_failure_stops_new_parts(tmp_path, monkeypatch):
+    # the first two parts run together; once one fails, the last two never start
+    with pytest.raises(macro.MacroError):
+        run_parts(tmp_path, monkeypatch, "checkerboard_lower:crash")
+    assert not (tmp_path / "inverse_upper").exists()
+
+
+def test_a_part_that_never_ends_times_out(tmp_path):
+    runner = macro.Runner(tmp_path, "h", "n", 1.2, timeout_s=1,
+                          command=(sys.executable, "-c", "import time; time.sleep(30)"))
+    with pytest.raises(macro.MacroError, match="no result after"):
+        runner.run(["checkerboard_lower"])
+
+
+def test_command_line_fails_on_a_failed_part(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "1.2"), ("MACRO_FAKE", "inverse_lower:no_readback")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(macro, "NGSPICE", FAKE)
+    assert macro.main([]) == 1
+    assert "bit_errors" not in capsys.readouterr().out
+    monkeypatch.setenv("MACRO_FAKE", "")
+    assert macro.main([]) == 0
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out and "bits_checked = 512" in out and "clock_mhz = 125" in out
+    assert macro.main(["extra"]) == 2
