@@ -1,5 +1,5 @@
 passram macro part: a pattern written over its inverse in half of the words at 125 MHz, then read back
-* passram/macro.py fills in $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $ROOT, $PART and $STATE and runs one deck a part.
+* passram/macro.py writes one deck a part from this one, with the run's header, netlist, root, part and start state.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/netlist/column.sp

@@ -92,10 +92,14 @@ class Timing:
         return self.start_ns + k * self.period_ns
 
 
-def falling_inputs(timing=None):
-    """The same clock with the inputs moving at its falling edge, half a period before the rising one."""
+def falling_inputs(timing=None, after_ns=0.5):
+    """The same clock with the inputs moving after its falling edge, away from the rising one.
+
+    The inputs move after_ns past the falling edge, not on it: with both edges at the same
+    instant, gear at reltol 2e-3 stopped on "timestep too small" at node clk in a macro part at tt.
+    """
     timing = timing or Timing()
-    return replace(timing, setup_ns=timing.period_ns - timing.high_ns)
+    return replace(timing, setup_ns=timing.period_ns - timing.high_ns - after_ns)
 
 
 SEQUENCES = {"checkerboard": checkerboard, "access": access, "short": short, "alternating": alternating}
