@@ -10,9 +10,10 @@ VVDDA VDDA 0 {vdd}
 * idle: the access flop clear and the WE latch set, so that the operating point leaves neither halfway
 .ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 
-* Both gmin stepping methods fail at ss on this operating point and cost 5 CPU minutes before
-* source stepping finds it, so we go to source stepping at once.
-.options method=gear reltol=1e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100
+* Gear at reltol 2e-3 with KLU keeps the current within 1% of reltol 1e-3 at every corner
+* (doc/solver_settings.rst). With KLU the operating point takes gmin stepping, because source
+* stepping with KLU failed on the macro (doc/failures/macro_klu_operating_point.rst).
+.options method=gear reltol=2e-3 klu rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 
 .control

@@ -30,9 +30,8 @@ DECK = ROOT / "benches" / "macro.sp"
 # Two parts at a time: the bench's own signoff slot and one more core.
 PARALLEL = 2
 
-# A part took at most 16 CPU minutes at ff run alone; on a loaded machine its wall time can
-# double, and past this it has stalled.
-PART_TIMEOUT_S = 45 * 60
+# A part took 13 CPU minutes at ff; past 30 minutes it has stalled, even on a shared machine.
+PART_TIMEOUT_S = 30 * 60
 
 NGSPICE = ("ngspice", "-b")
 STOPPED = ("Timestep too small", "timestep too small", "aborted", "could not be simulated")
