@@ -10,10 +10,10 @@ VVDDA VDDA 0 {vdd}
 * idle: the access flop clear and the WE latch set, so that the operating point leaves neither halfway
 .ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 
-* Gear at reltol 2e-3 with KLU keeps the current within 1% of reltol 1e-3 at every corner
-* (doc/solver_settings.rst). With KLU the operating point takes gmin stepping, because source
+* Reltol 1e-3: at 2e-3 the VDDA charge moved by 1.1% at ss (doc/solver_settings.rst). KLU leaves
+* the figures as they were, and with it the operating point takes gmin stepping, because source
 * stepping with KLU failed on the macro (doc/failures/macro_klu_operating_point.rst).
-.options method=gear reltol=2e-3 klu rshunt=1e9 itl1=500 itl4=100
+.options method=gear reltol=1e-3 klu rshunt=1e9 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 
 .control

@@ -120,13 +120,15 @@ figure they print stays within 1% (currents, times) or 3 mV (levels) of their
 reference at every corner. Times that the benches print as instants (such as
 the 50% crossing of Q) are compared as delays from their clock edge.
 
-The power bench moves to gear at reltol 2e-3 with KLU, with gmin stepping
-for its operating point as on the macro. Its reference is gear at reltol 1e-3
-with source stepping. It prints the current and the energy a cycle, the two
-clock edges that bound its window and the count of missed initial
-conditions. The current and the energy moved by at most 0.78% (fs), the edges
-by less than 0.2% of their delay from the clock source, and no initial
-condition was missed. Each cell gives the reference, then the new setting.
+The power bench keeps gear at reltol 1e-3 and takes KLU, with gmin stepping
+for its operating point as on the macro. It prints the current and the energy
+a cycle, the charge drawn from VDD and from VDDA over its window, the two clock
+edges that bound the window and the count of missed initial conditions. At
+reltol 2e-3 with KLU the current and the energy stayed within 0.78% at every
+corner, but the VDDA charge, which the bench prints as a figure of its own,
+moved by 1.12% at ss (-4.683e-13 against -4.631e-13 C) and by 0.98% at sf, so
+reltol 2e-3 fails the 1% bound. Each cell of the table gives reltol 1e-3 with
+the default solver, then reltol 2e-3 with KLU.
 
 ======  ===============  =========  ==================  =========  ====================  =============  =========
 Corner  Current, mA      Change, %  Energy a cycle, pJ  Change, %  Transient iterations  Timepoints     CPU s
@@ -138,7 +140,10 @@ sf      0.2018 / 0.2013  -0.21      1.743 / 1.740       -0.21      12,276 / 9,92
 fs      0.2102 / 0.2118  +0.78      1.816 / 1.830       +0.78      11,349 / 9,000        2,609 / 1,852  344 / 256
 ======  ===============  =========  ==================  =========  ====================  =============  =========
 
-That saves 19 to 25% of the transient iterations.
+KLU alone at reltol 1e-3 left the figures equal at tt: the same 12,445
+transient iterations and 2,870 timepoints, the current 0.228397 against
+0.228398 mA, the VDD charge equal to five digits and the VDDA charge within
+0.03%. That run took 310 CPU s against 383 (build/sim_pw_k_tt).
 
 The powerup bench keeps its reference, gear at reltol 1e-4 without KLU. It
 prints the access sequence's figures, and at reltol 2e-3 with KLU at tt
@@ -170,7 +175,7 @@ build/sim_macro16_tt, _ff, _ss             macro16 with KLU and source stepping 
 build/sim_opA_tt, _opB_tt, _opC_C          operating point: KLU 1e-3, sparse 2e-3, KLU 2e-3 with gmin stepping  a73a6a9
 build/sim_macro_tt, _ff                    macro, inputs on the falling edge                                    eea8ea7
 build/sim_macro2_tt, _ff                   macro, as committed                                                  8393104
-build/sim_pw_ref_C, _pw_g2k_C              power at gear 1e-3; at gear 2e-3 with KLU                            eea8ea7
+build/sim_pw_ref_C, _pw_g2k_C, _pw_k_tt    power at gear 1e-3; 2e-3 with KLU; 1e-3 with KLU                     eea8ea7
 build/sim_pu_ref_tt, _pu_g2k_tt, _pu_k_tt  powerup at gear 1e-4; 2e-3 with KLU; 1e-4 with KLU                   eea8ea7
 =========================================  ===================================================================  =======
 
