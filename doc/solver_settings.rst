@@ -154,7 +154,8 @@ peak after the ramp by 16 mV. One corner was enough to rule the setting out.
 KLU alone at reltol 1e-4 at tt did not leave the figures equal either (the
 access time 1.0232 against 1.0231 ns, sense_done_ps 172.9 against 173.1 and
 an SBL level 2.1 mV lower) and saved 1.6 of 223 CPU s, so the bench does not
-take it. Its two rows gave 1.3e-04 V and no wrong read in both runs.
+take it. Its two rows gave no wrong read in all three runs, and ACCESS after
+the ramp at 1.29e-04 V (reference and KLU) and 0.98e-04 V (reltol 2e-3).
 
 Runs
 ----
