@@ -30,8 +30,10 @@ DECK = ROOT / "benches" / "macro.sp"
 # Two parts at a time: the bench's own signoff slot and one more core.
 PARALLEL = 2
 
-# A part took 13 CPU minutes at ff; past 30 minutes it has stalled, even on a shared machine.
-PART_TIMEOUT_S = 30 * 60
+# A part took 13 to 16 CPU minutes at tt and ff. In CI the macro, weak-cell and model commands
+# start up to 19 ngspice processes on 8 cores, so a part can take 40 minutes of wall time; past 50
+# it has stalled.
+PART_TIMEOUT_S = 50 * 60
 
 NGSPICE = ("ngspice", "-b")
 STOPPED = ("Timestep too small", "timestep too small", "aborted", "could not be simulated")
