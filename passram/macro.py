@@ -22,7 +22,7 @@ from pathlib import Path
 
 from passram.pattern import MACRO_PARTS, SEQUENCES, falling_inputs
 from passram.readback import ReadbackError, check, read_waves
-from passram.runlog import missed_conditions
+from passram.runlog import FALLBACK, missed_conditions
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "macro.sp"
@@ -38,9 +38,6 @@ PART_TIMEOUT_S = 50 * 60
 NGSPICE = ("ngspice", "-b")
 STOPPED = ("Timestep too small", "timestep too small", "aborted", "could not be simulated")
 
-# When gmin and source stepping both fail, ngspice falls back to a transient operating point,
-# which can leave a latch away from its .ic (the WE latch came out clear with KLU at tt).
-FALLBACK = "Transient op started"
 
 
 class MacroError(RuntimeError):

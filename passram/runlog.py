@@ -1,4 +1,5 @@
-"""Fail a bench run whose ngspice log shows that an initial condition missed its net.
+"""Fail a bench run whose ngspice log shows that an initial condition missed its net, or that
+its operating point fell back to a transient one.
 
 ngspice only warns of an .ic on a node that does not exist and goes on, which leaves the
 latch that it was meant to set at its metastable point.
@@ -8,6 +9,10 @@ import sys
 from pathlib import Path
 
 MISSED = ("IC on non-existent node", ".ic syntax error")
+
+# When gmin and source stepping both fail, ngspice falls back to a transient operating point,
+# which can leave a latch away from its .ic.
+FALLBACK = "Transient op started"
 
 
 def missed_conditions(text):
@@ -20,7 +25,11 @@ def main(argv=None):
     if not log.is_file():
         print(f"runlog: no log at {log}", file=sys.stderr)
         return 1
-    missed = missed_conditions(log.read_text(errors="replace"))
+    text = log.read_text(errors="replace")
+    if FALLBACK in text:
+        print(f"runlog: the operating point fell back to a transient one in {log}", file=sys.stderr)
+        return 1
+    missed = missed_conditions(text)
     if missed:
         print(f"runlog: {len(missed)} initial conditions missed their nets, first: {missed[0]}", file=sys.stderr)
         return 1

@@ -132,3 +132,11 @@ def test_runlog_fails_a_missed_condition(tmp_path):
     log.write_text("Total iterations = 11000\n")
     assert runlog.main([str(log)]) == 0
     assert runlog.main([str(tmp_path / "missing.log")]) == 1
+
+
+def test_runlog_fails_a_transient_operating_point(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Warning: source stepping failed\nNote: Transient op started\nTotal iterations = 900\n")
+    assert runlog.main([str(log)]) == 1
+    log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert runlog.main([str(log)]) == 0
