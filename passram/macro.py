@@ -22,6 +22,7 @@ from pathlib import Path
 
 from passram.pattern import MACRO_PARTS, SEQUENCES, falling_inputs
 from passram.readback import ReadbackError, check, read_waves
+from passram import spice
 from passram.runlog import FALLBACK, missed_conditions
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,18 +68,6 @@ def part_deck(part, header, netlist, template=None):
     return text
 
 
-def log_figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
-
-
 def cpu_seconds(text):
     """CPU time of the run from `rusage all`: its total analysis time, else its elapsed time."""
     for pattern in (r"Total analysis time \(seconds\)\s*=\s*(\S+)", r"Total elapsed time \(seconds\)\s*=\s*(\S+)"):
@@ -104,7 +93,7 @@ def judge(part, folder, returncode, vdd):
         errors, checked = check(time, q, SEQUENCES[part](), falling_inputs(), vdd)
     except ReadbackError as error:
         raise MacroError(f"part {part}: no readback ({error})") from error
-    clock = log_figures(text).get("clock_mhz")
+    clock = spice.figures(text).get("clock_mhz")
     if clock is None:
         raise MacroError(f"part {part}: the clock was not measured")
     try:

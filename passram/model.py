@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from passram import ncurve
+from passram import ncurve, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_MISMATCH = "sg13g2_moslv_mismatch.lib"
@@ -190,44 +189,19 @@ def time_at_failure(times, array_failure, target=TARGET_ARRAY_FAILURE):
 
 # ngspice
 
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
-
-
-def start(deck, folder, name):
-    """ngspice on the deck, its output going to files, so that a long run never fills a pipe."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    with open(folder / f"{name}.out", "w") as stdout, open(folder / f"{name}.err", "w") as stderr:
-        return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stdout, stderr=stderr)
-
-
 def finish(process, folder, name):
-    process.wait()
-    stdout = (folder / f"{name}.out").read_text(errors="replace")
-    output = stdout + (folder / f"{name}.err").read_text(errors="replace")
-    (folder / f"{name}.out").unlink()
-    (folder / f"{name}.err").unlink()
-    (folder / f"{name}.log").write_text(output)
+    stdout, output = spice.collect(process, folder, name)
     stopped = [text for text in ("Timestep too small", "aborted", "could not be simulated",
                                  "IC on non-existent node", "No matching instances", "no such vector",
                                  "Unknown parameter", "simulation(s) aborted") if text in output]
     if process.returncode != 0 or stopped:
         reason = ", ".join(repr(text) for text in stopped) or f"exit {process.returncode}"
         raise ModelError(f"ngspice failed on {name} ({reason}); see {folder / (name + '.log')}")
-    return figures(stdout)
+    return spice.figures(stdout)
 
 
 def run(deck, folder, name):
-    return finish(start(deck, folder, name), folder, name)
+    return finish(spice.start(deck, folder, name), folder, name)
 
 
 def includes(paths):
@@ -788,9 +762,9 @@ def main(argv=None):
 
         # The whole-macro run and the offset search need nothing from the other steps and take
         # about as long as the access steps together, so each runs beside them on a core of its own.
-        background["model_access"] = start(access_deck(header, netlist, subcircuit_names(text)),
+        background["model_access"] = spice.start(access_deck(header, netlist, subcircuit_names(text)),
                                            folder, "model_access")
-        background["model_sense"] = start(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense")
+        background["model_sense"] = spice.start(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense")
 
         # cell margins and read current
         run(ncurve_deck(header, netlist, vdd, cell_cases), folder, "model_ncurve")

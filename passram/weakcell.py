@@ -25,11 +25,10 @@ measure fails.
 """
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
+from passram import spice
 from passram.nets import PROBED_CELL, cell_net
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -79,43 +78,18 @@ def mirrored(shifts):
     return {MIRROR[d]: value for d, value in shifts.items()}
 
 
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
-
-
 STOPPED = ("Timestep too small", "aborted", "could not be simulated", "IC on non-existent node")
 
 
-def start(deck, folder, name):
-    """ngspice on the deck, its output going to files, so that a long run never fills a pipe."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    with open(folder / f"{name}.out", "w") as stdout, open(folder / f"{name}.err", "w") as stderr:
-        return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stdout, stderr=stderr)
-
-
 def finish(process, folder, name):
-    process.wait()
-    stdout = (folder / f"{name}.out").read_text(errors="replace")
-    output = stdout + (folder / f"{name}.err").read_text(errors="replace")
-    (folder / f"{name}.out").unlink()
-    (folder / f"{name}.err").unlink()
-    (folder / f"{name}.log").write_text(output)
+    stdout, output = spice.collect(process, folder, name)
     if process.returncode != 0 or any(text in output for text in STOPPED):
         raise WeakCellError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-    return figures(stdout)
+    return spice.figures(stdout)
 
 
 def run(deck, folder, name):
-    return finish(start(deck, folder, name), folder, name)
+    return finish(spice.start(deck, folder, name), folder, name)
 
 
 def includes(paths):
@@ -400,7 +374,7 @@ def main(argv=None):
             read_shifts = mirrored(points["read"]) if mirror else points["read"]
             write_shifts = mirrored(points["write"]) if mirror else points["write"]
             deck = macro_deck(header, netlist, folder, read_shifts, write_shifts, measures, stop_ns)
-            processes[side] = start(deck, folder, f"macro_{side}")
+            processes[side] = spice.start(deck, folder, f"macro_{side}")
         for side, process in processes.items():
             result.update(finish(process, folder, f"macro_{side}"))
         printed.update(write_figures(result, vdd))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from passram import weakcell
+from passram import spice, weakcell
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -52,7 +52,7 @@ def test_mirror_swaps_the_halves():
 
 def test_figures_parser_ignores_other_lines():
     text = "trip_nominal        =  2.4e-01\nnoise line\ntrip_pgl = bad\nflip_write0 = 1.5e-08\n"
-    assert weakcell.figures(text) == {"trip_nominal": 0.24, "flip_write0": 1.5e-08}
+    assert spice.figures(text) == {"trip_nominal": 0.24, "flip_write0": 1.5e-08}
 
 
 def test_shifted_cell_has_the_bit_cell_devices():
