@@ -24,11 +24,11 @@ VVDDA VDDA 0 {vdd}
 * idle: the access flop clear and the WE latch set, so that the operating point leaves neither halfway
 .ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 
-* Gear at reltol 2e-3 with KLU reads every bit right at every corner and keeps each clock-to-Q
-* within 2% of reltol 1e-3 (doc/solver_settings.rst); at 5e-3 bits read wrong. With KLU the
-* operating point needs gmin stepping: source stepping failed at tt and ff, and the transient
-* operating point that followed left the WE latch clear.
-.options method=gear reltol=2e-3 klu rshunt=1e9 itl1=500 itl4=100
+* Gear at reltol 2e-3 reads every bit right at every corner and keeps each clock-to-Q within 2%
+* of reltol 1e-3 (doc/solver_settings.rst); at 5e-3 bits read wrong. KLU is left out: with it,
+* parts at ss and fs stopped on a time step (doc/failures/macro_part_time_step.rst). Both gmin
+* stepping methods fail at ss on this operating point, so we go to source stepping at once.
+.options method=gear reltol=2e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 
 .control

@@ -78,7 +78,7 @@ restores every bitline and RBL. The powerup bench ramps both supplies from
 set (a 30 uA source into ACCESS during the ramp, zero afterwards), and then
 runs the access sequence. It prints the peak of ACCESS during the ramp, to
 show that the flop was set, and ACCESS 2.5 ns after the ramp (row
-powerup_flop_clear). The access, shortclock and weak-cell benches start idle.
+powerup_flop_clear). The access and weak-cell benches start idle, and so do the macro's parts.
 Recovery takes about 3 ns at ss, so the first access may start 5 ns after the
 supplies are valid. Q is undefined until the first read.
 

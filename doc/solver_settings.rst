@@ -18,9 +18,15 @@ Macro bench
 The macro bench (``python3 -m passram.macro``) writes each pattern over the
 other and reads it back in four parts a corner, each 32 writes and 32 reads at
 125 MHz on one half of the words (rows 0 to 7 or rows 8 to 15). Its parts run
-gear at reltol 2e-3 with KLU, with gmin stepping for the operating point, and
-the inputs move 0.5 ns after the clock's falling edge instead of 2 ns before
-the rising one. The clock itself is the same 125 MHz clock with 4 ns high.
+gear at reltol 2e-3 on the default solver, with source stepping for the
+operating point, and the inputs move 0.5 ns after the clock's falling edge
+instead of 2 ns before the rising one. The clock itself is the same 125 MHz
+clock with 4 ns high. The comparison below was made with KLU, which the parts
+first used; with KLU, parts at ss and fs later stopped on a time step
+(doc/failures/macro_part_time_step.rst), so the parts left it, and a part that
+still stops on a time step is run again at gear reltol 1e-3 (row
+macro_parts_rerun). Cut short past the stops, the same part decks ran through
+on the default solver at reltol 2e-3 where KLU had stopped.
 
 The reference is the setting that the macro bench had before: gear at reltol
 1e-3, the default sparse solver, source stepping (``gminsteps=0``) and the

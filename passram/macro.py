@@ -39,6 +39,12 @@ PART_TIMEOUT_S = 50 * 60
 NGSPICE = ("ngspice", "-b")
 STOPPED = ("Timestep too small", "timestep too small", "aborted", "could not be simulated")
 
+# A part that stops on a time step is run once more at the setting that the 256-cycle run had
+# before the parts, which ran through at every corner. Gear at reltol 2e-3 with KLU stopped this
+# way in parts at ss and fs (doc/failures/macro_part_time_step.rst).
+TIME_STEP = ("Timestep too small", "timestep too small")
+REFERENCE_OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100"
+
 
 
 class MacroError(RuntimeError):
@@ -52,6 +58,7 @@ class PartResult:
     checked: int
     cpu_s: float
     clock_mhz: float
+    rerun: bool = False
 
 
 def start_state(part):
@@ -66,6 +73,16 @@ def part_deck(part, header, netlist, template=None):
                         ("$PART", part), ("$STATE", start_state(part))):
         text = text.replace(name, value)
     return text
+
+
+def reference_deck(text):
+    """The same part deck at the reference solver setting."""
+    lines = text.splitlines()
+    options = [k for k, line in enumerate(lines) if line.lower().startswith(".options ")]
+    if len(options) != 1:
+        raise MacroError(f"a part deck needs exactly one .options line, and this one has {len(options)}")
+    lines[options[0]] = REFERENCE_OPTIONS
+    return "\n".join(lines) + "\n"
 
 
 def cpu_seconds(text):
@@ -110,7 +127,8 @@ def summary(results):
                          + ", ".join(sorted(set(MACRO_PARTS) - {r.name for r in results})))
     return {"bit_errors": sum(r.errors for r in results),
             "bits_checked": sum(r.checked for r in results),
-            "clock_mhz": min(r.clock_mhz for r in results)}
+            "clock_mhz": min(r.clock_mhz for r in results),
+            "parts_rerun": sum(r.rerun for r in results)}
 
 
 class Runner:
@@ -128,15 +146,42 @@ class Runner:
             if self.failed:
                 return None
         folder = self.folder / part
+        text = part_deck(part, self.header, self.netlist)
+        returncode = self.simulate(part, folder, text)
+        log = (folder / f"{part}.log").read_text(errors="replace")
+        rerun = returncode == 0 and any(mark in log for mark in TIME_STEP)
+        try:
+            if rerun:
+                stopped_cpu = cpu_seconds(log) if "Total analysis time" in log else 0.0
+                folder = folder / "reference"
+                returncode = self.simulate(part, folder, reference_deck(text))
+            result = judge(part, folder, returncode, self.vdd)
+        except MacroError:
+            self.fail()
+            raise
+        if rerun:
+            result.rerun = True
+            result.cpu_s += stopped_cpu
+        progress = (f"macro part {result.name}: {result.errors} of {result.checked} bits wrong,"
+                    f" {result.cpu_s:.0f} CPU s")
+        if rerun:
+            progress += ", rerun at gear reltol 1e-3 after a time-step stop"
+        print(progress, flush=True)
+        with open(self.folder / "progress.log", "a") as handle:
+            handle.write(progress + "\n")
+        return result
+
+    def simulate(self, part, folder, text):
+        """ngspice on one part deck in its folder; its exit code."""
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{part}.sp"
-        deck.write_text(part_deck(part, self.header, self.netlist))
+        deck.write_text(text)
         with open(folder / f"{part}.log", "w") as log:
             process = subprocess.Popen(self.command + [str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
             with self.lock:
                 self.running.append(process)
             try:
-                returncode = process.wait(timeout=self.timeout_s)
+                return process.wait(timeout=self.timeout_s)
             except subprocess.TimeoutExpired:
                 process.kill()
                 process.wait()
@@ -145,17 +190,6 @@ class Runner:
             finally:
                 with self.lock:
                     self.running.remove(process)
-        try:
-            result = judge(part, folder, returncode, self.vdd)
-        except MacroError:
-            self.fail()
-            raise
-        progress = (f"macro part {result.name}: {result.errors} of {result.checked} bits wrong,"
-                    f" {result.cpu_s:.0f} CPU s")
-        print(progress, flush=True)
-        with open(self.folder / "progress.log", "a") as handle:
-            handle.write(progress + "\n")
-        return result
 
     def fail(self):
         with self.lock:
@@ -204,6 +238,7 @@ def main(argv=None):
     print(f"bit_errors = {figures['bit_errors']}")
     print(f"bits_checked = {figures['bits_checked']}")
     print(f"clock_mhz = {figures['clock_mhz']:.6g}")
+    print(f"parts_rerun = {figures['parts_rerun']}")
     return 0
 
 

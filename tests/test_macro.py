@@ -64,9 +64,9 @@ def test_summary_sums_bits_and_takes_the_slowest_clock():
     results = [macro.PartResult("checkerboard_lower", 0, 128, 700, 125.0),
                macro.PartResult("checkerboard_upper", 3, 128, 800, 124.9),
                macro.PartResult("inverse_lower", 1, 128, 900, 125.2),
-               macro.PartResult("inverse_upper", 0, 128, 600, 125.1)]
+               macro.PartResult("inverse_upper", 0, 128, 600, 125.1, rerun=True)]
     figures = macro.summary(results)
-    assert figures == {"bit_errors": 4, "bits_checked": 512, "clock_mhz": 124.9}
+    assert figures == {"bit_errors": 4, "bits_checked": 512, "clock_mhz": 124.9, "parts_rerun": 1}
     assert macro.summary(results[::-1]) == figures
 
 
@@ -91,7 +91,7 @@ def run_parts(tmp_path, monkeypatch, fake=""):
 
 def test_parts_run_and_sum(tmp_path, monkeypatch, capsys):
     results = run_parts(tmp_path, monkeypatch)
-    assert macro.summary(results) == {"bit_errors": 0, "bits_checked": 512, "clock_mhz": 125.0}
+    assert macro.summary(results) == {"bit_errors": 0, "bits_checked": 512, "clock_mhz": 125.0, "parts_rerun": 0}
     assert {r.name: r.cpu_s for r in results} == {"checkerboard_lower": 100, "checkerboard_upper": 110,
                                                   "inverse_lower": 120, "inverse_upper": 130}
     # one progress line a part, also kept in the run folder
@@ -146,3 +146,23 @@ def test_command_line_fails_on_a_failed_part(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "bit_errors = 0" in out and "bits_checked = 512" in out and "clock_mhz = 125" in out
     assert macro.main(["extra"]) == 2
+
+
+def test_a_time_step_stop_reruns_the_part_at_the_reference_setting(tmp_path, monkeypatch, capsys):
+    results = run_parts(tmp_path, monkeypatch, "inverse_lower:stepped")
+    assert macro.summary(results) == {"bit_errors": 0, "bits_checked": 512, "clock_mhz": 125.0, "parts_rerun": 1}
+    rerun = {r.name: (r.rerun, r.cpu_s) for r in results}
+    assert rerun["inverse_lower"] == (True, 160)
+    assert rerun["checkerboard_lower"] == (False, 100)
+    assert "reltol=1e-3" in (tmp_path / "inverse_lower" / "reference" / "inverse_lower.sp").read_text()
+    assert "reltol=2e-3" in (tmp_path / "inverse_lower" / "inverse_lower.sp").read_text()
+    assert "inverse_lower: 0 of 128 bits wrong, 160 CPU s, rerun at gear reltol 1e-3" in capsys.readouterr().out
+
+
+def test_reference_deck_replaces_the_one_options_line():
+    deck = "title\n.options method=gear reltol=2e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100\n.tran 20p 1n\n"
+    assert macro.reference_deck(deck).splitlines() == ["title", macro.REFERENCE_OPTIONS, ".tran 20p 1n"]
+    with pytest.raises(macro.MacroError):
+        macro.reference_deck("title\n.tran 20p 1n\n")
+    with pytest.raises(macro.MacroError):
+        macro.reference_deck("title\n.options reltol=2e-3\n.options klu\n")
