@@ -25,9 +25,8 @@ VVDDA VDDA 0 {vdd}
 .ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 
 * Gear at reltol 2e-3 reads every bit right at every corner and keeps each clock-to-Q within 2%
-* of reltol 1e-3 (doc/solver_settings.rst); at 5e-3 bits read wrong. KLU is left out: with it,
-* parts at ss and fs stopped on a time step (doc/failures/macro_part_time_step.rst). Both gmin
-* stepping methods fail at ss on this operating point, so we go to source stepping at once.
+* of reltol 1e-3 (doc/solver_settings.rst); at 5e-3 bits read wrong. A part that stops on a time
+* step is run again at the settings of passram/macro.py (doc/failures/macro_part_time_step.rst).
 .options method=gear reltol=2e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100
 .tran 20p {tstop} 0 0.5n
 

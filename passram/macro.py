@@ -39,12 +39,16 @@ PART_TIMEOUT_S = 50 * 60
 NGSPICE = ("ngspice", "-b")
 STOPPED = ("Timestep too small", "timestep too small", "aborted", "could not be simulated")
 
-# A part that stops on a time step is run once more at the setting that the 256-cycle run had
-# before the parts, which ran through at every corner. Gear at reltol 2e-3 with KLU stopped this
-# way in parts at ss and fs (doc/failures/macro_part_time_step.rst).
+# Gear at reltol 2e-3 stops on a time step in some parts at some corners, at a time that follows
+# the solver and the operating-point method (doc/failures/macro_part_time_step.rst). A part that
+# stops so is run again at the next setting of this list, each of which read every bit right where
+# it was compared; a part that stops at every one fails.
 TIME_STEP = ("Timestep too small", "timestep too small")
-REFERENCE_OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100"
-
+RETRY_OPTIONS = (
+    ("gear reltol 2e-3, gmin stepping", ".options method=gear reltol=2e-3 rshunt=1e9 itl1=500 itl4=100"),
+    ("gear reltol 1e-3 with KLU, gmin stepping", ".options method=gear reltol=1e-3 klu rshunt=1e9 itl1=500 itl4=100"),
+    ("gear reltol 1e-3, source stepping", ".options method=gear reltol=1e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100"),
+)
 
 
 class MacroError(RuntimeError):
@@ -75,13 +79,13 @@ def part_deck(part, header, netlist, template=None):
     return text
 
 
-def reference_deck(text):
-    """The same part deck at the reference solver setting."""
+def retry_deck(text, options):
+    """The same part deck with its .options line replaced."""
     lines = text.splitlines()
-    options = [k for k, line in enumerate(lines) if line.lower().startswith(".options ")]
-    if len(options) != 1:
-        raise MacroError(f"a part deck needs exactly one .options line, and this one has {len(options)}")
-    lines[options[0]] = REFERENCE_OPTIONS
+    found = [k for k, line in enumerate(lines) if line.lower().startswith(".options ")]
+    if len(found) != 1:
+        raise MacroError(f"a part deck needs exactly one .options line, and this one has {len(found)}")
+    lines[found[0]] = options
     return "\n".join(lines) + "\n"
 
 
@@ -147,25 +151,28 @@ class Runner:
                 return None
         folder = self.folder / part
         text = part_deck(part, self.header, self.netlist)
-        returncode = self.simulate(part, folder, text)
-        log = (folder / f"{part}.log").read_text(errors="replace")
-        rerun = returncode == 0 and any(mark in log for mark in TIME_STEP)
+        stopped_cpu, setting = 0.0, None
         try:
-            if rerun:
-                stopped_cpu = cpu_seconds(log) if "Total analysis time" in log else 0.0
-                folder = folder / "reference"
-                returncode = self.simulate(part, folder, reference_deck(text))
+            returncode = self.simulate(part, folder, text)
+            for attempt, (name, options) in enumerate(RETRY_OPTIONS, start=1):
+                log = (folder / f"{part}.log").read_text(errors="replace")
+                if not any(mark in log for mark in TIME_STEP):
+                    break
+                stopped_cpu += cpu_seconds(log) if "Total analysis time" in log else 0.0
+                folder = self.folder / part / f"retry{attempt}"
+                setting = name
+                returncode = self.simulate(part, folder, retry_deck(text, options))
             result = judge(part, folder, returncode, self.vdd)
         except MacroError:
             self.fail()
             raise
-        if rerun:
+        if setting:
             result.rerun = True
             result.cpu_s += stopped_cpu
         progress = (f"macro part {result.name}: {result.errors} of {result.checked} bits wrong,"
                     f" {result.cpu_s:.0f} CPU s")
-        if rerun:
-            progress += ", rerun at gear reltol 1e-3 after a time-step stop"
+        if setting:
+            progress += f", run again at {setting} after a time-step stop"
         print(progress, flush=True)
         with open(self.folder / "progress.log", "a") as handle:
             handle.write(progress + "\n")

@@ -148,21 +148,32 @@ def test_command_line_fails_on_a_failed_part(tmp_path, monkeypatch, capsys):
     assert macro.main(["extra"]) == 2
 
 
-def test_a_time_step_stop_reruns_the_part_at_the_reference_setting(tmp_path, monkeypatch, capsys):
+def test_a_time_step_stop_runs_the_part_again_at_the_next_settings(tmp_path, monkeypatch, capsys):
     results = run_parts(tmp_path, monkeypatch, "inverse_lower:stepped")
     assert macro.summary(results) == {"bit_errors": 0, "bits_checked": 512, "clock_mhz": 125.0, "parts_rerun": 1}
     rerun = {r.name: (r.rerun, r.cpu_s) for r in results}
-    assert rerun["inverse_lower"] == (True, 160)
+    # two stops of 40 s at reltol 2e-3, then the part's own 120 s at 1e-3 with KLU
+    assert rerun["inverse_lower"] == (True, 200)
     assert rerun["checkerboard_lower"] == (False, 100)
-    assert "reltol=1e-3" in (tmp_path / "inverse_lower" / "reference" / "inverse_lower.sp").read_text()
     assert "reltol=2e-3" in (tmp_path / "inverse_lower" / "inverse_lower.sp").read_text()
-    assert "inverse_lower: 0 of 128 bits wrong, 160 CPU s, rerun at gear reltol 1e-3" in capsys.readouterr().out
+    assert "gminsteps" not in (tmp_path / "inverse_lower" / "retry1" / "inverse_lower.sp").read_text()
+    assert "reltol=1e-3 klu" in (tmp_path / "inverse_lower" / "retry2" / "inverse_lower.sp").read_text()
+    assert not (tmp_path / "inverse_lower" / "retry3").exists()
+    assert ("inverse_lower: 0 of 128 bits wrong, 200 CPU s, run again at gear reltol 1e-3 with KLU"
+            in capsys.readouterr().out)
 
 
-def test_reference_deck_replaces_the_one_options_line():
+def test_a_part_that_stops_at_every_setting_fails(tmp_path, monkeypatch):
+    with pytest.raises(macro.MacroError, match="checkerboard_upper: ngspice stopped"):
+        run_parts(tmp_path, monkeypatch, "checkerboard_upper:stopped")
+    assert (tmp_path / "checkerboard_upper" / "retry3" / "checkerboard_upper.sp").is_file()
+
+
+def test_retry_deck_replaces_the_one_options_line():
     deck = "title\n.options method=gear reltol=2e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100\n.tran 20p 1n\n"
-    assert macro.reference_deck(deck).splitlines() == ["title", macro.REFERENCE_OPTIONS, ".tran 20p 1n"]
+    options = macro.RETRY_OPTIONS[-1][1]
+    assert macro.retry_deck(deck, options).splitlines() == ["title", options, ".tran 20p 1n"]
     with pytest.raises(macro.MacroError):
-        macro.reference_deck("title\n.tran 20p 1n\n")
+        macro.retry_deck("title\n.tran 20p 1n\n", options)
     with pytest.raises(macro.MacroError):
-        macro.reference_deck("title\n.options reltol=2e-3\n.options klu\n")
+        macro.retry_deck("title\n.options reltol=2e-3\n.options klu\n", options)

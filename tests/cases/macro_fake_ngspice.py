@@ -2,8 +2,8 @@
 
 The part is found from the stimulus that the deck includes. MACRO_FAKE names what goes wrong in
 which part, as PART:FAULT with FAULT one of crash, stopped, fallback, missed_ic, no_readback,
-flip, no_clock and no_cpu, or stepped, which stops on a time step only at the parts' own
-setting (a deck without reltol=1e-3); every other part reads back right and takes 100 s plus 10 s for each
+flip, no_clock and no_cpu, or stepped, which stops on a time step at reltol 2e-3 and runs
+through at 1e-3; every other part reads back right and takes 100 s plus 10 s for each
 earlier part in the pattern's order.
 """
 import os
@@ -48,11 +48,11 @@ def main():
     if fault == "stepped" and "reltol=1e-3" not in deck:
         print("\n".join(log + ["doAnalyses: TRAN:  Timestep too small; time = 3.9e-08, timestep = 6.25e-22",
                                "run simulation(s) aborted", "Total analysis time (seconds) = 40.000"]))
-        return 0
+        return 1
     if fault == "stopped":
         print("\n".join(log + ["doAnalyses: TRAN:  Timestep too small; time = 3.1e-08, timestep = 1.25e-20",
                                "run simulation(s) aborted"]))
-        return 0
+        return 1
     if fault != "no_readback":
         cycles = SEQUENCES[part]()
         flip = next(((k, 2) for k, c in enumerate(cycles) if not c.write), None) if fault == "flip" else None
