@@ -24,8 +24,8 @@ instead of 2 ns before the rising one. The clock itself is the same 125 MHz
 clock with 4 ns high. The comparison below was made with KLU, which the parts
 first used; with KLU, parts at ss and fs later stopped on a time step
 (doc/failures/macro_part_time_step.rst), so the parts left it, and a part that
-still stops on a time step is run again at gear reltol 1e-3 (row
-macro_parts_rerun). Cut short past the stops, the same part decks ran through
+still stops on a time step is run again at up to three other settings, the
+last of them gear reltol 1e-3 with source stepping (row macro_parts_rerun). Cut short past the stops, the same part decks ran through
 on the default solver at reltol 2e-3 where KLU had stopped.
 
 The reference is the setting that the macro bench had before: gear at reltol

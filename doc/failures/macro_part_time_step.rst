@@ -1,5 +1,5 @@
-Macro parts stopped on a time step at ss and fs with KLU
-========================================================
+Macro parts stopped on a time step at ss and fs
+===============================================
 
 Symptom
   With the parts on gear at reltol 2e-3 with KLU, the macro bench read
@@ -23,11 +23,26 @@ Cause
   KLU had been compared with the default solver only at reltol 1e-3, where
   it changed no iteration count.
 
+First fix, and why it did not hold
+  The parts left KLU and went back to source stepping, with a single
+  rerun at gear reltol 1e-3 for a part that still stopped. In the CI run of
+  commit 6b64e1a (``.ci/run`` on a clean clone) part checkerboard_upper at
+  ss stopped again at 39.26 ns, the same instant as with KLU, and part
+  checkerboard_lower at fs at 54.75 ns, which had run through with KLU. The
+  rerun never started, because ngspice exits with 1 after such a stop and
+  the command looked for the stop only in runs that had exited with 0, so
+  write_read failed at ss and fs. The stops move with the solver and the
+  operating-point method from part to part, so no single setting at reltol
+  2e-3 was shown to run every part through.
+
 Fix
-  The parts run gear at reltol 2e-3 without KLU and with source stepping
-  for the operating point, as the 256-cycle run did before. A part that
-  still stops on a time step is run once more at gear reltol 1e-3, the
-  setting of the 256-cycle run, which ran through at every corner; the
-  bench prints how many parts were run again (row macro_parts_rerun), and
-  each such part's progress line says so. A part that stops at both
-  settings fails the bench.
+  A part that stops on a time step, whatever its exit code, is run again at
+  the next setting of a fixed list: gear reltol 2e-3 with gmin stepping
+  (which ran the ss deck past 60 ns and the fs deck of inverse_lower past
+  175 ns), gear reltol 1e-3 with KLU and gmin stepping (past both stops as
+  well), and gear reltol 1e-3 with source stepping, the 256-cycle run's
+  setting before the parts. Every bit is read back from the run that went
+  through; a part that stops at every setting fails the bench. The bench
+  prints how many parts were run again (row macro_parts_rerun), and each such
+  part's progress line names the setting that went through. A stop costs the
+  CPU time up to it, 5 to 6 minutes for the stops seen here.
