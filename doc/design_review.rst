@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it. A second reading of the plan added cases
 C1 to C4, a reading of the plan for the drawn slice and the CI budget added
-V1 to V8, and a review of the first circuit added D1 to D4. Each row gives the failing case, its severity, the fix that is now
+V1 to V8, a review of the first circuit added D1 to D4, and a review of the drawn slice, the model and the CI cost added E1 to E5. Each row gives the failing case, its severity, the fix that is now
 in the design, and the bench or test that covers it with its result. Results
 name their run. "Schematic" means the transistor netlists of ``netlist/``
 with estimated wire loads, simulated by ``signoff sim``.
@@ -102,7 +102,9 @@ with estimated wire loads, simulated by ``signoff sim``.
      - moderate
      - The input latches open only while CLK, ACCESS, RDONE and the
        precharge hold are all low.
-     - shortclock bench, clock high time 0.5 ns (row short_clock_read_data).
+     - short-clock cycles, clock high time 0.5 ns (row short_clock_read_data),
+       the shortclock bench until commit 70335f0 and since then four cycles
+       after the access bench's own in the same run.
        Met (CI run of commit 2660367, schematic): no wrong read at any corner; access time at ss 1.700 ns.
    * - R12
      - A threshold-only model would not match the mismatch run.
@@ -146,14 +148,16 @@ with estimated wire loads, simulated by ``signoff sim``.
      - serious
      - As R11. The hold on precharge keeps the latches closed until the
        write has fully ended.
-     - shortclock bench at every corner (row short_clock_read_data).
+     - short-clock cycles at every corner (row short_clock_read_data; the
+       shortclock bench until commit 70335f0, the access bench's run since).
        Met (CI run of commit 2660367, schematic): no wrong read at any corner.
    * - C2
      - SBL/SBLB were never precharged, so each read started with the last
        read's split.
      - serious
      - A precharge cell on SBL/SBLB in every slice, driven by PCH_N.
-     - weakread bench: the cell of row 15, column 0, bit 0 at its 4 sigma
+     - weak-cell bench (weakread until commit 8e4e61f, then the weak bench's
+       bit 0): the cell of row 15, column 0, bit 0 at its 4 sigma
        read-current-worst point, read as 0 right after a read of 1 and as 1
        right after a read of 0 (rows weak_cell_split, at least 100 mV, and
        weak_cell_read_data). Met (CI run of commit 2660367, schematic): split 188.2 mV (tt), 174.9 (ss), 263.3 (ff), 199.2 (sf), 137.8 mV (fs), the smaller of the two reads, and no wrong read; details in doc/weak_cells.rst.
@@ -171,7 +175,8 @@ with estimated wire loads, simulated by ``signoff sim``.
      - serious
      - The write extension and the write-end order of R2 give the weak cell
        its window. The weak-cell case is now a bench of its own.
-     - weakwrite bench: the cell of row 15, column 0, bit 0 at its 4 sigma
+     - weak-cell bench (weakwrite until commit 8e4e61f, then the weak bench's
+       bit 1): the cell of row 15, column 0, bit 0 (bit 1 since 8e4e61f) at its 4 sigma
        write-worst point from the gradient of its write trip voltage, written
        0 and then 1 by the whole macro at every corner (rows weak_cell_write,
        flip before the wordline falls, and weak_cell_write_data). Met (CI run of commit 2660367, schematic): the weak cell flipped both ways, at least 0.697 ns (tt), 1.153 (ss), 0.465 (ff), 0.730 (sf) and 0.980 ns (fs) before the wordline fell, and read back right; details in doc/weak_cells.rst.
@@ -300,3 +305,70 @@ with estimated wire loads, simulated by ``signoff sim``.
        includes the restore of SBL and SBLB. It is 2.19 pJ a cycle at tt
        (0.228 mA at 1.2 V and 125 MHz, CI run of commit ed50861, extracted
        slice), so the sag is counted, but it is not separated from the rest.
+   * - E1
+     - CI was full: ``make test`` took 7140 s in the CI run of commit
+       03afca2, against 7200 s for the whole of ``.ci/run``, because the rows
+       waited for one macro run of 61 to 87 CPU minutes a corner and the
+       faults reran the access bench and the whole model at five corners.
+     - serious
+     - The macro bench runs four parts a corner (each pattern over the other,
+       rows 0 to 7 and rows 8 to 15), two at a time, on gear at reltol 2e-3
+       with KLU (doc/solver_settings.rst). The short-clock cycles run in the
+       access bench's transient, the write-worst and read-worst cells share
+       one pair of runs, the model's macro run holds one write and one read,
+       and the output-latch fault is caught by the read-path block bench
+       (doc/solver_settings_access.rst).
+     - the CI run's wall time and the cost table in the README. Missed:
+       ``make test`` took 4659 s in the CI run of commit 6b64e1a (rows 3931 s,
+       bounded by the macro at ff; faults 628 s), against 4200 s. In that run
+       two parts at ss and fs stopped on a time step and write_read had no
+       value there (doc/failures/macro_part_time_step.rst); with the retry
+       list of commit 8b4edb7 the macro read 512 of 512 bits back at ss and
+       fs (signoff sim runs sim_macro_r_ss and sim_macro_r_fs, extracted
+       slice). The whole CI run has not been repeated on that commit.
+   * - E2
+     - The drawn sense amplifier's systematic offset was not measured; OUT
+       and OUTB were wired with equal lengths but as translated copies.
+     - moderate
+     - An offset search on the extracted slice at nominal
+       (``benches/slice_offset.sp``, own row slice_sense_offset, at most
+       2 mV). It found 4.6 mV at sf on the translated drawing
+       (doc/failures/slice_sense_offset.rst); the amplifier is now drawn as a
+       mirror image about the column's centre line.
+     - slice configuration. Met (CI run of commit 6b64e1a, extracted slice
+       alone): 0.29 to 0.34 mV at the five corners. A planted 5 mV source in
+       series with SBL moved the result by 5.03 mV either way at tt
+       (doc/slice.rst).
+   * - E3
+     - The schematic bit cell's junctions were smaller than the drawn tile's,
+       so the three schematic columns of each bit carried less bitline
+       capacitance than the drawn column 0.
+     - moderate
+     - bitcell.sp and replica_cell.sp take the drawn tile's areas and
+       perimeters as Magic extracts them (``layout/junctions.py``).
+     - tests/test_junctions.py measures the drawn tile and fails when
+       bitcell.sp drifts from it, or replica_cell.sp from bitcell.sp (passes).
+       The access bench's split at every corner, CI run of commit 6b64e1a
+       (extracted slice): 182.7 to 242.6 mV at the smaller read, 3 to 5 mV
+       below the run of commit ed50861. At tt the bit cell's junctions alone
+       moved nothing (the access bench reads the drawn column), the mirrored
+       sense amplifier's wiring lowered the split by about 5 mV (run
+       sim_access_final_tt, doc/slice.rst) and the replica's junctions raised
+       it by 1 mV (run sim_access_rep_tt).
+   * - E4
+     - The sense amplifier's dummy poly floated.
+     - moderate
+     - Each NMOS dummy gate has a poly contact and Metal1 out to the VSS
+       spine; the amplifier has no PMOS dummy.
+     - the slice's signoff run: DRC and LVS clean, SIGNOFF PASS (CI run of
+       commit 6b64e1a).
+   * - E5
+     - A read still swings a bitline about 0.92 V for a 220 mV split; the
+       wordline pulse is 326 ps wide at tt and WLOFF alone takes 156 ps.
+     - moderate
+     - Not redesigned here. The time from RDONE to WLOFF is printed beside
+       read_bitline_swing at every corner (row read_wordline_off_ps), and
+       read_bitline_swing stays in ``signoff/pending``.
+     - access bench. RDONE to WLOFF 157 ps at tt, 107 to 242 ps over the
+       corners (CI run of commit 6b64e1a, extracted slice); swing over split
+       4.08 to 4.28, pending.
