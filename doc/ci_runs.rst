@@ -36,12 +36,19 @@ Wall time of make test
      - rows 5112 s (the macro at ff, 85 minutes), faults 835 s, 631 CPU
        minutes in all, with up to three other runs sharing the machine for
        part of it
+   * - 6b64e1a
+     - 4659 s
+     - rows 3931 s, bounded by the macro at ff, two pairs of parts of 31 to
+       34 minutes of analysis time each, with up to 16 processes on the 8
+       cores; faults 628 s. SIGNOFF FAIL: a macro part at ss and one at fs
+       stopped on a time step (doc/failures/macro_part_time_step.rst)
 
 By commit 03afca2 the rows alone took longer than the 4500 s then required,
 and the run took 7140 s of the 7200 s that CI may take, so nothing more could
 be added. The macro run was then cut into four parts that run side by side,
 the access-sequence runs were merged, and the faults were aimed at short
-runs; the README gives the cost of the first CI run after that change.
+runs. The first CI run after that change, of commit 6b64e1a, took 4659 s, and
+the README gives its cost bench by bench.
 
 Settings tried on the whole macro
 ---------------------------------
