@@ -34,12 +34,15 @@ VVDDA VDDA 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(q0) v(q1) v(q2) v(q3) v(clk) v(vdd)
+save v(q0) v(q1) v(q2) v(q3) v(clk_drv) v(vdd)
 run
 rusage all
 let half = v(vdd)[0] / 2
 let clock_period = -1
-meas tran clock_period trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=3
+* The period is taken at the clock's ideal source, where each crossing lies on a straight ramp
+* between two breakpoints. At the pin, interpolation between time points moved it by 0.06 ps at
+* reltol 2e-3, which read as 124.999 MHz.
+meas tran clock_period trig v(clk_drv) val=$&half rise=2 targ v(clk_drv) val=$&half rise=3
 if clock_period gt 0
   let clock_mhz = 1e-6 / clock_period
   echo "clock_mhz = $&clock_mhz"
