@@ -325,7 +325,11 @@ with estimated wire loads, simulated by ``signoff sim``.
        value there (doc/failures/macro_part_time_step.rst); with the retry
        list of commit 8b4edb7 the macro read 512 of 512 bits back at ss and
        fs (signoff sim runs sim_macro_r_ss and sim_macro_r_fs, extracted
-       slice). The whole CI run has not been repeated on that commit.
+       slice), with two parts at ss and one at fs run again at gear reltol
+       2e-3 with gmin stepping; the clock then read 124.999 MHz at fs, and
+       the period is now taken at the clock's ideal source (commit 08c49f0,
+       doc/failures/macro_clock_interpolation.rst). The whole CI run has not
+       been repeated on these commits.
    * - E2
      - The drawn sense amplifier's systematic offset was not measured; OUT
        and OUTB were wired with equal lengths but as translated copies.

@@ -44,8 +44,13 @@ run. That run ended in SIGNOFF FAIL: two macro parts, at ss and fs, stopped on
 a time step and gave no readback (doc/failures/macro_part_time_step.rst). The
 macro command now runs such a part again at another solver setting, and the
 ss and fs figures of write_read come from `signoff sim signoff/passram.toml
-macro` on commit 8b4edb7 (runs sim_macro_r_ss and sim_macro_r_fs). No whole
-CI run has been made on that commit.
+macro` on commit 8b4edb7 (runs sim_macro_r_ss and sim_macro_r_fs). That run
+read 124.999 MHz for write_read_clock at fs because it took the clock period
+at the pin, so the period is now taken at the clock's ideal source
+(doc/failures/macro_clock_interpolation.rst, commit 08c49f0). No whole CI run
+has been made on these two commits. Two parts at ss and one at fs were run
+again after a time-step stop, each at gear reltol 2e-3 with gmin stepping
+(row macro_parts_rerun).
 
 "Extracted slice" means that the drawn column slice is simulated from its
 extracted netlist (capacitance only) as column 0 of all four bits, with every
@@ -62,7 +67,7 @@ Corners (from the locked limits): tt 1.2 V 27 C; ss 1.08 V 125 C; ff 1.32 V
 
 | Row | Limit | Source, run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| write_read: bit errors / bits checked, checkerboard and inverse, 64 words at 125 MHz | 0 errors, 512 bits | extracted slice; CI 6b64e1a (tt, ff, sf), sim_macro_r on 8b4edb7 (ss, fs) | 0 / 512 | SS_MACRO | 0 / 512 | 0 / 512 | FS_MACRO |
+| write_read: bit errors / bits checked, checkerboard and inverse, 64 words at 125 MHz | 0 errors, 512 bits | extracted slice; CI 6b64e1a (tt, ff, sf), sim_macro_r on 8b4edb7 (ss, fs) | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 |
 | read_access, CLK to Q, ns (read_access_stretch at tt) | 5.0 (2.5 at tt) | extracted slice, CI 6b64e1a | 1.022 | 1.634 | 0.675 | 1.289 | 1.317 |
 | SVNM mean - 4 sigma, 30 samples, V | at least 0.12 | schematic, CI 6b64e1a | 0.351 | 0.299 | 0.394 | 0.401 | 0.186 |
 | WTV mean - 4 sigma, 30 samples, V | at least 0.12 | schematic, CI 6b64e1a | 0.510 | 0.463 | 0.556 | 0.463 | 0.380 |
