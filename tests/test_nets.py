@@ -79,8 +79,8 @@ def resolve_flat(circuits, circuit, net):
 @pytest.fixture(scope="module")
 def circuits():
     found = read_subcircuits(NETLISTS + [ROOT / "benches" / "weak_cell.sp"])
-    # the benches' top level: the macro and its pins
-    pins = {"q0", "q1", "q2", "q3", "vdd", "clk"}
+    # the benches' top level: the macro, its pins and the clock's ideal source from benches/stimulus.py
+    pins = {"q0", "q1", "q2", "q3", "vdd", "clk", "clk_drv"}
     found["bench"] = ([], {"xmac": "passram"}, pins)
     found["bench_weak"] = ([], {"xmac": "passram_weak"}, pins)
     return found
