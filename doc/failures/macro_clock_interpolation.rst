@@ -19,5 +19,7 @@ Fix
   The period is taken at the clock's ideal source (CLK_DRV), whose crossings
   lie on straight ramps between breakpoints that are always time points, so
   interpolation is exact there. A deck of the part's stimulus alone at gear
-  reltol 2e-3 gives 8.000000 ns and 125 MHz. The whole macro has not been
-  rerun with this measure.
+  reltol 2e-3 gives 8.000000 ns and 125 MHz, and so do the first 30 ns of
+  part checkerboard_lower at tt on the whole macro (commit aebcb73, deck
+  from passram/macro.py with the run cut short). No whole macro run has been
+  made with this measure.
