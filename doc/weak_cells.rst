@@ -59,7 +59,8 @@ For writing, the access device on the side being pulled down dominates: at
 ss the worst point weakens it by 101 mV, strengthens its pull-up by 18 mV,
 and weakens the other access device by 28 mV. For reading, the access device
 and pull-down of the discharging side take almost all of it (110 mV and
-11 mV at ss).
+11 mV at ss). These shifts are those of the weak bench at ss (run
+sim_weak_ss of commit e27028d, lone cell on the schematic).
 
 Results
 -------

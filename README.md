@@ -114,7 +114,7 @@ pulse waits for its redesign.
 
 ### Simulation cost
 
-`make test` took 4659 s in the CI run of commit 6b64e1a, against the
+make test took 4659 s in the CI run of commit 6b64e1a, against the
 requirement of 4200 s: the rows 3931 s, bounded by the macro bench at ff
 (two pairs of parts of 31 to 34 CPU minutes each), and the planted faults
 628 s. In that run two macro parts stopped early, so the second pair of parts
