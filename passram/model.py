@@ -190,7 +190,7 @@ def time_at_failure(times, array_failure, target=TARGET_ARRAY_FAILURE):
 # ngspice
 
 def finish(process, folder, name):
-    stdout, output = spice.collect(process, folder, name)
+    stdout, output, _ = spice.collect(process, folder, name)
     stopped = [text for text in ("Timestep too small", "aborted", "could not be simulated",
                                  "IC on non-existent node", "No matching instances", "no such vector",
                                  "Unknown parameter", "simulation(s) aborted") if text in output]

@@ -1,6 +1,8 @@
 """ngspice runs of the command benches and the figures they print."""
+import os
 import re
 import subprocess
+import time
 
 
 def figures(text):
@@ -24,12 +26,34 @@ def start(deck, folder, name):
         return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stdout, stderr=stderr)
 
 
+def wait(process, timeout_s=None, poll_s=0.5):
+    """Reap the process; its exit code and its CPU time (user plus system, s) from that one wait.
+
+    The exit code is stored on the Popen object too, because once os.wait4 has reaped the child
+    Popen.wait could no longer see it and would report 0 for a crash. Past timeout_s the process
+    is left running and subprocess.TimeoutExpired is raised.
+    """
+    polls = None if timeout_s is None else max(1, round(timeout_s / poll_s))
+    count = 0
+    while True:
+        pid, status, usage = os.wait4(process.pid, 0 if polls is None else os.WNOHANG)
+        if pid == process.pid:
+            break
+        count += 1
+        if count >= polls:
+            raise subprocess.TimeoutExpired(process.args, timeout_s)
+        time.sleep(poll_s)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def collect(process, folder, name):
-    """Wait for the run and keep its output as NAME.log; returns its standard output and the whole log."""
-    process.wait()
+    """Wait for the run and keep its output as NAME.log; returns its standard output, the whole
+    log and the run's CPU time in seconds."""
+    _, cpu_s = wait(process)
     stdout = (folder / f"{name}.out").read_text(errors="replace")
     output = stdout + (folder / f"{name}.err").read_text(errors="replace")
     (folder / f"{name}.out").unlink()
     (folder / f"{name}.err").unlink()
     (folder / f"{name}.log").write_text(output)
-    return stdout, output
+    return stdout, output, cpu_s

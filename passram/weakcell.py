@@ -82,7 +82,7 @@ STOPPED = ("Timestep too small", "aborted", "could not be simulated", "IC on non
 
 
 def finish(process, folder, name):
-    stdout, output = spice.collect(process, folder, name)
+    stdout, output, _ = spice.collect(process, folder, name)
     if process.returncode != 0 or any(text in output for text in STOPPED):
         raise WeakCellError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return spice.figures(stdout)

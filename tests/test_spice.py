@@ -1,0 +1,44 @@
+"""Tests of the shared ngspice run helpers: the wait that gives exit code and CPU time."""
+import subprocess
+import sys
+
+import pytest
+
+from passram import spice
+
+
+def burn(seconds, code):
+    script = (f"import time, sys\nend = time.process_time() + {seconds}\n"
+              f"while time.process_time() < end: pass\nsys.exit({code})\n")
+    return subprocess.Popen([sys.executable, "-c", script])
+
+
+def test_wait_gives_the_exit_code_and_cpu_of_a_busy_child():
+    process = burn(0.6, 3)
+    code, cpu_s = spice.wait(process)
+    assert code == 3
+    assert 0.5 < cpu_s < 1.5
+    assert process.wait() == 3
+
+
+def test_a_crash_is_not_read_as_success():
+    process = subprocess.Popen([sys.executable, "-c", "import os; os.abort()"])
+    code, _ = spice.wait(process)
+    assert code < 0
+    assert process.returncode == code
+
+
+def test_an_idle_child_has_little_cpu():
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(0.5)"])
+    code, cpu_s = spice.wait(process)
+    assert code == 0 and cpu_s < 0.3
+
+
+def test_a_timeout_leaves_the_process_running():
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(5)"])
+    with pytest.raises(subprocess.TimeoutExpired):
+        spice.wait(process, timeout_s=0.2, poll_s=0.05)
+    assert process.poll() is None
+    process.kill()
+    code, _ = spice.wait(process)
+    assert code == -9
