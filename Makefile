@@ -2,6 +2,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# signoff's slots; the macro command takes the eighth core for a second part (passram/macro.py),
+# so that no more than eight ngspice processes run at once (doc/ci_cost.rst)
+SLOTS ?= 7
 
 .PHONY: all macro macro16 inputs generated check-generated test pytest signoff setup clean layout slice-plot datasheet-plots crossings
 
@@ -41,7 +44,7 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run -j $(SLOTS) $$config || exit 1; \
 	done
 
 # outside CI: setup and hold of the inputs and a 1 ns clock low time at every corner, for the datasheet

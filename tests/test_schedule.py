@@ -1,0 +1,56 @@
+"""Tests of the CI schedule simulation with known answers."""
+import pytest
+
+from passram.schedule import Job, read_jobs, simulate
+
+
+def test_single_jobs_pack_into_slots():
+    jobs = [Job("a", [10]), Job("b", [10]), Job("c", [5]), Job("d", [5])]
+    makespan, peak, ends = simulate(jobs, slots=2, extra=0)
+    assert makespan == 15 and peak == 2
+    assert ends == {"a": 10, "b": 10, "c": 15, "d": 15}
+
+
+def test_a_macro_without_extra_slots_runs_its_parts_in_turn():
+    makespan, peak, _ = simulate([Job("macro", [4, 4, 4, 4])], slots=1, extra=0)
+    assert makespan == 16 and peak == 1
+
+
+def test_a_macro_with_an_extra_slot_halves():
+    makespan, peak, _ = simulate([Job("macro", [4, 4, 4, 4])], slots=1, extra=1)
+    assert makespan == 8 and peak == 2
+
+
+def test_extra_slots_go_to_the_priority_job_whatever_the_order():
+    short, long = Job("short", [1, 1, 1, 1]), Job("long", [5, 5, 5, 5])
+    for jobs in ([short, long], [long, short]):
+        makespan, peak, ends = simulate(jobs, slots=2, extra=1, priority=("long",))
+        assert ends["long"] == 10 and ends["short"] == 4
+        assert makespan == 10 and peak == 3
+
+
+def test_without_priority_the_first_started_takes_the_extra_slot():
+    short, long = Job("short", [1, 1, 1, 1]), Job("long", [5, 5, 5, 5])
+    _, _, ends = simulate([short, long], slots=2, extra=1)
+    assert ends["short"] == 2
+    assert ends["long"] == 12
+
+
+def test_the_peak_never_passes_slots_plus_extra():
+    jobs = [Job(f"m{k}", [3, 3, 3, 3]) for k in range(5)] + [Job(f"j{k}", [2]) for k in range(20)]
+    for slots, extra in ((8, 0), (6, 2), (5, 3)):
+        _, peak, _ = simulate(jobs, slots, extra)
+        assert peak <= slots + extra
+
+
+def test_jobs_from_a_file(tmp_path):
+    path = tmp_path / "jobs.csv"
+    path.write_text("job,minutes\nmacro tt,12\nmacro tt,13\naccess tt,5\n")
+    jobs = read_jobs(path)
+    assert [(j.name, j.minutes) for j in jobs] == [("macro tt", [12.0, 13.0]), ("access tt", [5.0])]
+    path.write_text("job,minutes\naccess tt,0\n")
+    with pytest.raises(ValueError):
+        read_jobs(path)
+    path.write_text("job,cpu\naccess tt,3\n")
+    with pytest.raises(KeyError):
+        read_jobs(path)
