@@ -88,22 +88,109 @@ Every corner meets the specification's 15 mV sigma and the 8 mV design target.
 The decision meets 200 ps at ss, but at sf (1.08 V, -40 C) some samples take
 up to 220 ps.
 
-Read path block check, from benches/blocks/readpath.sp on the schematic, one
-run at each corner without mismatch. Recovery is counted from PCH_N at 50 %
-until the lower line of the pair is within 20 mV of VDD, and Q is valid at
-10 % or 90 % of VDD into 20 fF.
+Read path bench
+---------------
 
-=============================  ======  ======  ======  ======
-Figure                         Limit   tt      ss      sf
-=============================  ======  ======  ======  ======
-recovery after a 300 mV read   500 ps  236 ps  350 ps  235 ps
-recovery after a write         1.0 ns  461 ps  681 ps  454 ps
-SBL/SBLB recovery                      71 ps   102 ps  70 ps
-decision, 50 mV                200 ps  90 ps   137 ps  135 ps
-Q valid after SAE, read of 1   600 ps  372 ps  590 ps  481 ps
-Q valid after SAE, read of 0   600 ps  322 ps  518 ps  444 ps
-DONE after SAE                         286 ps  466 ps  387 ps
-=============================  ======  ======  ======  ======
+benches/blocks/readpath.sp reads 0, 1 and 0 through a column of real bit
+cells, precharge, the column mux, the sense amplifier and the output latch, on
+the schematic and without mismatch. The column carries all 16 cells of
+netlist/bitcell.sp on BL and BLB, with the 9 fF wire estimate that the
+schematic columns carry on each line (netlist/levels.py). The old bench's 25
+fF stood for the wire and the cells together. With the cells, precharge and
+mux on it, BL now measures 16.4 fF at tt (10 uA drawn for 305 ps in a scratch
+deck, build/rp_scratch/cap.sp, from the tt deck of commit c38b646). Row 0
+holds 0 and is read in the first and third cycles, and row 1 holds 1 and is
+read in the second. Rows 2 to 15 have their wordlines at 0 V and hold 1, so
+that their leakage onto BLB works against the two reads of 0. Each read
+wordline is driven by a row_driver from a PA pulse through 1 kohm with a 50 ps
+edge, and is loaded by its 10 fF wire estimate and the gates of the other 15
+columns' access devices, as in the dummy row. Three idle mux columns load SBL
+and SBLB, and Q carries 20 fF. Every cell starts from an ``.ic`` on its Q and
+QB.
 
-Q of a read of 1 meets 0.6 ns at ss with only 10 ps to spare. The block check
-was not run at ff or fs.
+The controls are ideal pulses through 1 kohm with 50 ps edges, in cycles of
+2.5 ns:
+
+==================  ========  ========  ==========================================
+Signal              Rises     Falls     Reason
+==================  ========  ========  ==========================================
+PCH_N               0.6 ns    2.25 ns   precharge off, then the wordline
+PA (row 0 or 1)     0.65 ns   2.0 ns    wordline at 50 % at 0.754 ns at tt
+SAE, RSEL_N, WLOFF  0.88 ns   2.25 ns   split at SAE of about 220 mV at tt
+==================  ========  ========  ==========================================
+
+The SAE time was set so that the split at SAE at tt matches the access bench's
+(215.7 to 223.2 mV, read_split_nominal in the README's CI run of commit
+6b64e1a). SAE comes 155 ps after the wordline at tt. RSEL_N closes the mux and
+WLOFF takes the wordline down at SAE, as the control block does on a read. The
+times are fixed, so the split follows each corner's cell current. The access
+bench's replica times SAE from that corner's own cells and reads 182.8 to
+189.3 mV at ss, while this bench gives 62 mV at ss and 441 to 447 mV at ff.
+Its decision and Q delays are therefore taken at a smaller split than the
+macro's at the slow corners and a larger one at ff.
+
+The split at SAE is SBL minus SBLB at SAE 50 %, negative for a read of 0. The
+level of Q is sampled just before the next cycle, and read_errors counts the
+reads that leave Q at the wrong level. Recovery is counted from PCH_N at 50 %
+until the lower line of the pair is within 20 mV of VDD. Besides the read
+column, the bench keeps two precharge pairs of its own, each a 25 fF bitline.
+One is discharged by a current sink to the split budget's 300 mV, which a cell
+on a fixed SAE time would not give at every corner, and the other is pulled to
+0 V by a write driver device. Q is valid at 10 % or 90 % of VDD.
+
+Runs build/sim_rpc (``signoff sim --corner tt,ss,ff,sf,fs -j 1``, commit
+c38b646, schematic):
+
+=====================================  ======  ======  ======  ======  ======  ======
+Figure                                 Limit   tt      ss      ff      sf      fs
+=====================================  ======  ======  ======  ======  ======  ======
+split at SAE, first read (0), mV               -219.8  -62.0   -446.8  -119.7  -127.3
+split at SAE, second read (1), mV              218.7   61.6    441.3   119.2   126.8
+split at SAE, third read (0), mV               -218.7  -61.6   -441.3  -119.2  -126.6
+wordline to SAE, ps                            155     119     175     139     136
+decision, read of 1, ps                200 ps  84.7    131.0   61.3    123.0   96.6
+Q valid after SAE, read of 1, ps       600 ps  322     566     211     423     431
+Q valid after SAE, read of 0, ps       600 ps  274     496     183     389     358
+DONE after SAE, read of 1, ps                  236     441     152     327     323
+SBL/SBLB recovery, ps                          112     129     99      99      135
+read column swing at PCH_N fall, mV            524     213     931     319     363
+read column recovery, ps                       147     177     122     132     180
+recovery after a 300 mV read, ps       500 ps  237     350     158     235     319
+recovery after a write, ps             1.0 ns  462     682     310     454     613
+read_errors                            0       0       0       0       0       0
+=====================================  ======  ======  ======  ======  ======  ======
+
+The decision of a read of 0 is within 0.1 ps of the read of 1. Q of a read of
+1 at ss is valid 34 ps inside 0.6 ns, at a split of 62 mV. The read column
+recovers faster than the 25 fF pair, even from its larger swing at tt and ff,
+because it is lighter and because the read mux opens again at 2.25 ns, so that
+the SBL/SBLB precharge pulls on it too. With RSEL_N held high through that
+precharge the column took 202 ps at tt (build/rp_scratch/run.sp). SBL and SBLB
+now recover in 99 to 135 ps, where the bench with current sinks gave 70 to 102
+ps at tt, ss and sf, because SAE is high for 1.37 ns instead of 0.95 ns and
+the decision pulls them further down.
+
+The leakage of rows 2 to 15 hardly matters. At fs (125 C) they cut the split
+of the reads of 0 by 0.2 mV against rows holding 0, which cut the read of 1 by
+the same amount. At ss the splits agree within 0.01 mV (scratch runs
+sim_rpc_hold0 on a copy of commit c38b646 with rows 2 to 15 at 0).
+
+A missed ``.ic`` does not show in the figures. With row 0's Q written as
+``xc0.qq``, the cell still starts at 0 from its QB condition and every figure
+is the same, but ngspice warns "IC on non-existent node - xc0.qq, ignored".
+signoff then reports the run as not measured, and the post step
+``passram.runlog``, run in the run folder, exits 1 on that line (scratch run
+build/sim_rpc_ic_wrong on a copy of commit c38b646 with the post step added to
+its configuration). With the names right, the same configuration passes with
+missed_initial_conditions = 0 (build/sim_rpc_post).
+
+tests/test_readpath.py checks the deck itself: 16 cells on the column, two
+read rows driven by row drivers and holding 0 and 1, no source on a bitline or
+read wordline, and Q and QB of every cell set once to opposite rails.
+
+The five corners took 37.4 CPU s together (user plus system of ``signoff
+sim``), against 10.8 s for the bench with current sinks on commit 086674e (run
+sim_rp_old). With the output latch's inputs swapped
+(tests/faults/output_latch_swap.patch on a copy of commit c38b646, runs
+sim_rpc_fault) every corner reads all three values wrong (read_errors = 3),
+with the same splits and decisions, in 45.6 CPU s for the five corners.
