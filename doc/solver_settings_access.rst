@@ -159,12 +159,16 @@ output_latch_swap  readpath_read_data, readpath       3 wrong reads at each corn
 sense_pair         model_offset_sigma, model          52.0 to 60.6 mV (at most 15)    411 to 501 CPU s a corner
 =================  =================================  ==============================  ===========================
 
-The read path block bench (benches/blocks/readpath.sp) reads 0, 1 and 0
-through precharge, mux, sense amplifier and output latch, and its own row
-readpath_read_data counts the reads that leave Q at the wrong level. With
-the latch's inputs swapped, Q is the inverse at every read, and the bench
-still runs through, because the Q delays that it cannot find are listed in
-the bench's may_fail and printed only when found. The sense-pair fault moves
+The read path block bench (benches/blocks/readpath.sp) reads 0, 1 and 0 from
+two bit cells of a 16-cell column, through precharge, mux, sense amplifier and
+output latch, and its own row readpath_read_data counts the reads that leave Q
+at the wrong level. With the latch's inputs swapped, Q is the inverse at every
+read, and the bench still runs through, because the Q delays that it cannot
+find are listed in the bench's may_fail and printed only when found. On commit
+c38b646 the fault gave 3 wrong reads at each corner, with the same splits at
+SAE as without it (-219.8, 218.7 and -218.7 mV at tt), in 45.6 CPU s for the
+five corners (runs sim_rpc_fault), against 10.5 CPU s for the bench with
+current sinks. The sense-pair fault moves
 the model's offset sigma to 56.6 (tt), 52.0 (ss), 60.6 (ff), 52.3 (sf) and
 55.7 mV (fs), in runs build/sim_model_fault_tt to sim_model_fault_fs, each
 taking 160 to 216 s of wall time with its three ngspice processes. Its five
