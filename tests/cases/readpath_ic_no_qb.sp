@@ -138,6 +138,9 @@ CDONE done 0 5f
 .ic v(xc12.q)={vdd} v(xc12.qb)=0 v(xc13.q)={vdd} v(xc13.qb)=0
 .ic v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)={vdd} v(xc15.qb)=0
 
+* precharge stress on two pairs of their own, each a whole 25 fF bitline
+* The read pair's split is drawn by a current sink, so that it is the split budget's 300 mV at every
+* corner, where the cells' split follows the fixed SAE time.
 * recovery after a read, 300 mV split
 CRL rbl 0 {cline}
 CRLB rblb 0 {cline}
@@ -156,7 +159,7 @@ XWD wblb wp 0 0 sg13_lv_nmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 set num_threads=1
-save v(vdd) v(pch_n) v(wl0) v(sae) v(outb) v(out) v(q) v(done) v(rbl) v(rblb) v(wbl) v(wblb) v(sbl) v(sblb)
+save v(vdd) v(pch_n) v(wl0) v(bl) v(blb) v(sae) v(outb) v(out) v(q) v(done) v(rbl) v(rblb) v(wbl) v(wblb) v(sbl) v(sblb)
 tran 5p 7.5n
 let vfull = @vdd[dc]
 let vhalf = vfull / 2
@@ -170,6 +173,8 @@ let t_pch = -1
 let t_read = -1
 let t_write = -1
 let t_sense = -1
+let t_cell = -1
+let v_bl_before = -1
 let v_rblb_before = -1
 let v_wblb_before = -1
 let t_wl = -1
@@ -185,26 +190,35 @@ let level_first = -1
 let level_second = -1
 let level_third = -1
 
-* precharge recovery from PCH_N falling at 2.3 ns, on the lower line of each pair
+* precharge recovery from PCH_N falling at 2.3 ns, on the lower line of each pair, the read column's too
 * The equalizer first pulls the high line down, so each pair is judged on min(a, b) = (a + b - |a - b|) / 2.
 let read_low = (v(rbl) + v(rblb) - abs(v(rbl) - v(rblb))) / 2
 let write_low = (v(wbl) + v(wblb) - abs(v(wbl) - v(wblb))) / 2
 let sense_low = (v(sbl) + v(sblb) - abs(v(sbl) - v(sblb))) / 2
+let cell_low = (v(bl) + v(blb) - abs(v(bl) - v(blb))) / 2
 meas tran t_pch when v(pch_n)=$&vhalf fall=1
 meas tran t_read when read_low=$&vnear rise=last
 meas tran t_write when write_low=$&vnear rise=last
 meas tran v_rblb_before find v(rblb) at=2.2n
 meas tran v_wblb_before find v(wblb) at=2.2n
+meas tran v_bl_before find v(bl) at=2.2n
 if t_pch gt 0
   meas tran t_sense when sense_low=$&vnear rise=1 from=$&t_pch
+  meas tran t_cell when cell_low=$&vnear rise=1 from=$&t_pch
 end
-if (t_pch gt 0) and (t_read gt 0) and (t_write gt 0) and (t_sense gt 0)
+if (t_pch gt 0) and (t_read gt 0) and (t_write gt 0) and (t_sense gt 0) and (t_cell gt 0)
   let read_recover_ps = 1e12 * (t_read - t_pch)
   let write_recover_ps = 1e12 * (t_write - t_pch)
   let sense_recover_ps = 1e12 * (t_sense - t_pch)
+  let cell_recover_ps = 1e12 * (t_cell - t_pch)
   echo "read_recover_ps = $&read_recover_ps"
   echo "write_recover_ps = $&write_recover_ps"
   echo "sense_recover_ps = $&sense_recover_ps"
+  echo "cell_recover_ps = $&cell_recover_ps"
+end
+if v_bl_before gt -1
+  let cell_swing_mv = 1000 * (vfull - v_bl_before)
+  echo "cell_swing_mv = $&cell_swing_mv"
 end
 if (v_rblb_before gt -1) and (v_wblb_before gt -1)
   let read_split_mv = 1000 * (vfull - v_rblb_before)
