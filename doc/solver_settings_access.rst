@@ -155,7 +155,7 @@ Fault              Row and bench                      Figure with the fault     
 =================  =================================  ==============================  ===========================
 slice_contact      lvs of signoff/column_slice.toml   BL lacks one source/drain       2 s (layout and LVS)
 march_read_skip    selftest_failures, selftest        58 of 59 tests fail             12 CPU s, no corners
-output_latch_swap  readpath_read_data, readpath       3 wrong reads at each corner    10.5 CPU s, five corners
+output_latch_swap  readpath_read_data, readpath       3 wrong reads at each corner    45.6 CPU s, five corners
 sense_pair         model_offset_sigma, model          52.0 to 60.6 mV (at most 15)    411 to 501 CPU s a corner
 =================  =================================  ==============================  ===========================
 
