@@ -141,7 +141,11 @@ with estimated wire loads, simulated by ``signoff sim``.
      - moderate
      - 0.5 ns after a read and 1.0 ns after a write; Q valid 0.6 ns after
        SAE at ss.
-     - benches/blocks/readpath.sp, doc/sense_amp.rst. Q of a read of 1 was valid 590 ps after SAE at ss against 600 ps, and precharge recovered 681 ps after a write at ss against 1.0 ns (readpath block bench, schematic, tt, ss and sf, see doc/sense_amp.rst); that bench has not been rerun on commit 2660367.
+     - benches/blocks/readpath.sp, doc/sense_amp.rst. On the bench with
+       real cells (run sim_rpc of commit c38b646, schematic), Q of a read of
+       1 was valid 566 ps after SAE at ss against 600 ps, with a split of
+       only 62 mV at SAE because the bench's SAE time is fixed, and
+       precharge recovered 682 ps after a write at ss against 1.0 ns.
    * - C1
      - A write with a short clock high time ended after CLK fell, so the
        latches reopened while the wordline, driver and WSEL were still on.
