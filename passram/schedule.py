@@ -11,6 +11,8 @@ import heapq
 import sys
 from dataclasses import dataclass, field
 
+from passram.processes import bench_of
+
 
 @dataclass
 class Job:
@@ -76,27 +78,29 @@ def simulate(jobs, slots, extra, parallel=2, priority=()):
     return state["now"], state["peak"], ends
 
 
-def read_jobs(path):
-    """Jobs from a CSV of job, minutes rows; rows of one job in a row are its parts."""
-    jobs = []
+def read_jobs(path, rows_only=True):
+    """Jobs from the sampler's runs.csv in the order they started: one job a bench and condition,
+    whose runs are its parts (a macro command's parts, or one run). Faults' reruns are left out
+    unless rows_only is false."""
+    jobs = {}
     with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            minutes = float(row["minutes"])
-            if minutes <= 0:
-                raise ValueError(f"{path}: job {row['job']} has no CPU time")
-            if jobs and jobs[-1].name == row["job"]:
-                jobs[-1].minutes.append(minutes)
-            else:
-                jobs.append(Job(row["job"], [minutes]))
+        rows = sorted(csv.DictReader(handle), key=lambda row: float(row["start_s"]))
+    for row in rows:
+        bench, condition = bench_of(row["folder"])
+        if rows_only and "(" in bench:
+            continue
+        minutes = float(row["cpu_s"]) / 60
+        name = f"{bench} {condition}".strip()
+        jobs.setdefault(name, Job(name)).minutes.append(minutes)
     if not jobs:
-        raise ValueError(f"{path}: no jobs")
-    return jobs
+        raise ValueError(f"{path}: no runs")
+    return list(jobs.values())
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python3 -m passram.schedule JOBS.csv", file=sys.stderr)
+        print("usage: python3 -m passram.schedule RUNS.csv", file=sys.stderr)
         return 2
     jobs = read_jobs(argv[0])
     macro = [j.name for j in jobs if j.parts > 1]

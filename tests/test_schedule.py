@@ -43,14 +43,19 @@ def test_the_peak_never_passes_slots_plus_extra():
         assert peak <= slots + extra
 
 
-def test_jobs_from_a_file(tmp_path):
-    path = tmp_path / "jobs.csv"
-    path.write_text("job,minutes\nmacro tt,12\nmacro tt,13\naccess tt,5\n")
+def test_jobs_from_the_sampled_runs_in_their_start_order(tmp_path):
+    path = tmp_path / "runs.csv"
+    path.write_text("pid,start_s,end_s,cpu_s,folder,deck\n"
+                    "5,2.0,60.0,300.0,/b/spec/access/tt,/b/spec/access/tt/run.sp\n"
+                    "3,0.5,700.0,720.0,/b/spec/macro/tt/checkerboard_lower,/d/checkerboard_lower.sp\n"
+                    "4,0.5,760.0,780.0,/b/spec/macro/tt/inverse_lower,/d/inverse_lower.sp\n"
+                    "9,900.0,960.0,60.0,/b/faults/sense_pair/spec/model/tt,/d/model_front.sp\n")
     jobs = read_jobs(path)
     assert [(j.name, j.minutes) for j in jobs] == [("macro tt", [12.0, 13.0]), ("access tt", [5.0])]
-    path.write_text("job,minutes\naccess tt,0\n")
+    assert len(read_jobs(path, rows_only=False)) == 3
+    path.write_text("pid,start_s,end_s,cpu_s,folder,deck\n")
     with pytest.raises(ValueError):
         read_jobs(path)
-    path.write_text("job,cpu\naccess tt,3\n")
+    path.write_text("job,minutes\naccess tt,3\n")
     with pytest.raises(KeyError):
         read_jobs(path)
