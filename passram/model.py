@@ -10,6 +10,7 @@ import numpy as np
 from scipy.stats import norm
 
 from passram import ncurve, spice
+from passram.runlog import FALLBACK, missed_conditions
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_MISMATCH = "sg13g2_moslv_mismatch.lib"
@@ -189,19 +190,41 @@ def time_at_failure(times, array_failure, target=TARGET_ARRAY_FAILURE):
 
 # ngspice
 
-def finish(process, folder, name):
-    stdout, output, _ = spice.collect(process, folder, name)
-    stopped = [text for text in ("Timestep too small", "aborted", "could not be simulated",
-                                 "IC on non-existent node", "No matching instances", "no such vector",
-                                 "Unknown parameter", "simulation(s) aborted") if text in output]
-    if process.returncode != 0 or stopped:
-        reason = ", ".join(repr(text) for text in stopped) or f"exit {process.returncode}"
-        raise ModelError(f"ngspice failed on {name} ({reason}); see {folder / (name + '.log')}")
+STOPPED = ("Timestep too small", "aborted", "could not be simulated", "No matching instances", "no such vector", "Unknown parameter", "simulation(s) aborted")
+
+OPERATING_POINT = "itl1=500"
+OPTIONS = f".options method=trap reltol=1e-4 rshunt=1e9 {OPERATING_POINT} itl4=100"
+
+
+def check_log(name, returncode, output):
+    """Fail a run that stopped, whose operating point fell back to a transient one, or whose
+    .ic missed its net."""
+    stopped = [text for text in STOPPED if text in output]
+    if returncode != 0 or stopped:
+        reason = ", ".join(repr(text) for text in stopped) or f"exit {returncode}"
+        raise ModelError(f"ngspice failed on {name} ({reason})")
+    if FALLBACK in output:
+        raise ModelError(f"the operating point of {name} fell back to a transient one")
+    missed = missed_conditions(output)
+    if missed:
+        raise ModelError(f"{len(missed)} initial conditions of {name} missed their nets, first: {missed[0]}")
+
+
+def run(deck, folder, name, cpu):
+    """One ngspice run to its end; its CPU time is added to cpu["s"]."""
+    process = spice.start(deck, folder, name)
+    try:
+        stdout, output, cpu_s = spice.collect(process, folder, name)
+    finally:
+        if process.returncode is None:
+            process.kill()
+            spice.wait(process)
+    cpu["s"] += cpu_s
+    try:
+        check_log(name, process.returncode, output)
+    except ModelError as error:
+        raise ModelError(f"{error}; see {folder / (name + '.log')}") from None
     return spice.figures(stdout)
-
-
-def run(deck, folder, name):
-    return finish(spice.start(deck, folder, name), folder, name)
 
 
 def includes(paths):
@@ -439,7 +462,7 @@ def front_deck(header, netlist, slice_caps, clock_edges=FRONT_EDGES):
             lines.append(f".ic v(xc{bit}_{column}.q)={{vdd}} v(xc{bit}_{column}.qb)=0")
     lines.append(".ic v(xctl.acc)=0 v(xctl.we_s)={vdd}")
 
-    lines += [".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
+    lines += [OPTIONS,
               ".control", "set num_threads=1", "save v(clk) v(wl15) v(sae) v(rwl) v(xc3_3.q) v(pch_n) v(rsel_n0)",
               f"tran 2p {clock_edge + 2}n",
               f"wrdata {FRONT_WAVES} " + " ".join(f"v({net})" for net in REPLAYED + ("sae",)),
@@ -522,7 +545,7 @@ def read_deck(header, netlist, vdd, state_lines, wl_sae_ns, wl_edge_ps, sae_edge
     lines.append(edge("RSEL_N0", sae_points))
     lines += read_state_lines(state_lines)
 
-    lines += [".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
+    lines += [OPTIONS,
               ".control", "set num_threads=1", "save v(sae) v(q)",
               f"let half = {vdd / 2}", f"let low = {0.1 * vdd}", f"let high = {0.9 * vdd}",
               "let t_sae0 = -1", "let t_q0 = -1", "let t_sae1 = -1", "let t_q1 = -1",
@@ -627,7 +650,7 @@ def split_deck(header, netlist, vdd, state_lines, waves, wl_at=1.2e-9, split_win
         lines += replayed_source(net.upper(), replay(times, vectors[net], t_wl - wl_at, t_sae, shift))
     lines += read_state_lines(state_lines)
 
-    lines += [".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
+    lines += [OPTIONS,
               ".control", "set num_threads=1", "save v(wl15) v(xbit.sbl) v(xbit.sblb)",
               f"let half = {vdd / 2}", "let t_wl = -1",
               f"tran 2p {wl_at * 1e9 + split_window_ns + 0.1:.4f}n",
@@ -661,7 +684,7 @@ ACCESS_BENCH = """passram error model: write 1 and read 1 on bit 0 of row 15, co
 VVDD VDD 0 {vdd}
 VVDDA VDDA 0 {vdd}
 .include $ROOT/benches/stimulus/access_state.sp
-.options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 klu
+$OPTIONS klu
 .tran 20p {tstop} 0 0.5n
 """
 
@@ -728,6 +751,7 @@ def expanded(text, cells, seen=()):
 def access_deck(header, netlist, cells):
     """One write and one read through the whole macro, with the read's three steps."""
     title, _, body = expanded(ACCESS_BENCH, cells).partition("\n")
+    body = body.replace("$OPTIONS", OPTIONS)
     return f"{title}\n{includes([header, netlist])}{body}\n{ACCESS_MEASURES}"
 
 
@@ -751,7 +775,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     printed = {}
-    background = {}
+    cpu = {"s": 0.0}
     try:
         coefficients = kit_coefficients(models / KIT_MISMATCH)
         text = Path(netlist).read_text()
@@ -760,14 +784,8 @@ def main(argv=None):
         cell_cases = cases(cell_devices, coefficients)
         sense_cases = one_sided(cases(sense_devices, coefficients))
 
-        # The whole-macro run and the offset search need nothing from the other steps and take
-        # about as long as the access steps together, so each runs beside them on a core of its own.
-        background["model_access"] = spice.start(access_deck(header, netlist, subcircuit_names(text)),
-                                           folder, "model_access")
-        background["model_sense"] = spice.start(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense")
-
         # cell margins and read current
-        run(ncurve_deck(header, netlist, vdd, cell_cases), folder, "model_ncurve")
+        run(ncurve_deck(header, netlist, vdd, cell_cases), folder, "model_ncurve", cpu)
         cell, curve, voltage, current = cell_statistics(folder, cell_cases, cell_devices, coefficients)
         for figure, (nominal, mean, sigma, sigma_vth) in cell.items():
             printed[f"{figure}_nominal"] = nominal
@@ -780,11 +798,11 @@ def main(argv=None):
 
         # access steps on the blocks
         slice_caps = port_capacitance(text, "slice", ("wl15", "sae", "pch_n", "rsel_n", "wsel", "wpulse"))
-        front = run(front_deck(header, netlist, slice_caps), folder, "model_front")
+        front = run(front_deck(header, netlist, slice_caps), folder, "model_front", cpu)
         expect(front, ("clk_wl_ns", "wl_sae_ns", "sae_edge_ps", "wl_edge_ps"), "model_front")
         state = bit_state_lines((ROOT / "benches" / "stimulus" / "macro_state.sp").read_text())
         read = run(read_deck(header, netlist, vdd, state, front["wl_sae_ns"], front["wl_edge_ps"], front["sae_edge_ps"]),
-                   folder, "model_read")
+                   folder, "model_read", cpu)
         expect(read, ("sae_q0_ns", "sae_q1_ns"), "model_read")
         sae_q_ns = max(read["sae_q0_ns"], read["sae_q1_ns"])
         access_ns = front["clk_wl_ns"] + front["wl_sae_ns"] + sae_q_ns
@@ -792,7 +810,7 @@ def main(argv=None):
                         "sae_q_ns": sae_q_ns, "access_ns": access_ns})
 
         # sense amplifier offset
-        values = finish(background["model_sense"], folder, "model_sense")
+        values = run(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense", cpu)
         offset_nominal, offset_sigma, offset_sigma_vth = offset_statistics(values, sense_cases)
         printed["offset_nominal_mv"] = offset_nominal
         printed["offset_sigma_mv"] = offset_sigma
@@ -802,7 +820,7 @@ def main(argv=None):
         # mu_split(t) is the swept split of the nominal cell on the extracted bit; the split
         # grows with the cell current, so its sigma is mu_split times sigma/mean of iread
         waves = front_waves(folder / FRONT_WAVES, vdd)
-        swept = run(split_deck(header, netlist, vdd, state, waves), folder, "model_split")
+        swept = run(split_deck(header, netlist, vdd, state, waves), folder, "model_split", cpu)
         expect(swept, ("split_wl_s",), "model_split")
         since_wl, mu_split = read_split(folder / "model_split.data", swept["split_wl_s"])
         relative = cell["iread"][2] / cell["iread"][1]
@@ -820,7 +838,7 @@ def main(argv=None):
             printed["sae_time_1e9_ns"] = reached * 1e9
 
         # whole-macro access on the extracted slice
-        sim = finish(background["model_access"], folder, "model_access")
+        sim = run(access_deck(header, netlist, subcircuit_names(text)), folder, "model_access", cpu)
         expect(sim, ("access_ns", "split_min_mv"), "model_access")
         printed["access_sim_ns"] = sim["access_ns"]
         printed.update({name: value for name, value in sim.items() if name.startswith("sim_")})
@@ -829,13 +847,10 @@ def main(argv=None):
         printed["split_error_pct"] = relative_error_pct(printed["split_at_sae_mv"], sim["split_min_mv"])
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu['s']:.6g}")
         return 1
-    finally:
-        for process in background.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
 
+    printed["cpu_s"] = cpu["s"]
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -6,22 +6,22 @@ failing cell. For writing, the figure is the write trip voltage: the bitline lev
 with the wordline and the other bitline at the supply, at which the cell flips. For reading, it
 is the read current out of the bitline.
 
-The macro then runs the access sequence with the read-worst cell at row 15, column 0 of bit 0
-and the write-worst cell at the same place in bit 1, twice side by side: once with the points
-for the 0 side and once with their mirror images. The first run stops after the write of 0 and
-the read of 0; the second runs the whole sequence for the write of 1 and the read of 1.
+The macro then runs the access sequence once, with four shifted cells at row 15, column 0 of the
+four bits of the word: the read-worst cell in bit 0, the write-worst cell in bit 1, and their
+mirror images, the worst points for the other data value, in bits 2 and 3.
 
-  write: the time from the flip to the wordline falling, for writing 0 and writing 1
-  read:  the split at SBL/SBLB when SAE rises, for a read of 0 right after a read of 1 and
-         a read of 1 right after a read of 0
+  write: the time from the flip to the wordline falling, the write of 0 on bit 1 and the write
+         of 1 on bit 3
+  read:  the split at SBL/SBLB when SAE rises, the read of 0 on bit 0 right after a read of 1
+         and the read of 1 on bit 2 right after a read of 0
 
 The macro runs on the extracted slice, as the access bench does. The shifted cells sit inside
 it: the slice's extracted subcircuit is copied as slice_weak with each of the cell's six gates
 reached through a DC source of its shift, as in benches/weak_cell.sp.
 
 Run as a signoff command bench (python3 -m passram.weakcell): it reads $SIGNOFF_HEADER,
-$SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, and exits non-zero when a simulation or a
-measure fails.
+$SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, runs its ngspice decks one after another, and
+exits non-zero when a simulation, its operating point, an initial condition or a measure fails.
 """
 import math
 import os
@@ -30,18 +30,16 @@ from pathlib import Path
 
 from passram import spice
 from passram.nets import PROBED_CELL, cell_net
+from passram.runlog import FALLBACK, missed_conditions
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICES = ("pul", "pdl", "pgl", "pur", "pdr", "pgr")
 MIRROR = {"pul": "pur", "pdl": "pdr", "pgl": "pgr", "pur": "pul", "pdr": "pdl", "pgr": "pgl"}
 SHIFTED_ROW = PROBED_CELL[2]
 
-# the read-worst cell where the access bench measures the split, the write-worst one beside it
-READ_BIT = PROBED_CELL[0]
-WRITE_BIT = 1
-READ_Q = cell_net(READ_BIT, 0, SHIFTED_ROW, "q")
-READ_QB = cell_net(READ_BIT, 0, SHIFTED_ROW, "qb")
-WRITE_Q = cell_net(WRITE_BIT, 0, SHIFTED_ROW, "q")
+# the read-worst cell where the access bench measures the split, the write-worst one beside it,
+# and their mirror images in the other two bits
+BITS = {"read0": PROBED_CELL[0], "write0": 1, "read1": 2, "write1": 3}
 
 # threshold sigma of each device, from the kit's coefficients over sqrt(W L)
 NMOS_MV_UM = 3.9
@@ -78,18 +76,36 @@ def mirrored(shifts):
     return {MIRROR[d]: value for d, value in shifts.items()}
 
 
-STOPPED = ("Timestep too small", "aborted", "could not be simulated", "IC on non-existent node")
+STOPPED = ("Timestep too small", "aborted", "could not be simulated")
 
 
-def finish(process, folder, name):
-    stdout, output, _ = spice.collect(process, folder, name)
-    if process.returncode != 0 or any(text in output for text in STOPPED):
-        raise WeakCellError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+def check_log(name, returncode, output):
+    """Fail a run that stopped, whose operating point fell back to a transient one, or whose
+    .ic missed its net."""
+    if returncode != 0 or any(text in output for text in STOPPED):
+        raise WeakCellError(f"ngspice failed on {name} (exit {returncode})")
+    if FALLBACK in output:
+        raise WeakCellError(f"the operating point of {name} fell back to a transient one")
+    missed = missed_conditions(output)
+    if missed:
+        raise WeakCellError(f"{len(missed)} initial conditions of {name} missed their nets, first: {missed[0]}")
+
+
+def run(deck, folder, name, cpu):
+    """One ngspice run to its end; its CPU time is added to cpu["s"]."""
+    process = spice.start(deck, folder, name)
+    try:
+        stdout, output, cpu_s = spice.collect(process, folder, name)
+    finally:
+        if process.returncode is None:
+            process.kill()
+            spice.wait(process)
+    cpu["s"] += cpu_s
+    try:
+        check_log(name, process.returncode, output)
+    except WeakCellError as error:
+        raise WeakCellError(f"{error}; see {folder / (name + '.log')}") from None
     return spice.figures(stdout)
-
-
-def run(deck, folder, name):
-    return finish(spice.start(deck, folder, name), folder, name)
 
 
 def includes(paths):
@@ -205,64 +221,70 @@ def renamed(lines, new):
     return [" ".join([first[0], new] + first[2:])] + lines[1:-1] + [f".ends {new}"]
 
 
-def pair_levels(text, bit=WRITE_BIT):
-    """The weak variant's bit, array and macro, copied so that `bit` holds a shifted slice too.
+def word_levels(text, bits=BITS):
+    """The weak variant's bit, array and macro, copied so that every bit holds a shifted slice.
 
-    netlist/weak.sp puts slice_weak, shifted by the weak_ parameters, in bit 0. The copy
-    bit_weak_write takes its shifts from the write_ parameters, array_weak_pair puts it in
-    `bit`, and passram_weak_pair holds that array.
+    netlist/weak.sp puts slice_weak, shifted by the weak_ parameters, in bit 0. Each copy
+    bit_weak_ROLE takes its shifts from the ROLE_ parameters instead, array_weak_word puts the
+    copy of each role in its bit, and passram_weak_word holds that array.
     """
-    bit_lines = renamed(subcircuit(text, "bit_weak"), "bit_weak_write")
-    shifted = [line.replace("{weak_", "{write_") for line in bit_lines]
-    if sum(line.count("{write_") for line in shifted) != len(DEVICES):
+    source = subcircuit(text, "bit_weak")
+    if sum(line.count("{weak_") for line in source) != len(DEVICES):
         raise WeakCellError("bit_weak does not pass the six weak_ shifts to its slice")
+    out = []
+    for role in bits:
+        out += [line.replace("{weak_", f"{{{role}_") for line in renamed(source, f"bit_weak_{role}")]
 
-    array_lines = renamed(subcircuit(text, "array_weak"), "array_weak_pair")
-    found = 0
-    for k, line in enumerate(array_lines):
-        words = line.split()
-        if words and words[0].lower() == f"xbit{bit}" and words[-1].lower() == "bit":
-            array_lines[k] = " ".join(words[:-1] + ["bit_weak_write"])
-            found += 1
-    if found != 1:
-        raise WeakCellError(f"array_weak has no plain bit {bit}")
+    array_lines = renamed(subcircuit(text, "array_weak"), "array_weak_word")
+    for role, bit in bits.items():
+        found = 0
+        for k, line in enumerate(array_lines):
+            words = line.split()
+            if words and words[0].lower() == f"xbit{bit}" and words[-1].lower() in ("bit", "bit_weak"):
+                array_lines[k] = " ".join(words[:-1] + [f"bit_weak_{role}"])
+                found += 1
+        if found != 1:
+            raise WeakCellError(f"array_weak has no bit {bit}")
 
-    macro_lines = renamed(subcircuit(text, "passram_weak"), "passram_weak_pair")
+    macro_lines = renamed(subcircuit(text, "passram_weak"), "passram_weak_word")
     found = 0
     for k, line in enumerate(macro_lines):
         words = line.split()
         if words and words[0].lower().startswith("x") and words[-1].lower() == "array_weak":
-            macro_lines[k] = " ".join(words[:-1] + ["array_weak_pair"])
+            macro_lines[k] = " ".join(words[:-1] + ["array_weak_word"])
             found += 1
     if found != 1:
         raise WeakCellError("passram_weak holds no array_weak")
-    return "\n".join(shifted + array_lines + macro_lines) + "\n"
+    return "\n".join(out + array_lines + macro_lines) + "\n"
 
 
-def macro_deck(header, netlist, folder, read_shifts, write_shifts, measures, stop_ns=None):
-    """The access sequence with the read-worst cell in bit 0 and the write-worst cell in bit 1."""
+OPTIONS = ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100"
+
+
+def macro_deck(header, netlist, folder, shifts, measures, options=OPTIONS):
+    """The access sequence with the shifted cell of each role in its bit; shifts[role] in V."""
     weak_slice = folder / "slice_weak.sp"
     weak_slice.write_text(shifted_slice(Path(netlist).read_text()))
-    pair = folder / "weak_pair.sp"
-    pair.write_text(pair_levels((ROOT / "netlist" / "weak.sp").read_text()))
+    word = folder / "weak_word.sp"
+    word.write_text(word_levels((ROOT / "netlist" / "weak.sp").read_text()))
     levels = [ROOT / "netlist" / f"{name}.sp" for name in ("column", "bit", "weak")]
-    stop = f"{stop_ns}n" if stop_ns else "{tstop}"
+    saved = ["v(vdd)", "v(xmac.wl15)", "v(xmac.sae)"] + [f"v(q{bit})" for bit in sorted(BITS.values())]
+    saved += [f"v({cell_net(BITS[role], 0, SHIFTED_ROW, 'q')})" for role in ("write0", "write1")]
+    saved += [f"v(xmac.xarr.xbit{BITS[role]}.{line})" for role in ("read0", "read1") for line in ("sbl", "sblb")]
     lines = ["passram weak-cell access sequence through the macro",
-             includes([header, netlist, weak_slice] + levels + [pair]
+             includes([header, netlist, weak_slice] + levels + [word]
                       + [ROOT / "benches" / "stimulus" / "access.sp",
                          ROOT / "benches" / "stimulus" / "macro_state.sp"])]
-    lines.append(".param " + " ".join(f"weak_{d}={read_shifts[d]:.6g}" for d in DEVICES))
-    lines.append(".param " + " ".join(f"write_{d}={write_shifts[d]:.6g}" for d in DEVICES))
+    for role in BITS:
+        lines.append(".param " + " ".join(f"{role}_{d}={shifts[role][d]:.6g}" for d in DEVICES))
     lines += ["VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}",
-              "XMAC CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 passram_weak_pair",
+              "XMAC CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 passram_weak_word",
               "CQ0 Q0 0 20f", "CQ1 Q1 0 20f", "CQ2 Q2 0 20f", "CQ3 Q3 0 20f",
               ".ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}",
-              f".ic v({READ_Q})=0 v({READ_QB})={{vdd}}",
               "* No KLU: with it the transient of this deck slowed to a crawl (doc/solver_settings_access.rst)",
-              ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100",
-              f".tran 20p {stop} 0 0.5n", ".control", "set num_threads=1",
-              f"save v(vdd) v(q0) v(q{WRITE_BIT}) v(xmac.wl15) v(xmac.sae) v({WRITE_Q})"
-              " v(xmac.xarr.xbit0.sbl) v(xmac.xarr.xbit0.sblb)",
+              options,
+              ".tran 20p {tstop} 0 0.5n", ".control", "set num_threads=1",
+              "save " + " ".join(saved),
               "run", "let half = v(vdd)[0] / 2"]
     lines += measures
     lines += ["rusage all", ".endc", ".end"]
@@ -281,33 +303,35 @@ def edge(cycle):
 def write_measures(label, cycle, direction):
     """The write-worst cell flips against the wordline falling; the read of the next cycle is sampled."""
     start = edge(cycle)
-    lines = measure(f"flip_{label}", f"when v({WRITE_Q})=$&half {direction}=1 from={start}n to={start + 8}n")
+    bit = BITS[label]
+    q = cell_net(bit, 0, SHIFTED_ROW, "q")
+    lines = measure(f"flip_{label}", f"when v({q})=$&half {direction}=1 from={start}n to={start + 8}n")
     lines += measure(f"wl_{label}", f"when v(xmac.wl15)=$&half fall=1 from={start}n to={start + 8}n")
-    lines += measure(f"level_{label}", f"find v(q{WRITE_BIT}) at={start + 15}n")
+    lines += measure(f"level_{label}", f"find v(q{bit}) at={start + 15}n")
     return lines
 
 
 def read_measures(label, cycle):
     """The split of the read-worst cell's read at SAE and the level that it returns."""
     start = edge(cycle)
+    bit = BITS[label]
     lines = measure(f"sae_{label}", f"when v(xmac.sae)=$&half rise=1 from={start}n to={start + 8}n")
     lines += [f"let sbl_{label} = -1", f"let sblb_{label} = -1", f"if sae_{label} gt 0",
-              f"  meas tran sbl_{label} find v(xmac.xarr.xbit0.sbl) at=$&sae_{label}",
-              f"  meas tran sblb_{label} find v(xmac.xarr.xbit0.sblb) at=$&sae_{label}", "end",
+              f"  meas tran sbl_{label} find v(xmac.xarr.xbit{bit}.sbl) at=$&sae_{label}",
+              f"  meas tran sblb_{label} find v(xmac.xarr.xbit{bit}.sblb) at=$&sae_{label}", "end",
               f'echo "sbl_{label} = $&sbl_{label}"', f'echo "sblb_{label} = $&sblb_{label}"']
-    lines += measure(f"level_{label}", f"find v(q{READ_BIT}) at={start + 7}n")
+    lines += measure(f"level_{label}", f"find v(q{bit}) at={start + 7}n")
     return lines
 
 
-# (side, measures, stop in ns): cycle 2 writes 0 over a 1 and cycle 3 reads 0 after a read of 1,
-# so the first side stops after cycle 3; cycle 4 writes 1 over a 0 and cycle 5 reads 1 after a
-# read of 0, so the mirror side runs the whole sequence
-SIDES = (("side0", write_measures("write0", 2, "fall") + read_measures("read0", 3), edge(4)),
-         ("side1", write_measures("write1", 4, "rise") + read_measures("read1", 5), None))
+# cycle 2 writes 0 over a 1, cycle 3 reads 0 after a read of 1, cycle 4 writes 1 over a 0 and
+# cycle 5 reads 1 after a read of 0
+MEASURES = (write_measures("write0", 2, "fall") + read_measures("read0", 3)
+            + write_measures("write1", 4, "rise") + read_measures("read1", 5))
 
 
-def lone_cell(header, netlist, vdd, sigmas, mode, folder):
-    values = run(cell_deck(header, netlist, vdd, sigmas, mode), folder, f"cell_{mode}")
+def lone_cell(header, netlist, vdd, sigmas, mode, folder, cpu):
+    values = run(cell_deck(header, netlist, vdd, sigmas, mode), folder, f"cell_{mode}", cpu)
     labels = ["nominal"] + list(DEVICES)
     if any(values.get(f"cell_{label}", -1) <= 0 for label in labels):
         raise WeakCellError(f"the lone cell's {mode} figure was not found in every case")
@@ -357,36 +381,26 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     sigmas = {d: sigma_v(d) for d in DEVICES}
     printed = {}
-    processes = {}
+    cpu = {"s": 0.0}
     try:
         points = {}
         for mode, unit in (("write", "v"), ("read", "a")):
-            nominal, shift, worst0 = lone_cell(header, netlist, vdd, sigmas, mode, folder)
+            nominal, shift, worst0 = lone_cell(header, netlist, vdd, sigmas, mode, folder, cpu)
             points[mode] = worst0
             printed[f"cell_nominal_{unit}"] = nominal
             printed[f"cell_shift_{unit}"] = -shift
             printed.update({f"{mode}_worst_{d}_mv": worst0[d] * 1e3 for d in DEVICES})
 
-        # both sides at once, one ngspice process each
-        result = {}
-        for side, measures, stop_ns in SIDES:
-            mirror = side == "side1"
-            read_shifts = mirrored(points["read"]) if mirror else points["read"]
-            write_shifts = mirrored(points["write"]) if mirror else points["write"]
-            deck = macro_deck(header, netlist, folder, read_shifts, write_shifts, measures, stop_ns)
-            processes[side] = spice.start(deck, folder, f"macro_{side}")
-        for side, process in processes.items():
-            result.update(finish(process, folder, f"macro_{side}"))
+        shifts = {"read0": points["read"], "write0": points["write"],
+                  "read1": mirrored(points["read"]), "write1": mirrored(points["write"])}
+        result = run(macro_deck(header, netlist, folder, shifts, MEASURES), folder, "macro", cpu)
         printed.update(write_figures(result, vdd))
         printed.update(read_figures(result, vdd))
     except WeakCellError as error:
         print(f"weakcell: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu['s']:.6g}")
         return 1
-    finally:
-        for process in processes.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+    printed["cpu_s"] = cpu["s"]
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -253,7 +253,7 @@ def test_the_macro_run_holds_one_write_and_one_read():
     deck = model.access_deck("header.spice", "cells.spice", {"slice"})
     assert ".param tstop=21.500n" in deck
     assert "2 cycles of 8.0 ns" in deck
-    assert ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 klu" in deck
+    assert model.OPTIONS + " klu\n" in deck
     assert "$ROOT" not in deck
     # the slice comes from the netlist that signoff writes, the levels above from netlist/
     assert "netlist/slice.sp" not in deck and ".subckt passram " in deck
@@ -265,3 +265,48 @@ def test_the_macro_run_holds_one_write_and_one_read():
 def test_a_missing_include_fails_the_macro_run(tmp_path):
     with pytest.raises(model.ModelError, match="does not exist"):
         model.expanded(".include $ROOT/benches/stimulus/nothing_here.sp\n", set())
+
+
+def options_lines(deck):
+    return [line for line in deck.splitlines() if line.lower().startswith(".option")]
+
+
+def test_every_deck_has_one_options_line_with_the_operating_point():
+    state = model.bit_state_lines((ROOT / "benches" / "stimulus" / "macro_state.sp").read_text())
+    waves = model.front_waves(CASES / "model_front_good.data", 1.2, after=7.5e-9)
+    caps = dict.fromkeys(("wl15", "sae", "pch_n", "rsel_n", "wsel", "wpulse"), 1e-15)
+    transient = {
+        "front": model.front_deck("header.spice", "cells.spice", caps),
+        "read": model.read_deck("header.spice", "cells.spice", 1.2, state, 0.3, 60, 40),
+        "split": model.split_deck("header.spice", "cells.spice", 1.2, state, waves),
+    }
+    for name, deck in transient.items():
+        assert options_lines(deck) == [model.OPTIONS], name
+    access = model.access_deck("header.spice", "cells.spice", {"slice"})
+    assert options_lines(access) == [model.OPTIONS + " klu"]
+    assert "itl1=" in model.OPTIONS and "method=trap reltol=1e-4" in model.OPTIONS
+    # the offset search keeps its own gear line, and the N-curve sweeps set theirs in .control
+    device = model.Device("xn1", "nmos", 1e-6, 0.13e-6)
+    cases = model.one_sided(model.cases([device], KIT))
+    assert options_lines(model.sense_deck("header.spice", "cells.spice", 1.2, cases)) == \
+        [".options method=gear reltol=1e-4"]
+    assert options_lines(model.ncurve_deck("header.spice", "cells.spice", 1.2, cases)) == []
+
+
+def test_a_clean_log_passes():
+    model.check_log("model_access", 0, (CASES / "run_clean.log").read_text())
+
+
+@pytest.mark.parametrize("name, message", [("run_fallback.log", "fell back"),
+                                           ("run_missed_ic.log", "initial conditions")])
+def test_a_fallback_or_a_missed_ic_fails(name, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.check_log("model_access", 0, (CASES / name).read_text())
+
+
+def test_an_exit_code_or_a_stop_fails():
+    text = (CASES / "run_clean.log").read_text()
+    with pytest.raises(model.ModelError, match="exit 1"):
+        model.check_log("model_access", 1, text)
+    with pytest.raises(model.ModelError, match="Timestep too small"):
+        model.check_log("model_access", 0, text + "\nError: Timestep too small; time = 3.1e-08\n")

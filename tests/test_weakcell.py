@@ -159,90 +159,140 @@ def test_shifted_slice_fails_without_a_device_or_a_slice():
         weakcell.shifted_slice(EXTRACTED.replace(".ends", ""))
 
 
-LEVELS = """* weak levels cut down to two bits
+LEVELS = """* weak levels cut down to four bits
 .subckt bit_weak WL15 SAE D Q VDD VDDA VSS
 XSLICE BL0 BLB0 WL15 SAE D VDD VDDA VSS slice_weak pul={weak_pul} pdl={weak_pdl} pgl={weak_pgl}
 + pur={weak_pur} pdr={weak_pdr} pgr={weak_pgr}
 CBL1 BL1 VSS 9.0f $ wire estimate
 .ends bit_weak
-.subckt array_weak WL15 SAE D0 D1 Q0 Q1 VDD VDDA VSS
+.subckt array_weak WL15 SAE D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA VSS
 XBIT0 WL15 SAE D0 Q0 VDD VDDA VSS bit_weak
 XBIT1 WL15 SAE D1 Q1 VDD VDDA VSS bit
+XBIT2 WL15 SAE D2 Q2 VDD VDDA VSS bit
+XBIT3 WL15 SAE D3 Q3 VDD VDDA VSS bit
 .ends array_weak
-.subckt passram_weak CLK D0 D1 Q0 Q1 VDD VDDA VSS
+.subckt passram_weak CLK D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA VSS
 XCTL CLK SAE VDD VSS control
-XARR WL15 SAE D0 D1 Q0 Q1 VDD VDDA VSS array_weak
+XARR WL15 SAE D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA VSS array_weak
 .ends passram_weak
 """
 
 
-def test_pair_levels_put_the_write_shifts_in_bit_1():
-    lines = weakcell.pair_levels(LEVELS).splitlines()
+def test_word_levels_put_each_role_in_its_bit():
+    lines = weakcell.word_levels(LEVELS).splitlines()
     heads = [line.split()[1] for line in lines if line.startswith(".subckt")]
-    assert heads == ["bit_weak_write", "array_weak_pair", "passram_weak_pair"]
-    assert [line for line in lines if line.startswith(".ends")] == \
-        [".ends bit_weak_write", ".ends array_weak_pair", ".ends passram_weak_pair"]
-    slice_line = next(line for line in lines if line.startswith("XSLICE"))
-    assert slice_line.endswith("pur={write_pur} pdr={write_pdr} pgr={write_pgr}")
-    assert "{weak_" not in slice_line
+    assert heads == ["bit_weak_read0", "bit_weak_write0", "bit_weak_read1", "bit_weak_write1",
+                     "array_weak_word", "passram_weak_word"]
+    assert [line for line in lines if line.startswith(".ends")] == [f".ends {head}" for head in heads]
+    slices = [line for line in lines if line.startswith("XSLICE")]
+    for role, line in zip(weakcell.BITS, slices):
+        assert line.endswith(f"pur={{{role}_pur}} pdr={{{role}_pdr}} pgr={{{role}_pgr}}")
+        assert "{weak_" not in line
     bits = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("XBIT")}
-    assert bits == {"XBIT0": "bit_weak", "XBIT1": "bit_weak_write"}
-    assert next(line for line in lines if line.startswith("XARR")).endswith("array_weak_pair")
-    assert "CBL1 BL1 VSS 9.0f $ wire estimate" in lines
+    assert bits == {"XBIT0": "bit_weak_read0", "XBIT1": "bit_weak_write0",
+                    "XBIT2": "bit_weak_read1", "XBIT3": "bit_weak_write1"}
+    assert next(line for line in lines if line.startswith("XARR")).endswith("array_weak_word")
+    assert lines.count("CBL1 BL1 VSS 9.0f $ wire estimate") == 4
 
 
-def test_pair_levels_in_the_other_bit():
-    text = LEVELS.replace("XBIT1 WL15 SAE D1 Q1 VDD VDDA VSS bit", "XBIT1 WL15 SAE D1 Q1 VDD VDDA VSS bit_weak")
-    text = text.replace("XBIT0 WL15 SAE D0 Q0 VDD VDDA VSS bit_weak", "XBIT0 WL15 SAE D0 Q0 VDD VDDA VSS bit")
-    bits = {line.split()[0]: line.split()[-1] for line in weakcell.pair_levels(text, bit=0).splitlines()
-            if line.startswith("XBIT")}
-    assert bits == {"XBIT0": "bit_weak_write", "XBIT1": "bit_weak"}
+def test_word_levels_follow_the_bit_of_each_role():
+    bits = {"read0": 2, "write0": 3, "read1": 0, "write1": 1}
+    found = {line.split()[0]: line.split()[-1] for line in weakcell.word_levels(LEVELS, bits).splitlines()
+             if line.startswith("XBIT")}
+    assert found == {"XBIT2": "bit_weak_read0", "XBIT3": "bit_weak_write0",
+                     "XBIT0": "bit_weak_read1", "XBIT1": "bit_weak_write1"}
 
 
-def test_pair_levels_fail_on_a_changed_variant():
-    with pytest.raises(weakcell.WeakCellError, match="no plain bit 1"):
-        weakcell.pair_levels(LEVELS.replace("VSS bit\n", "VSS bit_weak\n"))
+def test_word_levels_fail_on_a_changed_variant():
+    with pytest.raises(weakcell.WeakCellError, match="no bit 3"):
+        weakcell.word_levels(LEVELS.replace("XBIT3 WL15", "XBIT4 WL15"))
     with pytest.raises(weakcell.WeakCellError, match="six weak_ shifts"):
-        weakcell.pair_levels(LEVELS.replace("pgr={weak_pgr}", "pgr=0"))
+        weakcell.word_levels(LEVELS.replace("pgr={weak_pgr}", "pgr=0"))
     with pytest.raises(weakcell.WeakCellError, match="holds no array_weak"):
-        weakcell.pair_levels(LEVELS.replace("VSS array_weak\n", "VSS array\n"))
+        weakcell.word_levels(LEVELS.replace("VSS array_weak\n", "VSS array\n"))
     with pytest.raises(weakcell.WeakCellError, match="no subcircuit array_weak"):
-        weakcell.pair_levels(LEVELS.replace(".subckt array_weak", ".subckt array_other"))
+        weakcell.word_levels(LEVELS.replace(".subckt array_weak", ".subckt array_other"))
 
 
-def test_pair_levels_of_the_generated_variant():
-    text = weakcell.pair_levels((ROOT / "netlist" / "weak.sp").read_text())
-    assert text.count("slice_weak pul={write_pul}") == 1
-    assert f"XBIT{weakcell.WRITE_BIT} " in text
+def test_word_levels_of_the_generated_variant():
+    text = weakcell.word_levels((ROOT / "netlist" / "weak.sp").read_text())
+    for role, bit in weakcell.BITS.items():
+        assert text.count(f"slice_weak pul={{{role}_pul}}") == 1
+        assert re.search(rf"^XBIT{bit} .* bit_weak_{role}$", text, re.M)
+    assert " bit\n" not in text
 
 
-def test_the_two_cells_sit_in_different_bits():
-    assert weakcell.READ_BIT != weakcell.WRITE_BIT
-    assert weakcell.READ_Q != weakcell.WRITE_Q
+def test_the_four_cells_sit_in_four_bits():
+    assert sorted(weakcell.BITS.values()) == [0, 1, 2, 3]
+    # the split of the read of 0 is taken where the access bench takes it
+    assert weakcell.BITS["read0"] == 0
 
 
-def test_each_side_measures_one_write_and_one_read():
-    (first, first_lines, first_stop), (second, second_lines, second_stop) = weakcell.SIDES
-    text = "\n".join(first_lines)
-    assert "flip_write0" in text and "sae_read0" in text and "write1" not in text and "read1" not in text
-    assert f"v({weakcell.WRITE_Q})=$&half fall=1 from=21n" in text
-    assert f"find v(q{weakcell.WRITE_BIT}) at=36n" in text and "find v(q0) at=36n" in text
-    text = "\n".join(second_lines)
-    assert "flip_write1" in text and "sae_read1" in text and "write0" not in text and "read0" not in text
-    assert f"v({weakcell.WRITE_Q})=$&half rise=1 from=37n" in text
-    # the first side stops after the sample of cycle 3, the second runs the whole sequence
-    assert first_stop == 37 and second_stop is None
+def test_one_run_measures_both_writes_and_both_reads():
+    text = "\n".join(weakcell.MEASURES)
+    # write of 0 in cycle 2 on bit 1, its read back in cycle 3
+    assert "v(xmac.xarr.xbit1.xslice.xc15_q)=$&half fall=1 from=21n to=29n" in text
+    assert "level_write0 find v(q1) at=36n" in text
+    # read of 0 in cycle 3 on bit 0
+    assert "sae_read0 when v(xmac.sae)=$&half rise=1 from=29n to=37n" in text
+    assert "sbl_read0 find v(xmac.xarr.xbit0.sbl)" in text and "level_read0 find v(q0) at=36n" in text
+    # write of 1 in cycle 4 on bit 3, its read back in cycle 5
+    assert "v(xmac.xarr.xbit3.xslice.xc15_q)=$&half rise=1 from=37n to=45n" in text
+    assert "level_write1 find v(q3) at=52n" in text
+    # read of 1 in cycle 5 on bit 2
+    assert "sbl_read1 find v(xmac.xarr.xbit2.sbl)" in text and "level_read1 find v(q2) at=52n" in text
 
 
-def test_macro_deck_sets_both_cells(tmp_path):
+def test_macro_deck_sets_the_four_cells(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED)
     shifts = {d: 0.001 * (k + 1) for k, d in enumerate(weakcell.DEVICES)}
-    deck = weakcell.macro_deck("header.spice", netlist, tmp_path, shifts, weakcell.mirrored(shifts),
-                               ["echo done"], stop_ns=37)
-    assert ".param weak_pul=0.001 weak_pdl=0.002" in deck
-    assert ".param write_pul=0.004 write_pdl=0.005" in deck
-    assert ".tran 20p 37n 0 0.5n" in deck
-    assert "passram_weak_pair" in deck
-    assert ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100\n" in deck
-    assert (tmp_path / "weak_pair.sp").is_file() and (tmp_path / "slice_weak.sp").is_file()
+    roles = {"read0": shifts, "write0": weakcell.mirrored(shifts), "read1": shifts, "write1": shifts}
+    deck = weakcell.macro_deck("header.spice", netlist, tmp_path, roles, ["echo done"])
+    assert ".param read0_pul=0.001 read0_pdl=0.002" in deck
+    assert ".param write0_pul=0.004 write0_pdl=0.005" in deck
+    assert ".param read1_pul=0.001" in deck and ".param write1_pul=0.001" in deck
+    assert ".tran 20p {tstop} 0 0.5n" in deck
+    assert "passram_weak_word" in deck
+    assert (tmp_path / "weak_word.sp").is_file() and (tmp_path / "slice_weak.sp").is_file()
+    saved = next(line for line in deck.splitlines() if line.startswith("save "))
+    for net in ("v(q3)", "v(xmac.xarr.xbit3.xslice.xc15_q)", "v(xmac.xarr.xbit2.sblb)"):
+        assert net in saved
+
+
+def test_every_deck_has_one_options_line_with_the_operating_point(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    shifts = {d: 0.01 for d in weakcell.DEVICES}
+    roles = {role: shifts for role in weakcell.BITS}
+    deck = weakcell.macro_deck("header.spice", netlist, tmp_path, roles, weakcell.MEASURES)
+    options = [line for line in deck.splitlines() if line.lower().startswith(".option")]
+    assert options == [weakcell.OPTIONS]
+    assert "itl1=" in weakcell.OPTIONS and "method=trap reltol=1e-4" in weakcell.OPTIONS
+    # the lone-cell decks are DC sweeps and operating points with no options of their own
+    sigmas = {d: weakcell.sigma_v(d) for d in weakcell.DEVICES}
+    for mode in ("write", "read"):
+        cell = weakcell.cell_deck("header.spice", netlist, 1.2, sigmas, mode)
+        assert not [line for line in cell.splitlines() if line.lower().startswith(".option")]
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_a_clean_log_passes():
+    weakcell.check_log("macro", 0, (CASES / "run_clean.log").read_text())
+
+
+@pytest.mark.parametrize("name, message", [("run_fallback.log", "fell back"),
+                                           ("run_missed_ic.log", "initial conditions")])
+def test_a_fallback_or_a_missed_ic_fails(name, message):
+    with pytest.raises(weakcell.WeakCellError, match=message):
+        weakcell.check_log("macro", 0, (CASES / name).read_text())
+
+
+def test_an_exit_code_or_a_stop_fails():
+    text = (CASES / "run_clean.log").read_text()
+    with pytest.raises(weakcell.WeakCellError, match="exit -11"):
+        weakcell.check_log("macro", -11, text)
+    with pytest.raises(weakcell.WeakCellError, match="exit 0"):
+        weakcell.check_log("macro", 0, text + "\nError: Timestep too small; time = 3.1e-08\n")
