@@ -258,7 +258,10 @@ def word_levels(text, bits=BITS):
     return "\n".join(out + array_lines + macro_lines) + "\n"
 
 
-OPTIONS = ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100"
+# The operating point goes straight to source stepping. The direct Newton attempt fails on this
+# deck and cost half of the operating point's time, and gmin stepping without it failed at tt
+# (doc/failures/operating_point_direct_attempt.rst).
+OPTIONS = ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 noopiter gminsteps=0"
 
 
 def macro_deck(header, netlist, folder, shifts, measures, options=OPTIONS):
