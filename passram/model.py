@@ -192,8 +192,10 @@ def time_at_failure(times, array_failure, target=TARGET_ARRAY_FAILURE):
 
 STOPPED = ("Timestep too small", "aborted", "could not be simulated", "No matching instances", "no such vector", "Unknown parameter", "simulation(s) aborted")
 
-OPERATING_POINT = "itl1=500"
-OPTIONS = f".options method=trap reltol=1e-4 rshunt=1e9 {OPERATING_POINT} itl4=100"
+# The operating point skips the direct Newton attempt, which fails on the front end and the
+# macro and cost about half of their operating point's time; source stepping alone fell back to a
+# transient operating point on the macro with KLU at tt (doc/failures/operating_point_direct_attempt.rst).
+OPTIONS = ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 noopiter"
 
 
 def check_log(name, returncode, output):
