@@ -74,3 +74,21 @@ How it was compared
   about the same. Over the five corners source stepping alone took 229 CPU s
   against 607 for the reference and 324 for ``itl1=50``. On the model's macro
   run ``noopiter`` took 170 s against 382.
+
+Figures with the new settings
+  Every figure that the two commands print stayed within its bound at every
+  corner. The weak-cell rows are in doc/weak_cells.rst. The model rows, from
+  ``signoff sim signoff/passram.toml model`` on commit 46ecefd (runs
+  build/sim_model1_tt to build/sim_model1_fs, extracted slice), against the
+  CI run of commit 6b64e1a in parentheses:
+
+  ======  ===============  =========================  ========================  ==================
+  Corner  model_access,    model_access_agreement, %  model_split_agreement, %  model_offset_sigma,
+          ns                                                                    mV
+  ======  ===============  =========================  ========================  ==================
+  tt      1.012 (1.012)    0.96 (0.96)                2.78 (2.78)               7.96 (7.96)
+  ss      1.613 (1.613)    1.28 (1.28)                2.97 (2.97)               7.86 (7.86)
+  ff      0.670 (0.670)    0.72 (0.72)                2.36 (2.36)               8.16 (8.16)
+  sf      1.273 (1.273)    1.30 (1.30)                3.21 (3.21)               7.66 (7.66)
+  fs      1.305 (1.305)    0.95 (0.95)                2.66 (2.66)               8.67 (8.67)
+  ======  ===============  =========================  ========================  ==================
