@@ -71,7 +71,11 @@ How it was compared
 
   At sf and fs the weak-cell deck ends in source stepping whatever the
   setting, after dynamic gmin stepping fails, so there the four settings cost
-  about the same. Over the five corners source stepping alone took 229 CPU s
+  about the same. Which stepping succeeds depends on the deck as well as the
+  corner: the old weak-cell deck with only the 0-side cells (commit 086674e,
+  run build/sim_weak_old_ss) failed dynamic and then true gmin stepping at
+  ss before source stepping found its operating point, in 2,735 iterations
+  against 97 for the new deck with source stepping alone. Over the five corners source stepping alone took 229 CPU s
   against 607 for the reference and 324 for ``itl1=50``. On the model's macro
   run ``noopiter`` took 170 s against 382.
 
