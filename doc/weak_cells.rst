@@ -75,7 +75,7 @@ and pull-down of the discharging side take almost all of it (110 mV and
 
 The macro run's operating point goes straight to source stepping
 (``noopiter gminsteps=0``). The direct Newton attempt that ngspice makes by
-default fails on this deck, and with it the operating point cost about three
+default fails on this deck, and with it the operating point cost three to six
 times as much at tt, ss and ff. Every node of the initial transient solution
 stays within 2 uV of the old setting's at every corner
 (doc/failures/operating_point_direct_attempt.rst). The command fails a run
@@ -114,9 +114,12 @@ Against the two runs a corner of the CI run of commit 6b64e1a, the rows
 moved by at most 0.19 % (weak_cell_write: 0.695, 1.134, 0.466, 0.684 and
 0.999 ns then, at tt, ss, ff, sf and fs) and 0.16 mV (weak_cell_split:
 175.0, 139.4, 206.0, 134.1 and 162.1 mV then). Putting the mirror images in
-bits 2 and 3 beside the 0-side cells therefore moves no figure. At tt the
-old command, run on commit 086674e (build/sim_weak_old_tt), gave 0.7581 and
-0.6946 ns and 175.00 and 181.99 mV.
+bits 2 and 3 beside the 0-side cells therefore moves no figure. The old
+command with its two runs, run again on commit 086674e on the same machine
+(build/sim_weak_old_tt to build/sim_weak_old_fs), gave weak_cell_write
+0.6946, 1.1335, 0.4658, 0.6844 and 0.9993 ns and weak_cell_split 175.00,
+139.42, 206.01, 134.06 and 162.07 mV, so the one run differs from it by at
+most 0.23 % (ss) and 0.13 mV (fs).
 
 Cost
 ----
@@ -129,15 +132,20 @@ prints it as ``cpu_s``, and ``/usr/bin/time`` around ``signoff sim``, which
 adds signoff's own few seconds). The runs shared the 8 cores with up to seven
 other simulations.
 
-======  ===========  ==================  ============================
-Corner  ``cpu_s``    signoff sim, wall   two runs before, CPU / wall
-======  ===========  ==================  ============================
-tt      235          238                 631 / 354
-ss      197          200                 .
-ff      240          242                 .
-sf      240          242                 .
-fs      221          224                 .
-======  ===========  ==================  ============================
+======  ==================  =============  ====================
+Corner  One run, ``cpu_s``  One run, wall  Two runs, CPU / wall
+======  ==================  =============  ====================
+tt      235                 238            631 / 354
+ss      197                 200            929 / 599
+ff      240                 242            544 / 295
+sf      240                 242            522 / 284
+fs      221                 224            511 / 279
+======  ==================  =============  ====================
 
-The two runs before are the command of commit 086674e with its two ngspice
-processes side by side (build/sim_weak_old_tt), timed the same way.
+The two runs are the command of commit 086674e with its two ngspice
+processes side by side (build/sim_weak_old_tt to build/sim_weak_old_fs),
+timed the same way with ``/usr/bin/time``, so their CPU includes signoff's
+own few seconds. At ss the old deck's operating point failed dynamic and true
+gmin stepping before source stepping found it, which is most of its extra
+cost there. Over the five corners the command now takes 1,133 CPU s against
+3,137, and each corner needs one core instead of two.
