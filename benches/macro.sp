@@ -25,10 +25,14 @@ VVDDA VDDA 0 {vdd}
 .ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 
 * Gear at reltol 2e-3 reads every bit right at every corner and keeps each clock-to-Q within 2%
-* of reltol 1e-3 (doc/solver_settings.rst); at 5e-3 bits read wrong. A part that stops on a time
-* step is run again at the settings of passram/macro.py (doc/failures/macro_part_time_step.rst).
-.options method=gear reltol=2e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100
-.tran 20p {tstop} 0 0.5n
+* of reltol 1e-3 (doc/solver_settings.rst); at 5e-3 bits read wrong. The operating point skips
+* the direct Newton attempt, which always fails on this macro, and goes to source stepping.
+* The step stays at 0.1 ns or below: grown to 0.25 ns across the write extension's slow edges,
+* it let the access flop flip inside one step and the run stop on a time step
+* (doc/failures/macro_part_time_step.rst). A part that still stops is run again at the settings
+* of passram/macro.py.
+.options method=gear reltol=2e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100 noopiter
+.tran 20p {tstop} 0 0.1n
 
 .control
 set num_threads=1
