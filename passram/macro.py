@@ -4,14 +4,14 @@ Each part writes one pattern (the checkerboard or its inverse) over the other in
 words and reads it back: rows 0 to 7 or rows 8 to 15, so that the half-selected cells of every
 write are read in the same part. A part starts idle with every cell holding the other pattern,
 from the .ic states of benches/stimulus/, and runs as its own ngspice process on one thread in
-its own folder of $SIGNOFF_DIR. The figures are summed over the parts.
+its own folder of $SIGNOFF_DIR. The figures are summed over the parts, and a part's CPU time is
+that of its ngspice process, taken from the system.
 
 Run as a signoff command bench (python3 -m passram.macro): it reads $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, and exits non-zero when a part crashes, times
 out, misses an initial condition or leaves no readback.
 """
 import os
-import re
 import signal
 import subprocess
 import sys
@@ -39,15 +39,14 @@ PART_TIMEOUT_S = 50 * 60
 NGSPICE = ("ngspice", "-b")
 STOPPED = ("Timestep too small", "timestep too small", "aborted", "could not be simulated")
 
-# Gear at reltol 2e-3 stops on a time step in some parts at some corners, at a time that follows
-# the solver and the operating-point method (doc/failures/macro_part_time_step.rst). A part that
-# stops so is run again at the next setting of this list, each of which read every bit right where
-# it was compared; a part that stops at every one fails.
+# A part that still stops on a time step is run again at the next setting of this list. ngspice on
+# one thread repeats a run exactly, so every setting differs from the deck's own in its solver and
+# in its operating-point stepping, which moves the time points from the start on; a part that stops
+# at every one fails (doc/failures/macro_part_time_step.rst).
 TIME_STEP = ("Timestep too small", "timestep too small")
 RETRY_OPTIONS = (
-    ("gear reltol 2e-3, gmin stepping", ".options method=gear reltol=2e-3 rshunt=1e9 itl1=500 itl4=100"),
     ("gear reltol 1e-3 with KLU, gmin stepping", ".options method=gear reltol=1e-3 klu rshunt=1e9 itl1=500 itl4=100"),
-    ("gear reltol 1e-3, source stepping", ".options method=gear reltol=1e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100"),
+    ("gear reltol 1e-3, gmin stepping", ".options method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl4=100 noopiter"),
 )
 
 
@@ -79,27 +78,33 @@ def part_deck(part, header, netlist, template=None):
     return text
 
 
+def options_line(text):
+    lines = [line for line in text.splitlines() if line.lower().startswith((".options ", ".option "))]
+    if len(lines) != 1:
+        raise MacroError(f"a part deck needs exactly one .options line, and this one has {len(lines)}")
+    return lines[0]
+
+
+def solver(options):
+    """Integration method, reltol and matrix solver of an .options line."""
+    words = dict(word.split("=", 1) if "=" in word else (word, True) for word in options.lower().split()[1:])
+    return words.get("method", "trap"), float(words.get("reltol", 1e-3)), bool(words.get("klu", False))
+
+
+def operating_point(options):
+    """The operating point's stepping (gmin or source) and whether a direct Newton attempt comes first."""
+    words = options.lower().split()[1:]
+    return "source" if "gminsteps=0" in words else "gmin", "noopiter" not in words
+
+
 def retry_deck(text, options):
     """The same part deck with its .options line replaced."""
-    lines = text.splitlines()
-    found = [k for k, line in enumerate(lines) if line.lower().startswith(".options ")]
-    if len(found) != 1:
-        raise MacroError(f"a part deck needs exactly one .options line, and this one has {len(found)}")
-    lines[found[0]] = options
-    return "\n".join(lines) + "\n"
+    old = options_line(text)
+    return "\n".join(options if line == old else line for line in text.splitlines()) + "\n"
 
 
-def cpu_seconds(text):
-    """CPU time of the run from `rusage all`: its total analysis time, else its elapsed time."""
-    for pattern in (r"Total analysis time \(seconds\)\s*=\s*(\S+)", r"Total elapsed time \(seconds\)\s*=\s*(\S+)"):
-        match = re.search(pattern, text)
-        if match:
-            return float(match.group(1))
-    raise MacroError("the log has no CPU time from rusage")
-
-
-def judge(part, folder, returncode, vdd):
-    """The result of a finished part, from its exit code, its log and its Q waveforms."""
+def judge(part, folder, returncode, cpu_s, vdd):
+    """The result of a finished part, from its exit code and CPU time, its log and its Q waveforms."""
     log = folder / f"{part}.log"
     text = log.read_text(errors="replace") if log.is_file() else ""
     if returncode != 0 or any(mark in text for mark in STOPPED):
@@ -117,11 +122,7 @@ def judge(part, folder, returncode, vdd):
     clock = spice.figures(text).get("clock_mhz")
     if clock is None:
         raise MacroError(f"part {part}: the clock was not measured")
-    try:
-        cpu = cpu_seconds(text)
-    except MacroError as error:
-        raise MacroError(f"part {part}: {error}") from error
-    return PartResult(part, errors, checked, cpu, clock)
+    return PartResult(part, errors, checked, cpu_s, clock)
 
 
 def summary(results):
@@ -153,16 +154,16 @@ class Runner:
         text = part_deck(part, self.header, self.netlist)
         stopped_cpu, setting = 0.0, None
         try:
-            returncode = self.simulate(part, folder, text)
+            returncode, cpu_s = self.simulate(part, folder, text)
             for attempt, (name, options) in enumerate(RETRY_OPTIONS, start=1):
                 log = (folder / f"{part}.log").read_text(errors="replace")
                 if not any(mark in log for mark in TIME_STEP):
                     break
-                stopped_cpu += cpu_seconds(log) if "Total analysis time" in log else 0.0
+                stopped_cpu += cpu_s
                 folder = self.folder / part / f"retry{attempt}"
                 setting = name
-                returncode = self.simulate(part, folder, retry_deck(text, options))
-            result = judge(part, folder, returncode, self.vdd)
+                returncode, cpu_s = self.simulate(part, folder, retry_deck(text, options))
+            result = judge(part, folder, returncode, cpu_s, self.vdd)
         except MacroError:
             self.fail()
             raise
@@ -179,7 +180,7 @@ class Runner:
         return result
 
     def simulate(self, part, folder, text):
-        """ngspice on one part deck in its folder; its exit code."""
+        """ngspice on one part deck in its folder; its exit code and its CPU time (user plus system, s)."""
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{part}.sp"
         deck.write_text(text)
@@ -188,10 +189,10 @@ class Runner:
             with self.lock:
                 self.running.append(process)
             try:
-                return process.wait(timeout=self.timeout_s)
+                return spice.wait(process, self.timeout_s)
             except subprocess.TimeoutExpired:
                 process.kill()
-                process.wait()
+                spice.wait(process)
                 self.fail()
                 raise MacroError(f"part {part}: no result after {self.timeout_s / 60:.0f} minutes") from None
             finally:

@@ -76,13 +76,6 @@ def test_summary_fails_with_a_part_missing():
         macro.summary(results)
 
 
-def test_cpu_time_from_rusage():
-    text = "Total elapsed time (seconds) = 812.4\nTotal analysis time (seconds) = 798.25\n"
-    assert macro.cpu_seconds(text) == pytest.approx(798.25)
-    with pytest.raises(macro.MacroError):
-        macro.cpu_seconds("no rusage here\n")
-
-
 def run_parts(tmp_path, monkeypatch, fake=""):
     monkeypatch.setenv("MACRO_FAKE", fake)
     runner = macro.Runner(tmp_path, "/run/header.spice", "/run/cells.spice", 1.2, timeout_s=60, command=FAKE)
@@ -92,15 +85,21 @@ def run_parts(tmp_path, monkeypatch, fake=""):
 def test_parts_run_and_sum(tmp_path, monkeypatch, capsys):
     results = run_parts(tmp_path, monkeypatch)
     assert macro.summary(results) == {"bit_errors": 0, "bits_checked": 512, "clock_mhz": 125.0, "parts_rerun": 0}
-    assert {r.name: r.cpu_s for r in results} == {"checkerboard_lower": 100, "checkerboard_upper": 110,
-                                                  "inverse_lower": 120, "inverse_upper": 130}
+    # CPU time from the system, never the 100 to 130 s of analysis time that the logs claim
+    assert all(r.cpu_s < 5 for r in results)
     # one progress line a part, also kept in the run folder
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 4
-    assert "macro part inverse_lower: 0 of 128 bits wrong, 120 CPU s" in lines
+    assert any(re.fullmatch(r"macro part inverse_lower: 0 of 128 bits wrong, [0-4] CPU s", line) for line in lines)
     assert sorted((tmp_path / "progress.log").read_text().splitlines()) == sorted(lines)
     # each part in its own folder
     assert all((tmp_path / part / "q.txt").is_file() for part in MACRO_PARTS)
+
+
+def test_cpu_time_is_the_processes_own(tmp_path, monkeypatch):
+    results = {r.name: r.cpu_s for r in run_parts(tmp_path, monkeypatch, "checkerboard_upper:busy")}
+    assert 0.25 <= results["checkerboard_upper"] < 5
+    assert results["checkerboard_lower"] < 0.25
 
 
 def test_a_wrong_bit_is_counted(tmp_path, monkeypatch):
@@ -113,8 +112,7 @@ def test_a_wrong_bit_is_counted(tmp_path, monkeypatch):
 @pytest.mark.parametrize("fault, message", [("crash", "ngspice stopped"), ("stopped", "ngspice stopped"),
                                             ("fallback", "transient one"),
                                             ("missed_ic", "initial conditions missed"),
-                                            ("no_readback", "no readback"), ("no_clock", "clock"),
-                                            ("no_cpu", "CPU time")])
+                                            ("no_readback", "no readback"), ("no_clock", "clock")])
 def test_a_failed_part_fails_the_run(tmp_path, monkeypatch, fault, message):
     with pytest.raises(macro.MacroError, match=f"checkerboard_upper: .*{message}"):
         run_parts(tmp_path, monkeypatch, f"checkerboard_upper:{fault}")
@@ -152,21 +150,22 @@ def test_a_time_step_stop_runs_the_part_again_at_the_next_settings(tmp_path, mon
     results = run_parts(tmp_path, monkeypatch, "inverse_lower:stepped")
     assert macro.summary(results) == {"bit_errors": 0, "bits_checked": 512, "clock_mhz": 125.0, "parts_rerun": 1}
     rerun = {r.name: (r.rerun, r.cpu_s) for r in results}
-    # two stops of 40 s at reltol 2e-3, then the part's own 120 s at 1e-3 with KLU
-    assert rerun["inverse_lower"] == (True, 200)
-    assert rerun["checkerboard_lower"] == (False, 100)
+    # the stopped run's 0.3 s and the retry's 0.3 s, both counted
+    assert rerun["inverse_lower"][0] and 0.55 <= rerun["inverse_lower"][1] < 5
+    assert not rerun["checkerboard_lower"][0]
     assert "reltol=2e-3" in (tmp_path / "inverse_lower" / "inverse_lower.sp").read_text()
-    assert "gminsteps" not in (tmp_path / "inverse_lower" / "retry1" / "inverse_lower.sp").read_text()
-    assert "reltol=1e-3 klu" in (tmp_path / "inverse_lower" / "retry2" / "inverse_lower.sp").read_text()
-    assert not (tmp_path / "inverse_lower" / "retry3").exists()
-    assert ("inverse_lower: 0 of 128 bits wrong, 200 CPU s, run again at gear reltol 1e-3 with KLU"
-            in capsys.readouterr().out)
+    assert "reltol=1e-3 klu" in (tmp_path / "inverse_lower" / "retry1" / "inverse_lower.sp").read_text()
+    assert not (tmp_path / "inverse_lower" / "retry2").exists()
+    out = capsys.readouterr().out
+    assert re.search(r"inverse_lower: 0 of 128 bits wrong, [1-4] CPU s, run again at gear reltol 1e-3 with KLU", out)
 
 
 def test_a_part_that_stops_at_every_setting_fails(tmp_path, monkeypatch):
     with pytest.raises(macro.MacroError, match="checkerboard_upper: ngspice stopped"):
         run_parts(tmp_path, monkeypatch, "checkerboard_upper:stopped")
-    assert (tmp_path / "checkerboard_upper" / "retry3" / "checkerboard_upper.sp").is_file()
+    last = len(macro.RETRY_OPTIONS)
+    assert (tmp_path / "checkerboard_upper" / f"retry{last}" / "checkerboard_upper.sp").is_file()
+    assert not (tmp_path / "checkerboard_upper" / f"retry{last + 1}").exists()
 
 
 def test_retry_deck_replaces_the_one_options_line():

@@ -2,13 +2,15 @@
 
 The part is found from the stimulus that the deck includes. MACRO_FAKE names what goes wrong in
 which part, as PART:FAULT with FAULT one of crash, stopped, fallback, missed_ic, no_readback,
-flip, no_clock and no_cpu, or stepped, which stops on a time step at reltol 2e-3 and runs
-through at 1e-3; every other part reads back right and takes 100 s plus 10 s for each
-earlier part in the pattern's order.
+flip and no_clock, or stepped, which stops on a time step at reltol 2e-3 and runs through at
+1e-3, or busy, which reads back right after spending 0.3 s of CPU. stepped spends 0.3 s of CPU
+at each attempt too. Every log claims 100 s of analysis time plus 10 s for each earlier part in
+the pattern's order, which the command must not take for its CPU time.
 """
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -31,6 +33,12 @@ def waves(cycles, timing, flip=None):
     return " time  v(q0)  v(q1)  v(q2)  v(q3)\n" + "\n".join(rows) + "\n"
 
 
+def spend(seconds):
+    start = time.process_time()
+    while time.process_time() - start < seconds:
+        pass
+
+
 def main():
     deck = Path(sys.argv[-1]).read_text()
     part = re.search(r"stimulus/macro_(\w+)\.sp", deck).group(1)
@@ -45,6 +53,8 @@ def main():
     if fault == "crash":
         print("\n".join(log + ["Segmentation fault"]))
         return 139
+    if fault in ("busy", "stepped"):
+        spend(0.3)
     if fault == "stepped" and "reltol=1e-3" not in deck:
         print("\n".join(log + ["doAnalyses: TRAN:  Timestep too small; time = 3.9e-08, timestep = 6.25e-22",
                                "run simulation(s) aborted", "Total analysis time (seconds) = 40.000"]))
@@ -57,8 +67,7 @@ def main():
         cycles = SEQUENCES[part]()
         flip = next(((k, 2) for k, c in enumerate(cycles) if not c.write), None) if fault == "flip" else None
         Path("q.txt").write_text(waves(cycles, falling_inputs(), flip))
-    if fault != "no_cpu":
-        log.append(f"Total analysis time (seconds) = {cpu:.3f}")
+    log.append(f"Total analysis time (seconds) = {cpu:.3f}")
     if fault != "no_clock":
         log.append("clock_mhz = 125")
     print("\n".join(log))
