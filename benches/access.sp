@@ -11,8 +11,10 @@ VVDDA VDDA 0 {vdd}
 .include $ROOT/benches/stimulus/access_state.sp
 
 * KLU changes no figure of this bench; reltol 1e-3 moves its access time by 2.5 to 5%
-* (doc/solver_settings_access.rst)
-.options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 klu
+* (doc/solver_settings_access.rst). The operating point skips the direct Newton attempt, which
+* fails on the whole macro, and goes to gmin stepping; source stepping with KLU fell back to a
+* transient operating point at tt and sf.
+.options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 klu noopiter
 .tran 20p {tstop} 0 0.5n
 .include $ROOT/benches/stimulus/probes.sp
 .include $ROOT/benches/access_measure.sp

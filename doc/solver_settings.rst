@@ -18,15 +18,19 @@ Macro bench
 The macro bench (``python3 -m passram.macro``) writes each pattern over the
 other and reads it back in four parts a corner, each 32 writes and 32 reads at
 125 MHz on one half of the words (rows 0 to 7 or rows 8 to 15). Its parts run
-gear at reltol 2e-3 on the default solver, with source stepping for the
-operating point, and the inputs move 0.5 ns after the clock's falling edge
-instead of 2 ns before the rising one. The clock itself is the same 125 MHz
+gear at reltol 2e-3 on the default solver with the step bounded at 0.1 ns, and
+their operating point goes straight to source stepping (below). The inputs
+move 0.5 ns after the clock's falling edge instead of 2 ns before the rising
+one. The clock itself is the same 125 MHz
 clock with 4 ns high. The comparison below was made with KLU, which the parts
 first used; with KLU, parts at ss and fs later stopped on a time step
-(doc/failures/macro_part_time_step.rst), so the parts left it, and a part that
-still stops on a time step is run again at up to three other settings, the
-last of them gear reltol 1e-3 with source stepping (row macro_parts_rerun). Cut short past the stops, the same part decks ran through
-on the default solver at reltol 2e-3 where KLU had stopped.
+(doc/failures/macro_part_time_step.rst), so the parts left it. Cut short past
+the stops, the same part decks ran through on the default solver at reltol
+2e-3 where KLU had stopped. A part that still stops on a time step is run
+again at gear reltol 1e-3 with KLU and gmin stepping, then at gear reltol 1e-3
+with gmin stepping alone (row macro_parts_rerun). Each differs from the first
+setting in its solver and in its operating-point stepping, because ngspice on
+one thread repeats a run exactly.
 
 The reference is the setting that the macro bench had before: gear at reltol
 1e-3, the default sparse solver, source stepping (``gminsteps=0``) and the
