@@ -12,8 +12,9 @@ VVDDA VDDA 0 {vdd}
 
 * Reltol 1e-3: at 2e-3 the VDDA charge moved by 1.1% at ss (doc/solver_settings.rst). KLU leaves
 * the figures as they were, and with it the operating point takes gmin stepping, because source
-* stepping with KLU failed on the macro (doc/failures/macro_klu_operating_point.rst).
-.options method=gear reltol=1e-3 klu rshunt=1e9 itl1=500 itl4=100
+* stepping with KLU failed on the macro (doc/failures/macro_klu_operating_point.rst). The
+* operating point skips the direct Newton attempt, which fails on the whole macro.
+.options method=gear reltol=1e-3 klu rshunt=1e9 itl1=500 itl4=100 noopiter
 .tran 20p {tstop} 0 0.5n
 
 .control
