@@ -7,8 +7,9 @@ integration at reltol 1e-4. The access bench and the model's macro run also
 use KLU. The weak-cell bench does not, because with KLU its transient slowed
 to a crawl (below). Every run here is `signoff sim` on the extracted slice in
 all four bits, with every other block on its schematic. CPU is the "Total
-analysis time" of each run's log, and iterations are ngspice's transient
-iterations, which do not depend on the machine's load.
+analysis time" of each run's log, except in the operating-point section,
+where it is the ngspice process's user and system time, and iterations are
+ngspice's transient iterations, which do not depend on the machine's load.
 
 Why reltol 1e-4
 ---------------
@@ -82,6 +83,70 @@ sim_acc_sf, sim_acc_fs and sim_acc_fs_cold. Every figure is within 1% or
 One run now costs 287 to 322 CPU s for ten cycles, where the access bench
 took 4.2 to 5.4 CPU minutes and the shortclock bench 3.8 to 5.1 for six
 cycles each in the CI run of commit ed50861.
+
+Operating point
+---------------
+
+The bench starts idle from ``.ic`` states, and with ``itl1=500`` ngspice
+first tried Newton on the whole macro directly, which failed at every
+condition (at sf after a few iterations), before it stepped gmin. The deck cut to a 2 ps transient
+was run under each candidate at the five corners and the two cold crossings
+(``python3 -m passram.opcheck``, run folders build/op/access/CONDITION/SETTING
+on commit 917d98a, extracted slice), and its initial transient solution was
+compared node by node with the bench's own setting, as for the macro parts
+(doc/solver_settings.rst). Each cell gives CPU s / operating-point
+iterations / the largest node change in mV (0 below 0.5 uV):
+
+========  ===============  ============  =======================  =========================
+Corner    itl1=500 before  itl1=50       noopiter, gmin stepping  noopiter, source stepping
+========  ===============  ============  =======================  =========================
+tt        79 / 727         41 / 327 / 0  31 / 226 / 0             170 / fell back
+ss        87 / 753         43 / 353 / 0  34 / 252 / 0             18 / 97 / 0.001
+ff        78 / 712         43 / 312 / 0  28 / 211 / 0             229 / fell back
+sf        32 / 225         30 / 225 / 0  31 / 222 / 0             182 / fell back
+fs        80 / 729         41 / 329 / 0  32 / 228 / 0             23 / 137 / 0.027
+ss -40 C  76 / 742         44 / 342 / 0  34 / 241 / 0             226 / fell back
+fs -40 C  86 / 721         38 / 321 / 0  28 / 220 / 0             147 / fell back
+========  ===============  ============  =======================  =========================
+
+With KLU, source stepping fell back to a transient operating point at five
+of the seven conditions, as it did on the macro parts
+(doc/failures/macro_klu_operating_point.rst), so it is out. Gmin stepping
+without the direct attempt gives the bench's own initial solution at every
+condition, every ``.ic`` held, in 211 to 252 iterations against 225 to 753,
+and the bench now takes it (``noopiter``).
+
+The bench was then run with this setting at every corner (``signoff sim
+signoff/passram.toml access --corner C -j 1``, run folders
+build/sim_acc_op_C on commit 6aaa679, extracted slice); each of these runs
+also ran the bench at -40 C and 1.08 V on the same corner's models. Each cell
+gives the CI run of commit 6b64e1a as the README prints it, then the new run
+(the circuit is unchanged since that commit). The README gives no cold
+figure but the splits and wrong reads.
+
+=======================  ==============  ==============  ==============  ==============  ==============  =============  =============
+Figure                   tt              ss              ff              sf              fs              ss -40 C       fs -40 C
+=======================  ==============  ==============  ==============  ==============  ==============  =============  =============
+access_ns                1.022 / 1.0218  1.634 / 1.6343  0.675 / 0.6751  1.289 / 1.2894  1.317 / 1.3173  - / 1.6384     - / 1.3095
+split_min_mv             215.7 / 215.7   182.8 / 182.8   242.6 / 242.6   182.7 / 182.7   200.2 / 200.2   188.4 / 188.4  211.1 / 211.1
+split_max_mv             223.2 / 223.2   189.3 / 189.3   250.6 / 250.6   189.4 / 189.4   206.6 / 206.6   194.9 / 194.9  217.6 / 217.6
+swing_over_split         4.23 / 4.225    4.09 / 4.095    4.18 / 4.182    4.08 / 4.076    4.28 / 4.283    - / 4.239      - / 4.445
+bitline_swing_mv         920 / 919.9     757 / 756.8     1025 / 1024.6   753 / 752.7     865 / 864.6     - / 806.9      - / 945.5
+rdone_wloff_ps           157 / 156.5     242 / 241.8     107 / 106.5     190 / 190.2     204 / 203.6     - / 237.6      - / 200.4
+precharge_after_done_ps  779 / 778.5     1211 / 1210.6   515 / 515.3     954 / 954.4     988 / 987.9     - / 1220.3     - / 997.9
+write_margin_ns          0.719 / 0.7192  1.186 / 1.1861  0.478 / 0.4777  0.754 / 0.7541  1.025 / 1.0247  - / 0.9307     - / 0.7973
+read_errors              0 / 0           0 / 0           0 / 0           0 / 0           0 / 0           0 / 0          0 / 0
+short_read_errors        0 / 0           0 / 0           0 / 0           0 / 0           0 / 0           0 / 0          0 / 0
+=======================  ==============  ==============  ==============  ==============  ==============  =============  =============
+
+Every figure agrees with the CI run to the digits the README prints. The
+largest gap, 0.5 ps (0.47%) in rdone_wloff_ps at ff, lies within the README's
+rounding to whole picoseconds, and every split agrees to 0.1 mV. The cold
+crossings at tt, ff and sf that these runs also made are not compared, since
+no earlier figure exists for them. Each ``signoff sim`` run, the corner and
+its cold crossing one after the other, took 555 (ff), 573 (sf) and 603 (fs)
+CPU s in all (user and system time of the command); the tt and ss runs were
+not timed.
 
 The weak-cell bench and KLU
 ---------------------------
