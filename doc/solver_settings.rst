@@ -119,6 +119,60 @@ compare. An earlier run at ff with the inputs on the falling edge
 (build/sim_macro_ff, commit eea8ea7) read every bit right too, in 37,087 to
 37,519 transient iterations and 761 to 777 CPU s a part.
 
+Macro parts with the step at 0.1 ns
+-----------------------------------
+
+With the step grown to 0.5 ns, parts at ss and fs stopped on a time step
+inside a write's slow edges (doc/failures/macro_part_time_step.rst), so the
+parts' maximum step is now 0.1 ns, with source stepping straight away for
+their operating point. All twenty parts were run at that first setting, each
+deck as ``passram/macro.py`` writes it from benches/macro.sp of commit
+917d98a (extracted slice), run once with ngspice on one thread outside
+signoff, in run folders build/parts/step01/CORNER/PART, at most five at a
+time. The CPU time is the ngspice process's user and system time from
+``os.wait4``, with the machine's load average between 6 and 8 of
+its 8 cores.
+
+======  ==================  ==========  =======  ====================  ==========  ===============
+Corner  Part                Bits wrong  Stopped  Transient iterations  Timepoints  CPU s (minutes)
+======  ==================  ==========  =======  ====================  ==========  ===============
+tt      checkerboard_lower  0 of 128    no       40,926                9,703       998 (16.6)
+tt      checkerboard_upper  0 of 128    no       40,898                9,697       985 (16.4)
+tt      inverse_lower       0 of 128    no       40,933                9,705       970 (16.2)
+tt      inverse_upper       0 of 128    no       40,898                9,703       975 (16.3)
+ss      checkerboard_lower  0 of 128    no       34,725                8,334       902 (15.0)
+ss      checkerboard_upper  0 of 128    no       34,725                8,333       978 (16.3)
+ss      inverse_lower       0 of 128    no       34,726                8,334       1001 (16.7)
+ss      inverse_upper       0 of 128    no       34,735                8,334       897 (14.9)
+ff      checkerboard_lower  0 of 128    no       43,065                10,729      983 (16.4)
+ff      checkerboard_upper  0 of 128    no       43,029                10,739      1036 (17.3)
+ff      inverse_lower       0 of 128    no       42,968                10,707      1122 (18.7)
+ff      inverse_upper       0 of 128    no       43,067                10,742      952 (15.9)
+sf      checkerboard_lower  0 of 128    no       39,035                8,984       908 (15.1)
+sf      checkerboard_upper  0 of 128    no       38,985                8,990       872 (14.5)
+sf      inverse_lower       0 of 128    no       39,034                8,987       853 (14.2)
+sf      inverse_upper       0 of 128    no       38,961                8,985       883 (14.7)
+fs      checkerboard_lower  0 of 128    no       35,371                8,483       923 (15.4)
+fs      checkerboard_upper  0 of 128    no       35,345                8,481       890 (14.8)
+fs      inverse_lower       0 of 128    no       35,362                8,481       826 (13.8)
+fs      inverse_upper       0 of 128    no       35,338                8,480       871 (14.5)
+======  ==================  ==========  =======  ====================  ==========  ===============
+
+Every part ran through at its first setting with every bit right, so no part
+would have been run again, and the parts read 0 of 512 bits wrong at every
+corner. The four parts of a corner take the same iterations within 0.3%. The
+bounded step costs iterations: at tt 40,898 to 40,933 against 38,246 to
+38,399 with the step at 0.5 ns (run sim_macro2_tt above, 7%), and at ff
+42,968 to 43,067 against 38,876 to 39,038 (run sim_macro2_ff, 11%). At ss
+and fs no whole run at 0.5 ns was recorded with its iterations. A part took
+13.8 to 18.7 CPU minutes, and the twenty 314 CPU minutes, 59 to 68 a corner
+(tt 65.5, ss 63.0, ff 68.2, sf 58.6, fs 58.5). That is 16% more than
+sim_macro2_tt (56.4 CPU minutes) and 18% more than sim_macro2_ff (58.0), for
+7% and 11% more iterations. Those runs had KLU, which saved about 7% of the
+16-cycle run in matrix factor and solve, and their CPU figures came from the
+logs' analysis time at a load of about 7.5, so the rest of the gap is the
+solver and the machine's load.
+
 Power and powerup benches
 -------------------------
 
@@ -167,11 +221,115 @@ an SBL level 2.1 mV lower) and saved 1.6 of 223 CPU s, so the bench does not
 take it. Its two rows gave no wrong read in all three runs, and ACCESS after
 the ramp at 1.29e-04 V (reference and KLU) and 0.98e-04 V (reltol 2e-3).
 
+Operating points
+----------------
+
+Every whole-macro deck starts idle from ``.ic`` states, and its transient
+starts from an operating point that holds them. With ``itl1=500`` ngspice
+first tries Newton on the whole macro directly, which never converges here,
+and only then steps. The cheaper settings below were compared with each
+deck's own at every corner on the deck cut to a 2 ps transient, whose first
+point is the initial transient solution (``python3 -m passram.opcheck``). A
+setting is kept only if every node of that solution (901 nodes on the macro
+part, the devices' inner nodes aside) stays within 1 mV of the deck's own
+setting, every ``.ic`` node within 1 mV of its value, and the log shows no
+fallback to a transient operating point. The CPU time is the user and system
+time of the ngspice process, with the machine loaded to 5 to 8 of its 8 cores,
+and the operating point's Newton iterations (the run's iterations less the
+transient's) do not depend on that load.
+
+Each cell gives CPU s / operating-point iterations / the largest node change
+against the deck's own setting in mV (0 where it is below 0.5 uV). The
+candidates keep the deck's own solver and each change one thing: ``itl1=50``
+keeps the deck's stepping, ``noopiter`` skips the direct attempt and goes to
+gmin stepping (dynamic) or, with ``gminsteps=0``, to source stepping alone.
+
+The macro parts stepped their sources after the direct attempt. Every input
+pin sits at 0 V at t = 0 in all four parts, so the parts of one start state
+share their operating point, and the checkerboard_lower and inverse_lower
+decks stand for the two.
+
+==================  ======  ===============  ============  =======================  =========================
+Deck                Corner  itl1=500 before  itl1=50       noopiter, gmin stepping  noopiter, source stepping
+==================  ======  ===============  ============  =======================  =========================
+checkerboard parts  tt      131 / 700        73 / 300 / 0  45 / 218 / 0.136         41 / 199 / 0
+checkerboard parts  ss      127 / 594        43 / 194 / 0  56 / 246 / 0.320         24 / 93 / 0
+checkerboard parts  ff      166 / 706        75 / 306 / 0  51 / 204 / 0.135         48 / 205 / 0
+checkerboard parts  sf      167 / 825        76 / 425 / 0  49 / 216 / 0.138         76 / 324 / 0
+checkerboard parts  fs      123 / 635        49 / 235 / 0  51 / 221 / 0.026         28 / 134 / 0
+inverse parts       tt      144 / 674        63 / 274 / 0  45 / 218 / 0.009         33 / 137 / 0
+inverse parts       ss      123 / 594        47 / 194 / 0  55 / 246 / 0.320         27 / 93 / 0
+inverse parts       ff      156 / 706        74 / 306 / 0  50 / 204 / 0.135         45 / 205 / 0
+inverse parts       sf      175 / 825        95 / 425 / 0  51 / 216 / 0.138         66 / 324 / 0
+inverse parts       fs      125 / 635        56 / 235 / 0  53 / 221 / 0.026         32 / 134 / 0
+==================  ======  ===============  ============  =======================  =========================
+
+Source stepping without the direct attempt gives the parts' own initial
+solution to well below a microvolt at every corner, in 93 to 324 iterations
+against 594 to 825, and took 24 to 76 CPU s against 123 to 175 s. At sf it
+takes more iterations than gmin stepping (324 against 216), but fewer over
+the five corners, and it is the only candidate besides ``itl1=50`` that
+leaves the solution as it was. The parts now use it (benches/macro.sp).
+Gmin stepping moves the access flop's master node ``xmac.xctl.m2_0`` by up
+to 0.32 mV, within the bound but not the same solution.
+
+The power bench stepped gmin after the direct attempt, on KLU. Its
+comparison, with the same cells as above:
+
+======  ===============  ============  =======================  =========================
+Corner  itl1=500 before  itl1=50       noopiter, gmin stepping  noopiter, source stepping
+======  ===============  ============  =======================  =========================
+tt      88 / 722         40 / 322 / 0  28 / 221 / 0             127 / fell back
+ss      82 / 747         41 / 347 / 0  37 / 246 / 0             20 / 94 / 0.332
+ff      73 / 706         44 / 306 / 0  28 / 205 / 0             126 / fell back
+sf      30 / 219         33 / 219 / 0  27 / 216 / 0             34 / 254 / 0.138
+fs      82 / 726         43 / 326 / 0  30 / 225 / 0             23 / 135 / 0.027
+======  ===============  ============  =======================  =========================
+
+With KLU, source stepping fell back to a transient operating point at tt and
+ff and left ``xmac.xctl.we_s`` at 0 V against its ``.ic``, as on the macro
+parts before (doc/failures/macro_klu_operating_point.rst), so it is out. Gmin
+stepping without the direct attempt gives the bench's own initial solution at
+every corner in 205 to 246 iterations against 219 to 747, and the bench now
+takes it (``noopiter``). At sf the direct attempt gave up after a few
+iterations, so little changes there.
+
+The power bench was then run with it at every corner (``signoff sim
+signoff/passram.toml power --corner C -j 1``, run folders build/sim_pw_op_C on
+commit 6aaa679, extracted slice). Its supply current against the README's
+figure from the CI run of commit 6b64e1a (the circuit is unchanged since),
+with the transient iterations and the CPU time of the whole command:
+
+======  ==================  ===========  =========  ====================  =====
+Corner  Current before, mA  Current, mA  Change, %  Transient iterations  CPU s
+======  ==================  ===========  =========  ====================  =====
+tt      0.229               0.2289       -0.03      12,556                274
+ss      0.201               0.2011       +0.04      12,021                299
+ff      0.260               0.2601       +0.05      12,518                292
+sf      0.202               0.2024       +0.19      12,284                264
+fs      0.211               0.2108       -0.10      11,281                259
+======  ==================  ===========  =========  ====================  =====
+
+Every current agrees with the CI run to the three digits the README prints
+(the largest gap, 0.19% at sf, is within that rounding), and the bench now
+takes 259 to 299 CPU s a corner.
+
+The access bench, also on KLU with gmin stepping, came out the same way at
+its seven conditions, and its figures are compared in
+doc/solver_settings_access.rst.
+
+The powerup bench uses ``uic`` and has no operating point. Its deck cut to
+2 ps at tt took 36 iterations in all, every one of them a transient
+iteration, and 8 CPU s, and its log holds no initial transient solution, so
+it keeps its setting.
+
 Runs
 ----
 
 Every run below is ``signoff sim`` with ``--corner C`` for each corner C, its
-output folder named after it, on the commit given. Benches of
+output folder named after it, on the commit given, except build/op and
+build/parts, whose decks were written and run outside signoff with ngspice on
+one thread. Benches of
 ``build/variants/`` are the committed power and powerup decks with only their
 ``.options`` line changed, and ``build/optest/`` holds the 16-cycle deck cut
 to its operating point.
@@ -188,6 +346,9 @@ build/sim_macro_tt, _ff                    macro, inputs on the falling edge    
 build/sim_macro2_tt, _ff                   macro, as committed                                                  8393104
 build/sim_pw_ref_C, _pw_g2k_C, _pw_k_tt    power at gear 1e-3; 2e-3 with KLU; 1e-3 with KLU                     eea8ea7
 build/sim_pu_ref_tt, _pu_g2k_tt, _pu_k_tt  powerup at gear 1e-4; 2e-3 with KLU; 1e-4 with KLU                   eea8ea7
+build/op/DECK/C/SETTING                    operating points, decks cut to 2 ps (``passram/opcheck.py``)        917d98a
+build/parts/step01/C/PART                  macro parts at the first setting, step at 0.1 ns                     917d98a
+build/sim_pw_op_C                          power with ``noopiter``                                              6aaa679
 =========================================  ===================================================================  =======
 
 The two part decks of the tt stop were rerun by hand from

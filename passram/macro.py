@@ -31,9 +31,8 @@ DECK = ROOT / "benches" / "macro.sp"
 # Two parts at a time: the bench's own signoff slot and one more core.
 PARALLEL = 2
 
-# A part took 13 to 16 CPU minutes at tt and ff. In CI the macro, weak-cell and model commands
-# start up to 19 ngspice processes on 8 cores, so a part can take 40 minutes of wall time; past 50
-# it has stalled.
+# With the step at 0.1 ns a part took 14 to 19 CPU minutes at every corner, on a machine loaded to
+# 6 to 8 of its 8 cores (doc/solver_settings.rst). Past 50 minutes it has stalled.
 PART_TIMEOUT_S = 50 * 60
 
 NGSPICE = ("ngspice", "-b")
