@@ -346,7 +346,7 @@ build/sim_macro_tt, _ff                    macro, inputs on the falling edge    
 build/sim_macro2_tt, _ff                   macro, as committed                                                  8393104
 build/sim_pw_ref_C, _pw_g2k_C, _pw_k_tt    power at gear 1e-3; 2e-3 with KLU; 1e-3 with KLU                     eea8ea7
 build/sim_pu_ref_tt, _pu_g2k_tt, _pu_k_tt  powerup at gear 1e-4; 2e-3 with KLU; 1e-4 with KLU                   eea8ea7
-build/op/DECK/C/SETTING                    operating points, decks cut to 2 ps (``passram/opcheck.py``)        917d98a
+build/op/DECK/C/SETTING                    operating points, decks cut to 2 ps (``passram/opcheck.py``)         917d98a
 build/parts/step01/C/PART                  macro parts at the first setting, step at 0.1 ns                     917d98a
 build/sim_pw_op_C                          power with ``noopiter``                                              6aaa679
 =========================================  ===================================================================  =======
