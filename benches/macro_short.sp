@@ -11,8 +11,8 @@ VVDDA VDDA 0 {vdd}
 .ic v(xmac.xctl.acc)=0 v(xmac.xctl.we_s)={vdd}
 
 * the setting of the macro parts (benches/macro.sp, doc/solver_settings.rst)
-.options method=gear reltol=2e-3 klu rshunt=1e9 itl1=500 itl4=100
-.tran 20p {tstop} 0 0.5n
+.options method=gear reltol=2e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100 noopiter
+.tran 20p {tstop} 0 0.1n
 
 .control
 set num_threads=1

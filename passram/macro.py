@@ -11,12 +11,13 @@ Run as a signoff command bench (python3 -m passram.macro): it reads $SIGNOFF_HEA
 $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, and exits non-zero when a part crashes, times
 out, misses an initial condition or leaves no readback.
 """
+import fcntl
 import os
 import signal
 import subprocess
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,8 +29,13 @@ from passram.runlog import FALLBACK, missed_conditions
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "macro.sp"
 
-# Two parts at a time: the bench's own signoff slot and one more core.
-PARALLEL = 2
+# A second part runs beside the first only while the command holds one of the extra slots, lock
+# files that the macro commands of one signoff run share. signoff runs on seven slots (Makefile),
+# so with one extra slot no more than eight ngspice processes run at once (doc/ci_cost.rst). A
+# command that finds no free extra slot runs its parts one after another and asks again every
+# EXTRA_POLL_S.
+EXTRA_SLOTS = 1
+EXTRA_POLL_S = 10
 
 # With the step at 0.1 ns a part took 14 to 19 CPU minutes at every corner, on a machine loaded to
 # 6 to 8 of its 8 cores (doc/solver_settings.rst). Past 50 minutes it has stalled.
@@ -209,22 +215,83 @@ class Runner:
                 process.kill()
         sys.exit(1)
 
-    def run(self, parts):
+    def run(self, parts, extra_slots=EXTRA_SLOTS, poll_s=EXTRA_POLL_S):
         """Every part's result; the first failure stops new parts from starting and is raised."""
-        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            futures = [pool.submit(self.part, part) for part in parts]
-        failures, results = [], []
-        for future in futures:
+        queue = list(parts)
+        results, failures = [], []
+
+        def next_part():
+            with self.lock:
+                return queue.pop(0) if queue and not self.failed else None
+
+        def run_part(part):
             try:
-                result = future.result()
+                result = self.part(part)
             except MacroError as error:
-                failures.append(str(error))
-                continue
+                with self.lock:
+                    failures.append(str(error))
+                return
             if result is not None:
-                results.append(result)
+                with self.lock:
+                    results.append(result)
+
+        def own_lane():
+            while (part := next_part()) is not None:
+                run_part(part)
+
+        def extra_lane():
+            slots = ExtraSlots(self.folder.parent, extra_slots)
+            # bounded by the number of polls that the parts' own time-outs allow
+            for _ in range(max(1, int(len(parts) * self.timeout_s / poll_s))):
+                with self.lock:
+                    if not queue or self.failed:
+                        return
+                handle = slots.take()
+                if handle is None:
+                    time.sleep(poll_s)
+                    continue
+                try:
+                    part = next_part()
+                    if part is not None:
+                        run_part(part)
+                finally:
+                    slots.give(handle)
+
+        lanes = [threading.Thread(target=own_lane)]
+        if extra_slots:
+            lanes.append(threading.Thread(target=extra_lane))
+        for lane in lanes:
+            lane.start()
+        for lane in lanes:
+            lane.join()
         if failures:
             raise MacroError("; ".join(failures))
-        return results
+        order = {part: k for k, part in enumerate(parts)}
+        return sorted(results, key=lambda result: order[result.name])
+
+
+class ExtraSlots:
+    """The extra slots that the macro commands of one run share, each an flock on a file."""
+
+    def __init__(self, folder, count):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.paths = [folder / f"extra_slot{k}.lock" for k in range(count)]
+
+    def take(self):
+        """An open, locked slot file, or None when every slot is held."""
+        for path in self.paths:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        return None
+
+    @staticmethod
+    def give(handle):
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 def main(argv=None):

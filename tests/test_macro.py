@@ -125,6 +125,49 @@ def test_a_failure_stops_new_parts(tmp_path, monkeypatch):
     assert not (tmp_path / "inverse_upper").exists()
 
 
+def spans(folder):
+    return {part: tuple(map(float, (folder / part / "span").read_text().split())) for part in MACRO_PARTS}
+
+
+def overlapping(spans):
+    ordered = sorted(spans.values())
+    return sum(later[0] < earlier[1] for earlier, later in zip(ordered, ordered[1:]))
+
+
+BUSY = ",".join(f"{part}:busy" for part in MACRO_PARTS)
+
+
+def test_a_free_extra_slot_runs_two_parts_side_by_side(tmp_path, monkeypatch):
+    folder = tmp_path / "tt"
+    monkeypatch.setenv("MACRO_FAKE", BUSY)
+    runner = macro.Runner(folder, "h", "n", 1.2, timeout_s=60, command=FAKE)
+    results = runner.run(list(MACRO_PARTS), extra_slots=1, poll_s=0.05)
+    assert [r.name for r in results] == list(MACRO_PARTS)
+    assert overlapping(spans(folder)) >= 2
+
+
+def test_a_held_extra_slot_runs_the_parts_one_after_another(tmp_path, monkeypatch):
+    folder = tmp_path / "ss"
+    monkeypatch.setenv("MACRO_FAKE", BUSY)
+    # another corner's command holds the only extra slot for the whole run
+    held = macro.ExtraSlots(tmp_path, 1).take()
+    assert held is not None
+    assert macro.ExtraSlots(tmp_path, 1).take() is None
+    runner = macro.Runner(folder, "h", "n", 1.2, timeout_s=60, command=FAKE)
+    results = runner.run(list(MACRO_PARTS), extra_slots=1, poll_s=0.05)
+    macro.ExtraSlots.give(held)
+    assert macro.summary(results)["bits_checked"] == 512
+    assert overlapping(spans(folder)) == 0
+    assert macro.ExtraSlots(tmp_path, 1).take() is not None
+
+
+def test_no_extra_slot_means_one_part_at_a_time(tmp_path, monkeypatch):
+    monkeypatch.setenv("MACRO_FAKE", BUSY)
+    runner = macro.Runner(tmp_path / "ff", "h", "n", 1.2, timeout_s=60, command=FAKE)
+    runner.run(list(MACRO_PARTS), extra_slots=0)
+    assert overlapping(spans(tmp_path / "ff")) == 0
+
+
 def test_a_part_that_never_ends_times_out(tmp_path):
     runner = macro.Runner(tmp_path, "h", "n", 1.2, timeout_s=1,
                           command=(sys.executable, "-c", "import time; time.sleep(30)"))

@@ -4,7 +4,8 @@ The part is found from the stimulus that the deck includes. MACRO_FAKE names wha
 which part, as PART:FAULT with FAULT one of crash, stopped, fallback, missed_ic, no_readback,
 flip and no_clock, or stepped, which stops on a time step at reltol 2e-3 and runs through at
 1e-3, or busy, which reads back right after spending 0.3 s of CPU. stepped spends 0.3 s of CPU
-at each attempt too. Every log claims 100 s of analysis time plus 10 s for each earlier part in
+at each attempt too. Each run writes its start and end times (time.time) to the file span in its
+folder, so that a test can see which parts ran side by side. Every log claims 100 s of analysis time plus 10 s for each earlier part in
 the pattern's order, which the command must not take for its CPU time.
 """
 import os
@@ -40,7 +41,14 @@ def spend(seconds):
 
 
 def main():
-    deck = Path(sys.argv[-1]).read_text()
+    started = time.time()
+    try:
+        return part_run(Path(sys.argv[-1]).read_text())
+    finally:
+        Path("span").write_text(f"{started} {time.time()}\n")
+
+
+def part_run(deck):
     part = re.search(r"stimulus/macro_(\w+)\.sp", deck).group(1)
     faults = dict(entry.split(":") for entry in os.environ.get("MACRO_FAKE", "").split(",") if entry)
     fault = faults.get(part)
