@@ -24,7 +24,7 @@ from pathlib import Path
 from passram.pattern import MACRO_PARTS, SEQUENCES, falling_inputs
 from passram.readback import ReadbackError, check, read_waves
 from passram import spice
-from passram.runlog import FALLBACK, missed_conditions
+from passram import runlog
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "macro.sp"
@@ -114,11 +114,9 @@ def judge(part, folder, returncode, cpu_s, vdd):
     text = log.read_text(errors="replace") if log.is_file() else ""
     if returncode != 0 or any(mark in text for mark in STOPPED):
         raise MacroError(f"part {part}: ngspice stopped (exit {returncode}); see {log}")
-    if FALLBACK in text:
-        raise MacroError(f"part {part}: the operating point fell back to a transient one, so the start is not idle")
-    missed = missed_conditions(text)
-    if missed:
-        raise MacroError(f"part {part}: {len(missed)} initial conditions missed their nets, first: {missed[0]}")
+    reason = runlog.problem(returncode, text, STOPPED)
+    if reason:
+        raise MacroError(f"part {part}: {reason}, so the start is not idle")
     try:
         time, q = read_waves(folder / "q.txt")
         errors, checked = check(time, q, SEQUENCES[part](), falling_inputs(), vdd)

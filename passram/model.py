@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from passram import ncurve, spice
-from passram.runlog import FALLBACK, missed_conditions
+from passram import ncurve, runlog, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_MISMATCH = "sg13g2_moslv_mismatch.lib"
@@ -201,32 +200,14 @@ OPTIONS = ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 noopite
 def check_log(name, returncode, output):
     """Fail a run that stopped, whose operating point fell back to a transient one, or whose
     .ic missed its net."""
-    stopped = [text for text in STOPPED if text in output]
-    if returncode != 0 or stopped:
-        reason = ", ".join(repr(text) for text in stopped) or f"exit {returncode}"
-        raise ModelError(f"ngspice failed on {name} ({reason})")
-    if FALLBACK in output:
-        raise ModelError(f"the operating point of {name} fell back to a transient one")
-    missed = missed_conditions(output)
-    if missed:
-        raise ModelError(f"{len(missed)} initial conditions of {name} missed their nets, first: {missed[0]}")
+    reason = runlog.problem(returncode, output, STOPPED)
+    if reason:
+        raise ModelError(f"{name}: {reason}")
 
 
 def run(deck, folder, name, cpu):
     """One ngspice run to its end; its CPU time is added to cpu["s"]."""
-    process = spice.start(deck, folder, name)
-    try:
-        stdout, output, cpu_s = spice.collect(process, folder, name)
-    finally:
-        if process.returncode is None:
-            process.kill()
-            spice.wait(process)
-    cpu["s"] += cpu_s
-    try:
-        check_log(name, process.returncode, output)
-    except ModelError as error:
-        raise ModelError(f"{error}; see {folder / (name + '.log')}") from None
-    return spice.figures(stdout)
+    return spice.run(deck, folder, name, cpu, check_log)
 
 
 def includes(paths):

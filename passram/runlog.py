@@ -19,6 +19,20 @@ def missed_conditions(text):
     return [line.strip() for line in text.splitlines() if any(mark in line for mark in MISSED)]
 
 
+def problem(returncode, text, stopped):
+    """Why a finished run's output cannot be used, or None: a failed exit, one of the `stopped`
+    marks, a fallen-back operating point or a missed .ic."""
+    marks = [mark for mark in stopped if mark in text]
+    if returncode != 0 or marks:
+        return "ngspice failed (" + (", ".join(repr(mark) for mark in marks) or f"exit {returncode}") + ")"
+    if FALLBACK in text:
+        return "the operating point fell back to a transient one"
+    missed = missed_conditions(text)
+    if missed:
+        return f"{len(missed)} initial conditions missed their nets, first: {missed[0]}"
+    return None
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     log = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"

@@ -57,3 +57,24 @@ def collect(process, folder, name):
     (folder / f"{name}.err").unlink()
     (folder / f"{name}.log").write_text(output)
     return stdout, output, cpu_s
+
+
+def run(deck, folder, name, cpu, check):
+    """One ngspice run to its end, its CPU time added to cpu["s"]; the figures it printed.
+
+    check(name, returncode, output) raises when the run cannot be used, and the error then names
+    the run's log.
+    """
+    process = start(deck, folder, name)
+    try:
+        stdout, output, cpu_s = collect(process, folder, name)
+    finally:
+        if process.returncode is None:
+            process.kill()
+            wait(process)
+    cpu["s"] += cpu_s
+    try:
+        check(name, process.returncode, output)
+    except RuntimeError as error:
+        raise type(error)(f"{error}; see {folder / (name + '.log')}") from None
+    return figures(stdout)

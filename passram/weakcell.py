@@ -28,9 +28,8 @@ import os
 import sys
 from pathlib import Path
 
-from passram import spice
+from passram import runlog, spice
 from passram.nets import PROBED_CELL, cell_net
-from passram.runlog import FALLBACK, missed_conditions
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICES = ("pul", "pdl", "pgl", "pur", "pdr", "pgr")
@@ -82,30 +81,14 @@ STOPPED = ("Timestep too small", "aborted", "could not be simulated")
 def check_log(name, returncode, output):
     """Fail a run that stopped, whose operating point fell back to a transient one, or whose
     .ic missed its net."""
-    if returncode != 0 or any(text in output for text in STOPPED):
-        raise WeakCellError(f"ngspice failed on {name} (exit {returncode})")
-    if FALLBACK in output:
-        raise WeakCellError(f"the operating point of {name} fell back to a transient one")
-    missed = missed_conditions(output)
-    if missed:
-        raise WeakCellError(f"{len(missed)} initial conditions of {name} missed their nets, first: {missed[0]}")
+    reason = runlog.problem(returncode, output, STOPPED)
+    if reason:
+        raise WeakCellError(f"{name}: {reason}")
 
 
 def run(deck, folder, name, cpu):
     """One ngspice run to its end; its CPU time is added to cpu["s"]."""
-    process = spice.start(deck, folder, name)
-    try:
-        stdout, output, cpu_s = spice.collect(process, folder, name)
-    finally:
-        if process.returncode is None:
-            process.kill()
-            spice.wait(process)
-    cpu["s"] += cpu_s
-    try:
-        check_log(name, process.returncode, output)
-    except WeakCellError as error:
-        raise WeakCellError(f"{error}; see {folder / (name + '.log')}") from None
-    return spice.figures(stdout)
+    return spice.run(deck, folder, name, cpu, check_log)
 
 
 def includes(paths):

@@ -42,3 +42,28 @@ def test_a_timeout_leaves_the_process_running():
     process.kill()
     code, _ = spice.wait(process)
     assert code == -9
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def refuse_fallback(name, returncode, output):
+    if returncode != 0 or "Transient op started" in output:
+        raise RunError(f"{name} refused")
+
+
+def test_run_gives_the_figures_and_adds_its_cpu(tmp_path):
+    cpu = {"s": 0.0}
+    deck = "divider\nR1 1 2 1k\nR2 2 0 3k\nV1 1 0 4\n.control\nset num_threads=1\nop\nlet half = v(2)\necho \"half = $&half\"\n.endc\n.end\n"
+    values = spice.run(deck, tmp_path, "divider", cpu, refuse_fallback)
+    assert values["half"] == pytest.approx(3.0)
+    assert 0 < cpu["s"] < 5
+    assert (tmp_path / "divider.log").is_file()
+
+
+def test_run_names_the_log_of_a_refused_run(tmp_path):
+    cpu = {"s": 0.0}
+    deck = "broken\nR1 1 0 1k\n.control\nset num_threads=1\necho \"Note: Transient op started\"\n.endc\n.end\n"
+    with pytest.raises(RunError, match="broken refused; see .*broken.log"):
+        spice.run(deck, tmp_path, "broken", cpu, refuse_fallback)

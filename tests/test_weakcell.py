@@ -294,5 +294,5 @@ def test_an_exit_code_or_a_stop_fails():
     text = (CASES / "run_clean.log").read_text()
     with pytest.raises(weakcell.WeakCellError, match="exit -11"):
         weakcell.check_log("macro", -11, text)
-    with pytest.raises(weakcell.WeakCellError, match="exit 0"):
+    with pytest.raises(weakcell.WeakCellError, match="Timestep too small"):
         weakcell.check_log("macro", 0, text + "\nError: Timestep too small; time = 3.1e-08\n")
