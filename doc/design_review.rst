@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it. A second reading of the plan added cases
 C1 to C4, a reading of the plan for the drawn slice and the CI budget added
-V1 to V8, a review of the first circuit added D1 to D4, and a review of the drawn slice, the model and the CI cost added E1 to E5. Each row gives the failing case, its severity, the fix that is now
+V1 to V8, a review of the first circuit added D1 to D4, and a review of the drawn slice, the model and the CI cost added E1 to E5, and a review of the third landing and of the plan for CI's finish added G1 to G5 and H1 to H5. Each row gives the failing case, its severity, the fix that is now
 in the design, and the bench or test that covers it with its result. Results
 name their run. "Schematic" means the transistor netlists of ``netlist/``
 with estimated wire loads, simulated by ``signoff sim``.
@@ -380,3 +380,106 @@ with estimated wire loads, simulated by ``signoff sim``.
      - access bench. RDONE to WLOFF 157 ps at tt, 107 to 242 ps over the
        corners (CI run of commit 6b64e1a, extracted slice); swing over split
        4.08 to 4.28, pending.
+   * - G1
+     - CI stayed over its time: every whole-macro operating point first spent
+       itl1=500 iterations on a direct Newton attempt that fails, the rows ran
+       12 to 17 ngspice processes on 8 cores, and the cost table took ngspice's
+       analysis time, which is wall time, for CPU time.
+     - serious
+     - Every whole-macro deck skips the direct attempt (``noopiter``): source
+       stepping for the macro parts and the weak-cell run, gmin stepping for
+       the access, power and model decks, each the cheapest setting that gave
+       the deck's own initial solution within 1 mV on every node at every
+       corner. signoff runs on seven slots and the macro command takes one
+       shared extra slot for a second part, the weak-cell and model commands
+       run one deck at a time, so no more than eight ngspice processes run.
+       Each command takes its runs' CPU time from os.wait4, and CI samples
+       every ngspice process from /proc (``passram/processes.py``).
+     - doc/solver_settings.rst and doc/failures/operating_point_direct_attempt.rst
+       (operating points 16 to 39% of their iterations on the macro parts,
+       every figure unchanged at every corner); doc/ci_cost.rst (CI run of
+       commit CI_COMMIT: CI_RESULT).
+   * - G2
+     - Three of the twenty macro parts stopped on a time step at node clk,
+       each after the solver had grown its step across the write extension's
+       slow edges and the access flop's master latch flipped inside one step.
+     - serious
+     - The parts' maximum step is 0.1 ns instead of 0.5 ns. The design is
+       unchanged; the retry list stays as the fallback.
+     - All twenty parts at their first setting, 0 of 128 bits wrong each, no
+       stop (run folders build/parts/step01 of commit 917d98a,
+       doc/failures/macro_part_time_step.rst); macro_parts_rerun CI_RERUN.
+   * - G3
+     - signoff/pending did not list the Gumbel estimate of the worst-case DRV,
+       the specification's one unbuilt part.
+     - moderate
+     - The row drv_gumbel, under a key without a colon, until the DRV work
+       lands.
+     - The pending list that CI prints.
+   * - G4
+     - The read-path bench stood PWL current sinks in for the bit cells.
+     - moderate
+     - The bitlines carry sixteen bit cells of ``netlist/``, two of them read
+       through row drivers with real edges, the other fourteen off.
+     - readpath bench (run sim_rpc of commit c38b646, schematic): read_errors
+       0 at the five corners, split at SAE 219 mV at tt; the output-latch
+       fault gives 3 wrong reads at every corner (runs sim_rpc_fault).
+   * - G5
+     - The sense lines sit about 37 mV above the supply at SAE, kicked up by
+       the read mux's gates.
+     - recorded
+     - No change: the kick is common to both lines and every figure takes
+       their difference.
+     - Not rerun.
+   * - H1
+     - The cheaper operating point moves the time-step stops and could make
+       the first retry a copy of the first run, which ngspice repeats exactly.
+     - serious
+     - Operating points were settled first and the twenty parts then run at
+       the chosen setting. Each retry differs from the first setting in its
+       solver and in its operating-point stepping.
+     - tests/test_options.py (one ``.options`` line in every whole-macro deck,
+       every retry different in both); the twenty-part run under G2.
+   * - H2
+     - Eight signoff slots and two macro parts side by side at five corners
+       crowd the 8 cores, and a command that waits for a slot can run out its
+       own time cap.
+     - serious
+     - signoff runs on seven slots, one extra slot is shared by the macro
+       commands through a lock file, and a macro command without it runs its
+       parts in turn. The choice comes from ``python3 -m passram.schedule``,
+       which replays the measured runs for each split of slots. No command
+       waits for a slot before it starts, and the macro's cap allows its four
+       parts in turn.
+     - doc/ci_cost.rst: peak CI_PEAK ngspice processes in the CI run of commit
+       CI_COMMIT.
+   * - H3
+     - The weak-cell and model commands did not look for a fallen-back
+       operating point or a missed ``.ic``, and reaping a child with os.wait4
+       left Popen reporting 0 for a crash.
+     - serious
+     - Both commands fail such a run, through the same check as the macro
+       command (``passram/runlog.py``). ``passram/spice.py`` takes the exit
+       code and the CPU time from one wait and stores the code on the Popen
+       object. The access bench's setting was compared at all seven
+       conditions.
+     - tests/test_model.py and tests/test_weakcell.py (logs with a fallback
+       and with a missed ``.ic`` fail), tests/test_spice.py (a crash reads as
+       a negative exit code); doc/solver_settings_access.rst.
+   * - H4
+     - One stored value cannot read 0, 1 and 0 in the read-path bench.
+     - serious
+     - Two cells on two wordlines, one holding 0 and one holding 1; the split
+       at SAE is printed and the log checked.
+     - readpath bench as under G4; tests/test_readpath.py, and a wrong
+       ``.ic`` name fails the run's log check.
+   * - H5
+     - The reserve lever put the weak cells into the access bench's word.
+     - serious
+     - The weak-cell bench itself runs once a corner, with the read-worst
+       cell and its mirror image in bits 0 and 2 and the write-worst cell
+       and its mirror image in bits 1 and 3.
+     - doc/weak_cells.rst: every weak-cell row within 0.19% (times) and
+       0.16 mV (splits) of the CI run of commit 6b64e1a at every corner
+       (runs sim_weak1_tt to sim_weak1_fs), 197 to 240 CPU s a corner
+       against 511 to 929 s for the two runs.

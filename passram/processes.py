@@ -47,6 +47,11 @@ def stat_cpu_s(text):
     return (int(rest[11]) + int(rest[12])) / TICKS
 
 
+def stat_state(text):
+    """The one-letter state from the text of /proc/PID/stat."""
+    return text.rsplit(")", 1)[1].split()[0]
+
+
 def ngspice_processes(proc=Path("/proc")):
     """{pid: (cpu_s, folder, deck)} of the running ngspice processes."""
     found = {}
@@ -56,10 +61,14 @@ def ngspice_processes(proc=Path("/proc")):
         try:
             if (entry / "comm").read_text().strip() != "ngspice":
                 continue
-            cpu = stat_cpu_s((entry / "stat").read_text())
+            stat = (entry / "stat").read_text()
+            cpu = stat_cpu_s(stat)
             folder = os.readlink(entry / "cwd")
             words = (entry / "cmdline").read_bytes().split(b"\0")
         except (FileNotFoundError, ProcessLookupError, PermissionError):
+            continue
+        # a process that has exited but is not yet reaped keeps its stat and loses its command line
+        if stat_state(stat) == "Z" or not words[0]:
             continue
         deck = next((w.decode(errors="replace") for w in words if w.endswith((b".sp", b".cir"))), "")
         found[int(entry.name)] = (cpu, folder, deck)

@@ -13,9 +13,9 @@ from passram import processes
 TICKS = os.sysconf("SC_CLK_TCK")
 
 
-def stat_line(pid, name, user_ticks, system_ticks):
+def stat_line(pid, name, user_ticks, system_ticks, state="S"):
     # comm may hold spaces and parentheses, so the fields are counted from the last ')'
-    fields = ["S", "1", "1", "1", "0", "-1", "4194304", "10", "0", "0", "0", str(user_ticks), str(system_ticks)]
+    fields = [state, "1", "1", "1", "0", "-1", "4194304", "10", "0", "0", "0", str(user_ticks), str(system_ticks)]
     return f"{pid} ({name}) " + " ".join(fields + ["0"] * 30)
 
 
@@ -51,6 +51,20 @@ def test_only_ngspice_is_counted(tmp_path):
     assert list(found) == [11]
     cpu, folder, deck = found[11]
     assert cpu == pytest.approx(2.0) and deck == "/r/run.sp" and folder.endswith("access/tt")
+
+
+def test_an_exited_process_is_not_a_new_run(tmp_path):
+    proc = tmp_path / "proc"
+    folder = tmp_path / "b" / "spec" / "macro" / "ss" / "inverse_upper"
+    sampler = processes.Sampler(proc)
+    make_process(proc, 31, "ngspice", 9 * TICKS, TICKS, folder, "/d/inverse_upper.sp")
+    sampler.sample(0.0)
+    # exited: the command line is gone and the state is Z, the CPU still readable
+    (proc / "31" / "cmdline").write_bytes(b"")
+    (proc / "31" / "stat").write_text(stat_line(31, "ngspice", 9 * TICKS, TICKS, state="Z"))
+    sampler.sample(1.0)
+    assert [(r.pid, r.cpu_s, r.deck) for r in sampler.runs] == [(31, 10.0, "/d/inverse_upper.sp")]
+    assert [count for _, count in sampler.samples] == [1, 0]
 
 
 def test_runs_keep_their_last_cpu_and_a_reused_pid_is_a_new_run(tmp_path):
