@@ -78,4 +78,68 @@ and print it: the macro in each part's progress line, the other two as the
 figure ``cpu_s``. ngspice's "Total analysis time" is wall time and is not
 used.
 
-CI_RESULTS
+The CI run of commit 3f1e324
+----------------------------
+
+``.ci/run`` on a clean clone of commit 3f1e324, with an empty HOME and the
+machine otherwise idle, ended green: SIGNOFF PASS for the slice and SIGNOFF
+OPEN for passram with read_bitline_swing alone failing, every fault caught.
+``make test`` took 4825 s: about 100 s for the generated files, the slice's
+layout, pytest and the slice's own sign-off, 3618 s for the rows and 1107 s
+for the planted faults.
+
+The sampler saw a peak of eight ngspice processes and never more than eight.
+From 600 s to 3000 s the machine ran 7.95 processes on average, and eight
+were running in 57% of all samples. After the macro's last parts, at about
+3000 s, the rows ran 3.6 processes on average, and the faults 1.7.
+
+The faults are the surprise of this run. signoff reran the model for the
+sense-pair fault two corners at a time, and the model now runs its decks one
+after another, so each corner took about 375 s of wall time and the fault
+about 1100 s, against 425 s for the whole faults phase in the review's run of
+commit c05e28f, when the model ran three decks side by side
+(doc/failures/faults_model_in_turn.rst).
+
+The CPU time of every run, user and system, in minutes (sampler of that run;
+four runs that it counted twice at their exit are left out, a fault fixed
+since):
+
+========================  =====  =====  =====  =====  =====  ======
+Bench                     tt     ss     ff     sf     fs     In all
+========================  =====  =====  =====  =====  =====  ======
+macro, four parts         60.0   51.7   63.8   60.0   51.9   287.3
+access                    4.8    4.5    4.2    4.6    4.3    22.4
+access, -40 C and 1.08 V  \-    4.1    \-    \-    4.2    8.4
+power                     4.5    4.0    4.8    4.8    4.3    22.5
+powerup                   4.0    3.7    3.9    3.9    3.6    19.1
+weak cells, one run       3.9    3.2    3.6    4.0    3.5    18.2
+model, six decks in turn  6.2    6.0    5.7    5.0    5.2    28.2
+sense, 30 samples         3.2    2.8    3.1    3.0    2.9    15.0
+ncurve, 30 samples        0.2    0.1    0.1    0.1    0.1    0.6
+leakage, read path        0.2    0.2    0.2    0.2    0.2    1.1
+slice and its offset      1.0    0.9    1.0    0.9    0.9    4.8
+fault: sense pair, model  6.2    6.0    6.2    5.9    6.1    30.4
+fault: output latch       0.1    0.1    0.1    0.1    0.1    0.6
+========================  =====  =====  =====  =====  =====  ======
+
+In all 458 CPU minutes in 424 runs; the self-test and the flow run no
+ngspice. The macro's parts took 12.6 to 17.0 CPU minutes each, 287 minutes
+for the twenty against 314 in the runs of build/parts/step01, which shared
+the machine with other work. Replaying this run's CPU times in its own start
+order (``python3 -m passram.schedule`` on its runs.csv) gives the rows 64.8
+minutes with seven slots and one extra, against the 60.3 they took, and 58.0
+minutes with six slots and two extra slots; six and two were not run.
+
+What would lower it next
+------------------------
+
+The rows' own runs took about 422 CPU minutes, 53 minutes of 8 cores, and
+the rows took 60.3 minutes, most of the difference in the tail after the
+macro's last parts. The faults take the model's wall time
+three times over. Running the model's independent decks (the offset search
+and the whole-macro access run) beside its other steps whenever fewer than
+eight ngspice processes run would bring each corner back to about 200 s, so
+the faults phase to about 600 s. Six slots and two extra slots for the macro
+would save about five minutes of the rows by the replay above. Below that
+only cheaper runs help: the 0.1 ns step costs the macro parts 7 to 11% more
+iterations than 0.5 ns (doc/failures/macro_part_time_step.rst).
