@@ -42,6 +42,13 @@ Wall time of make test
        34 minutes of analysis time each, with up to 16 processes on the 8
        cores; faults 628 s. SIGNOFF FAIL: a macro part at ss and one at fs
        stopped on a time step (doc/failures/macro_part_time_step.rst)
+   * - 3f1e324
+     - 4825 s
+     - rows 3618 s at eight ngspice processes, never more, no macro part
+       stopped (0.1 ns step, operating points without the direct attempt);
+       faults 1107 s, the sense-pair fault's model two corners at a time with
+       its decks in turn (doc/failures/faults_model_in_turn.rst); 458 CPU
+       minutes from the system (doc/ci_cost.rst)
 
 By commit 03afca2 the rows alone took longer than the 4500 s then required,
 and the run took 7140 s of the 7200 s that CI may take, so nothing more could
