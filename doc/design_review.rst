@@ -398,7 +398,8 @@ with estimated wire loads, simulated by ``signoff sim``.
      - doc/solver_settings.rst and doc/failures/operating_point_direct_attempt.rst
        (operating points 16 to 39% of their iterations on the macro parts,
        every figure unchanged at every corner); doc/ci_cost.rst (CI run of
-       commit CI_COMMIT: CI_RESULT).
+       commit 3f1e324: make test 4825 s against 3600 s, rows 3618 s, faults
+       1107 s; missed, see doc/failures/faults_model_in_turn.rst).
    * - G2
      - Three of the twenty macro parts stopped on a time step at node clk,
        each after the solver had grown its step across the write extension's
@@ -408,7 +409,7 @@ with estimated wire loads, simulated by ``signoff sim``.
        unchanged; the retry list stays as the fallback.
      - All twenty parts at their first setting, 0 of 128 bits wrong each, no
        stop (run folders build/parts/step01 of commit 917d98a,
-       doc/failures/macro_part_time_step.rst); macro_parts_rerun CI_RERUN.
+       doc/failures/macro_part_time_step.rst); macro_parts_rerun 0 at every corner in the CI run of commit 3f1e324.
    * - G3
      - signoff/pending did not list the Gumbel estimate of the worst-case DRV,
        the specification's one unbuilt part.
@@ -451,8 +452,8 @@ with estimated wire loads, simulated by ``signoff sim``.
        which replays the measured runs for each split of slots. No command
        waits for a slot before it starts, and the macro's cap allows its four
        parts in turn.
-     - doc/ci_cost.rst: peak CI_PEAK ngspice processes in the CI run of commit
-       CI_COMMIT.
+     - doc/ci_cost.rst: peak 8 ngspice processes, never more, in the CI run of commit
+       3f1e324.
    * - H3
      - The weak-cell and model commands did not look for a fallen-back
        operating point or a missed ``.ic``, and reaping a child with os.wait4
