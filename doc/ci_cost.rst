@@ -86,7 +86,8 @@ machine otherwise idle, ended green: SIGNOFF PASS for the slice and SIGNOFF
 OPEN for passram with read_bitline_swing alone failing, every fault caught.
 ``make test`` took 4825 s: about 100 s for the generated files, the slice's
 layout, pytest and the slice's own sign-off, 3618 s for the rows and 1107 s
-for the planted faults.
+for the planted faults. This is the first recorded attempt at the 3600 s that
+the rows and faults are to take, and it is missed.
 
 The sampler saw a peak of eight ngspice processes and never more than eight.
 From 600 s to 3000 s the machine ran 7.95 processes on average, and eight
