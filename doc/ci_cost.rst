@@ -110,7 +110,7 @@ Bench                     tt     ss     ff     sf     fs     In all
 ========================  =====  =====  =====  =====  =====  ======
 macro, four parts         60.0   51.7   63.8   60.0   51.9   287.3
 access                    4.8    4.5    4.2    4.6    4.3    22.4
-access, -40 C and 1.08 V  \-    4.1    \-    \-    4.2    8.4
+access, -40 C and 1.08 V  \-     4.1    \-     \-     4.2    8.4
 power                     4.5    4.0    4.8    4.8    4.3    22.5
 powerup                   4.0    3.7    3.9    3.9    3.6    19.1
 weak cells, one run       3.9    3.2    3.6    4.0    3.5    18.2

@@ -68,11 +68,11 @@ bitline_swing_mv                       919 / 919       756 / 756       1025 / 10
 swing_over_split                       4.18 / 4.18     4.05 / 4.05     4.14 / 4.14     4.03 / 4.03     4.24 / 4.24
 precharge_after_done_ps                775 / 775       1206 / 1206     513 / 513       951 / 951       982 / 982
 write_margin_ns                        0.719 / 0.719   1.189 / 1.189   0.477 / 0.477   0.755 / 0.755   1.026 / 1.026
-read_errors                            0 / 0           0 / 0           0 / 0           0 / 0           0 / 0          0              0
-short_read_errors (shortclock before)  0 / 0           0 / 0           0 / 0           0 / 0           0 / 0          0              0
-rdone_wloff_ps (new)                   156.4           241.7           106.5           190.2           203.6          237.6          200.4
-CPU s                                  306             309             298             302             300            322            287
-transient iterations                   12,747          12,017          12,745          12,805          12,118         13,013         13,144
+read_errors                            0 / 0           0 / 0           0 / 0           0 / 0           0 / 0           0              0
+short_read_errors (shortclock before)  0 / 0           0 / 0           0 / 0           0 / 0           0 / 0           0              0
+rdone_wloff_ps (new)                   156.4           241.7           106.5           190.2           203.6           237.6          200.4
+CPU s                                  306             309             298             302             300             322            287
+transient iterations                   12,747          12,017          12,745          12,805          12,118          13,013         13,144
 =====================================  ==============  ==============  ==============  ==============  ==============  =============  =============
 
 The runs are build/sim_acc_tt, sim_acc_ss (with the ss crossing), sim_acc_ff,

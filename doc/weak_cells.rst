@@ -18,7 +18,7 @@ A positive source value weakens its device by that much threshold. One figure
 of the cell is taken nominally and with each device weakened by one threshold
 sigma in turn (3.9 mV um for NMOS and 2.2 mV um for PMOS over the square root
 of the gate area, which gives 27.9 mV for PG, 16.1 mV for PD and 15.8 mV for
-PU). With g the change of the figure for each one-sigma step, the point
+PU). With g the change of the figure for each one-sigma step, the point::
 
     shift_d = -4 sigma_d g_d / |g|
 

@@ -1,5 +1,5 @@
 Direct attempt at the operating point of the weak-cell and model decks
-=====================================================================
+======================================================================
 
 Symptom
   The weak-cell macro deck and the model's front-end and whole-macro decks
