@@ -2,9 +2,9 @@ CI schedule and cost
 ====================
 
 ``make test`` spends almost all of its time in ``signoff run
-signoff/passram.toml``, whose rows run about 330 ngspice processes on the 8
-cores. The macro bench's twenty parts alone take about 314 CPU minutes, two
-thirds of the whole, so CI's time is set by how well the runs are packed onto
+signoff/passram.toml``, which ran 424 ngspice processes on the 8 cores in the
+CI run of commit 3f1e324. The macro bench's twenty parts alone took 287 CPU
+minutes there, almost two thirds of the whole, so CI's time is set by how well the runs are packed onto
 the cores and by how much CPU each run needs. This page describes the
 schedule, how its cost is measured and what the last CI run gave.
 
@@ -40,8 +40,13 @@ signoff's slots and the extra slots, and prints the time the rows would take
 if each run's CPU time were its wall time, which holds while no more
 processes run than there are cores. With the CPU times of the twenty macro
 parts (13.8 to 18.7 minutes each, run folders build/parts/step01 of commit
-917d98a) and of the other benches from their ``signoff sim`` runs, all of
-which sum to about 470 CPU minutes, or 59 minutes of 8 cores:
+917d98a) and of the other benches from their ``signoff sim`` runs (weak
+cells sim_weak1_tt to _fs of commits 70348f8 and 46ecefd, model sim_model1_tt
+to _fs of 46ecefd, access sim_acc_op_ff to _fs of 1835892, power sim_pw_op_tt
+to _fs of 6aaa679, powerup 3.5 minutes from runs pug_tt to pug_fs of commit
+ed50861, and the N-curve and sense samples at about 3 and 7 CPU s, as a
+``signoff sim`` run of two samples timed them on this machine), all
+of which sum to about 470 CPU minutes, or 59 minutes of 8 cores:
 
 ======  =====  ================================  ====================
 Slots   Extra  Second part of a macro command    Rows, minutes
@@ -86,8 +91,10 @@ machine otherwise idle, ended green: SIGNOFF PASS for the slice and SIGNOFF
 OPEN for passram with read_bitline_swing alone failing, every fault caught.
 ``make test`` took 4825 s: about 100 s for the generated files, the slice's
 layout, pytest and the slice's own sign-off, 3618 s for the rows and 1107 s
-for the planted faults. This is the first recorded attempt at the 3600 s that
-the rows and faults are to take, and it is missed.
+for the planted faults. That misses the 4200 s that the simulation budget
+requires (the second recorded attempt, after 4659 s in the CI run of commit
+6b64e1a) and the 3600 s aimed at before the retention work (the first
+attempt), and the row ci_make_test_time in ``signoff/pending`` says so.
 
 The sampler saw a peak of eight ngspice processes and never more than eight.
 From 600 s to 3000 s the machine ran 7.95 processes on average, and eight

@@ -398,8 +398,9 @@ with estimated wire loads, simulated by ``signoff sim``.
      - doc/solver_settings.rst and doc/failures/operating_point_direct_attempt.rst
        (operating points 16 to 39% of their iterations on the macro parts,
        every figure unchanged at every corner); doc/ci_cost.rst (CI run of
-       commit 3f1e324: make test 4825 s against 3600 s, rows 3618 s, faults
-       1107 s; missed, see doc/failures/faults_model_in_turn.rst).
+       commit 3f1e324: make test 4825 s against 4200 s required and 3600 s
+       aimed at, rows 3618 s, faults 1107 s; missed, row ci_make_test_time in
+       signoff/pending, see doc/failures/faults_model_in_turn.rst).
    * - G2
      - Three of the twenty macro parts stopped on a time step at node clk,
        each after the solver had grown its step across the write extension's

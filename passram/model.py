@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from passram import ncurve, runlog, spice
+from passram import ncurve, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_MISMATCH = "sg13g2_moslv_mismatch.lib"
@@ -197,16 +197,11 @@ STOPPED = ("Timestep too small", "aborted", "could not be simulated", "No matchi
 OPTIONS = ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 noopiter"
 
 
-def check_log(name, returncode, output):
-    """Fail a run that stopped, whose operating point fell back to a transient one, or whose
-    .ic missed its net."""
-    reason = runlog.problem(returncode, output, STOPPED)
-    if reason:
-        raise ModelError(f"{name}: {reason}")
+# a run that stopped, whose operating point fell back to a transient one, or whose .ic missed its net
+check_log = spice.checker(STOPPED, ModelError)
 
 
 def run(deck, folder, name, cpu):
-    """One ngspice run to its end; its CPU time is added to cpu["s"]."""
     return spice.run(deck, folder, name, cpu, check_log)
 
 

@@ -4,6 +4,8 @@ import re
 import subprocess
 import time
 
+from passram import runlog
+
 
 def figures(text):
     """Every 'name = number' line of an ngspice output."""
@@ -57,6 +59,16 @@ def collect(process, folder, name):
     (folder / f"{name}.err").unlink()
     (folder / f"{name}.log").write_text(output)
     return stdout, output, cpu_s
+
+
+def checker(stopped, error):
+    """check(name, returncode, output) that raises error for a run that failed, showed one of the
+    stopped marks, fell back to a transient operating point or missed an .ic."""
+    def check(name, returncode, output):
+        reason = runlog.problem(returncode, output, stopped)
+        if reason:
+            raise error(f"{name}: {reason}")
+    return check
 
 
 def run(deck, folder, name, cpu, check):

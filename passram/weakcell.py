@@ -28,7 +28,7 @@ import os
 import sys
 from pathlib import Path
 
-from passram import runlog, spice
+from passram import spice
 from passram.nets import PROBED_CELL, cell_net
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,16 +78,11 @@ def mirrored(shifts):
 STOPPED = ("Timestep too small", "aborted", "could not be simulated")
 
 
-def check_log(name, returncode, output):
-    """Fail a run that stopped, whose operating point fell back to a transient one, or whose
-    .ic missed its net."""
-    reason = runlog.problem(returncode, output, STOPPED)
-    if reason:
-        raise WeakCellError(f"{name}: {reason}")
+# a run that stopped, whose operating point fell back to a transient one, or whose .ic missed its net
+check_log = spice.checker(STOPPED, WeakCellError)
 
 
 def run(deck, folder, name, cpu):
-    """One ngspice run to its end; its CPU time is added to cpu["s"]."""
     return spice.run(deck, folder, name, cpu, check_log)
 
 

@@ -291,22 +291,3 @@ def test_every_deck_has_one_options_line_with_the_operating_point():
     assert options_lines(model.sense_deck("header.spice", "cells.spice", 1.2, cases)) == \
         [".options method=gear reltol=1e-4"]
     assert options_lines(model.ncurve_deck("header.spice", "cells.spice", 1.2, cases)) == []
-
-
-def test_a_clean_log_passes():
-    model.check_log("model_access", 0, (CASES / "run_clean.log").read_text())
-
-
-@pytest.mark.parametrize("name, message", [("run_fallback.log", "fell back"),
-                                           ("run_missed_ic.log", "initial conditions")])
-def test_a_fallback_or_a_missed_ic_fails(name, message):
-    with pytest.raises(model.ModelError, match=message):
-        model.check_log("model_access", 0, (CASES / name).read_text())
-
-
-def test_an_exit_code_or_a_stop_fails():
-    text = (CASES / "run_clean.log").read_text()
-    with pytest.raises(model.ModelError, match="exit 1"):
-        model.check_log("model_access", 1, text)
-    with pytest.raises(model.ModelError, match="Timestep too small"):
-        model.check_log("model_access", 0, text + "\nError: Timestep too small; time = 3.1e-08\n")

@@ -7,22 +7,57 @@ import pytest
 from passram import opcheck
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "opcheck_start.raw"
+# the first two points of an ASCII raw file as ngspice writes it, with an inner node and a current
+START = """Title: passram opcheck case
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(clk)	voltage
+	2	v(xmac.xctl.acc)	voltage
+	3	v(xmac.xctl.we_s)	voltage
+	4	v(n.xmac.xctl.xm1.nsg13_lv_nmos#noi)	voltage
+	5	i(vvdd)	current
+Values:
+ 0	0.000000000000000e+00
+	5.024610000000000e-09
+	1.000000000000000e-07
+	1.199980000000000e+00
+	3.000000000000000e-01
+	-1.000000000000000e-06
+
+ 1	1.000000000000000e-12
+	5.100000000000000e-09
+	2.000000000000000e-07
+	1.199970000000000e+00
+	3.100000000000000e-01
+	-1.100000000000000e-06
+
+"""
+
+
+@pytest.fixture
+def case(tmp_path):
+    path = tmp_path / "start.raw"
+    path.write_text(START)
+    return path
 NEW = ".options method=gear reltol=2e-3 rshunt=1e9 gminsteps=0 itl1=500 itl4=100 noopiter"
 
 
-def test_first_point_skips_inner_nodes_and_currents():
-    nodes = opcheck.first_point(CASE)
+def test_first_point_skips_inner_nodes_and_currents(case):
+    nodes = opcheck.first_point(case)
     assert nodes == {"clk": pytest.approx(5.02461e-9), "xmac.xctl.acc": pytest.approx(1e-7),
                      "xmac.xctl.we_s": pytest.approx(1.19998)}
 
 
 def test_a_garbled_raw_file_is_refused(tmp_path):
-    broken = tmp_path / "start.raw"
-    broken.write_text(CASE.read_text().split("Values:")[0])
+    broken = tmp_path / "broken.raw"
+    broken.write_text(START.split("Values:")[0])
     with pytest.raises(opcheck.OpCheckError):
         opcheck.first_point(broken)
-    broken.write_text("\n".join(CASE.read_text().splitlines()[:16]) + "\n")
+    broken.write_text("\n".join(START.splitlines()[:15]) + "\n")
     with pytest.raises(opcheck.OpCheckError):
         opcheck.first_point(broken)
 

@@ -1,10 +1,15 @@
 """Tests of the shared ngspice run helpers: the wait that gives exit code and CPU time."""
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from passram import spice
+from passram import model, spice, weakcell
+
+CASES = Path(__file__).resolve().parent / "cases"
+# the log check of each command that runs ngspice through spice.run
+COMMANDS = [(model.check_log, model.ModelError), (weakcell.check_log, weakcell.WeakCellError)]
 
 
 def burn(seconds, code):
@@ -67,3 +72,25 @@ def test_run_names_the_log_of_a_refused_run(tmp_path):
     deck = "broken\nR1 1 0 1k\n.control\nset num_threads=1\necho \"Note: Transient op started\"\n.endc\n.end\n"
     with pytest.raises(RunError, match="broken refused; see .*broken.log"):
         spice.run(deck, tmp_path, "broken", cpu, refuse_fallback)
+
+
+@pytest.mark.parametrize("check, error", COMMANDS)
+def test_a_clean_log_passes(check, error):
+    check("macro", 0, (CASES / "run_clean.log").read_text())
+
+
+@pytest.mark.parametrize("check, error", COMMANDS)
+@pytest.mark.parametrize("name, message", [("run_fallback.log", "fell back"),
+                                           ("run_missed_ic.log", "initial conditions")])
+def test_a_fallback_or_a_missed_ic_fails(check, error, name, message):
+    with pytest.raises(error, match=message):
+        check("macro", 0, (CASES / name).read_text())
+
+
+@pytest.mark.parametrize("check, error", COMMANDS)
+def test_an_exit_code_or_a_stop_fails(check, error):
+    text = (CASES / "run_clean.log").read_text()
+    with pytest.raises(error, match="exit -11"):
+        check("macro", -11, text)
+    with pytest.raises(error, match="Timestep too small"):
+        check("macro", 0, text + "\nError: Timestep too small; time = 3.1e-08\n")

@@ -274,25 +274,3 @@ def test_every_deck_has_one_options_line_with_the_operating_point(tmp_path):
     for mode in ("write", "read"):
         cell = weakcell.cell_deck("header.spice", netlist, 1.2, sigmas, mode)
         assert not [line for line in cell.splitlines() if line.lower().startswith(".option")]
-
-
-CASES = ROOT / "tests" / "cases"
-
-
-def test_a_clean_log_passes():
-    weakcell.check_log("macro", 0, (CASES / "run_clean.log").read_text())
-
-
-@pytest.mark.parametrize("name, message", [("run_fallback.log", "fell back"),
-                                           ("run_missed_ic.log", "initial conditions")])
-def test_a_fallback_or_a_missed_ic_fails(name, message):
-    with pytest.raises(weakcell.WeakCellError, match=message):
-        weakcell.check_log("macro", 0, (CASES / name).read_text())
-
-
-def test_an_exit_code_or_a_stop_fails():
-    text = (CASES / "run_clean.log").read_text()
-    with pytest.raises(weakcell.WeakCellError, match="exit -11"):
-        weakcell.check_log("macro", -11, text)
-    with pytest.raises(weakcell.WeakCellError, match="Timestep too small"):
-        weakcell.check_log("macro", 0, text + "\nError: Timestep too small; time = 3.1e-08\n")

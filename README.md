@@ -105,17 +105,21 @@ swapped output-latch inputs fail readpath_read_data at every corner, the
 minimum-size sense pair fails model_offset_sigma, and the skipped March read
 fails the self-test.
 
-Two rows stand in `signoff/pending`. read_bitline_swing is missed after
+Three rows stand in `signoff/pending`. read_bitline_swing is missed after
 three recorded attempts (doc/failures/read_bitline_swing.rst), and the
 wordline pulse waits for its redesign. drv_gumbel, the Gumbel estimate of the
 worst-case data-retention voltage, is the specification's later work and is
-not built.
+not built. ci_make_test_time is CI's own time, 4825 s against 4200 s (see
+below).
 
 ### Simulation cost
 
-make test took 4825 s in the CI run of commit 3f1e324, against the
-requirement of 3600 s: about 100 s before the passram sign-off, the rows
-3618 s and the planted faults 1107 s. The rows ran at eight ngspice
+make test took 4825 s in the CI run of commit 3f1e324. That misses the
+simulation budget's requirement of 4200 s (the second recorded attempt at it,
+after 4659 s in the CI run of commit 6b64e1a) and the 3600 s aimed at before
+the retention work (the first attempt at that), and it stands in
+`signoff/pending` as ci_make_test_time. The run spent about 100 s before the
+passram sign-off, 3618 s in the rows and 1107 s in the planted faults. The rows ran at eight ngspice
 processes, never more, until the macro's last parts ended; the faults then
 reran the model two corners at a time with its decks in turn, three times
 the 375 s that a corner took (doc/failures/faults_model_in_turn.rst). signoff
