@@ -6,6 +6,7 @@ free, for each further part it runs beside it, so that at most slots + extra pro
 once. Every other job is one process. The simulation assumes that each run takes its CPU time in
 wall time, which holds while no more processes run than there are cores.
 """
+import argparse
 import csv
 import heapq
 import sys
@@ -98,11 +99,10 @@ def read_jobs(path, rows_only=True):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m passram.schedule RUNS.csv", file=sys.stderr)
-        return 2
-    jobs = read_jobs(argv[0])
+    parser = argparse.ArgumentParser(prog="python3 -m passram.schedule",
+                                     description="replay a CI run's measured CPU times for several splits of slots")
+    parser.add_argument("runs", help="runs.csv written by python3 -m passram.processes")
+    jobs = read_jobs(parser.parse_args(argv).runs)
     macro = [j.name for j in jobs if j.parts > 1]
     slowest = sorted(macro, key=lambda name: -sum(next(j for j in jobs if j.name == name).minutes))
     print("slots  extra  parallel  priority        minutes  peak processes")
