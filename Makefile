@@ -2,9 +2,10 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# signoff's slots; the macro command takes the eighth core for a second part (passram/macro.py),
-# so that no more than eight ngspice processes run at once (doc/ci_cost.rst)
-SLOTS ?= 7
+# signoff's slots; the macro and model commands share two extra slots for the processes they run
+# beside their first (passram/slots.py), so that no more than eight ngspice processes run at once
+# (doc/ci_cost.rst)
+SLOTS ?= 6
 
 .PHONY: all macro macro16 inputs generated check-generated test pytest signoff setup clean layout slice-plot datasheet-plots crossings
 

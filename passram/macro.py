@@ -11,7 +11,6 @@ Run as a signoff command bench (python3 -m passram.macro): it reads $SIGNOFF_HEA
 $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, and exits non-zero when a part crashes, times
 out, misses an initial condition or leaves no readback.
 """
-import fcntl
 import os
 import signal
 import subprocess
@@ -24,17 +23,15 @@ from pathlib import Path
 from passram.pattern import MACRO_PARTS, SEQUENCES, falling_inputs
 from passram.readback import ReadbackError, check, read_waves
 from passram import spice
+from passram.slots import EXTRA_SLOTS, ExtraSlots, pool_folder
 from passram import runlog
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "macro.sp"
 
-# A second part runs beside the first only while the command holds one of the extra slots, lock
-# files that the macro commands of one signoff run share. signoff runs on seven slots (Makefile),
-# so with one extra slot no more than eight ngspice processes run at once (doc/ci_cost.rst). A
-# command that finds no free extra slot runs its parts one after another and asks again every
-# EXTRA_POLL_S.
-EXTRA_SLOTS = 1
+# A second part runs beside the first only while the command holds one of the extra slots that the
+# macro and model commands of one signoff run share (passram/slots.py). A command that finds no
+# free extra slot runs its parts one after another and asks again every EXTRA_POLL_S.
 EXTRA_POLL_S = 10
 
 # With the step at 0.1 ns a part took 14 to 19 CPU minutes at every corner, on a machine loaded to
@@ -142,8 +139,9 @@ def summary(results):
 class Runner:
     """Runs the parts' ngspice processes and ends the running ones when the command is stopped."""
 
-    def __init__(self, folder, header, netlist, vdd, timeout_s=PART_TIMEOUT_S, command=None):
+    def __init__(self, folder, header, netlist, vdd, timeout_s=PART_TIMEOUT_S, command=None, pool=None):
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+        self.pool = pool_folder(folder) if pool is None else pool
         self.timeout_s, self.command = timeout_s, list(command or NGSPICE)
         self.lock = threading.Lock()
         self.running = []
@@ -238,7 +236,7 @@ class Runner:
                 run_part(part)
 
         def extra_lane():
-            slots = ExtraSlots(self.folder.parent, extra_slots)
+            slots = ExtraSlots(self.pool, extra_slots)
             # bounded by the number of polls that the parts' own time-outs allow
             for _ in range(max(1, int(len(parts) * self.timeout_s / poll_s))):
                 with self.lock:
@@ -266,30 +264,6 @@ class Runner:
             raise MacroError("; ".join(failures))
         order = {part: k for k, part in enumerate(parts)}
         return sorted(results, key=lambda result: order[result.name])
-
-
-class ExtraSlots:
-    """The extra slots that the macro commands of one run share, each an flock on a file."""
-
-    def __init__(self, folder, count):
-        folder.mkdir(parents=True, exist_ok=True)
-        self.paths = [folder / f"extra_slot{k}.lock" for k in range(count)]
-
-    def take(self):
-        """An open, locked slot file, or None when every slot is held."""
-        for path in self.paths:
-            handle = open(path, "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
-        return None
-
-    @staticmethod
-    def give(handle):
-        fcntl.flock(handle, fcntl.LOCK_UN)
-        handle.close()
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import numpy as np
 from scipy.stats import norm
 
 from passram import ncurve, spice
+from passram.slots import pool_folder, side_by_side
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_MISMATCH = "sg13g2_moslv_mismatch.lib"
@@ -201,8 +203,17 @@ OPTIONS = ".options method=trap reltol=1e-4 rshunt=1e9 itl1=500 itl4=100 noopite
 check_log = spice.checker(STOPPED, ModelError)
 
 
+CPU_LOCK = threading.Lock()
+
+
 def run(deck, folder, name, cpu):
-    return spice.run(deck, folder, name, cpu, check_log)
+    """One deck to its end, its CPU time added to cpu["s"] also when it runs in a lane of its own."""
+    own = {"s": 0.0}
+    try:
+        return spice.run(deck, folder, name, own, check_log)
+    finally:
+        with CPU_LOCK:
+            cpu["s"] += own["s"]
 
 
 def includes(paths):
@@ -762,8 +773,30 @@ def main(argv=None):
         cell_cases = cases(cell_devices, coefficients)
         sense_cases = one_sided(cases(sense_devices, coefficients))
 
+        # The N-curve sweeps, the offset search and the whole-macro access run need nothing from
+        # the other decks, so each runs beside the chain front -> read -> split while it holds an
+        # extra slot (passram/slots.py), and after the chain where none is free. The figures are
+        # the same in either order.
+        slice_caps = port_capacitance(text, "slice", ("wl15", "sae", "pch_n", "rsel_n", "wsel", "wpulse"))
+        state = bit_state_lines((ROOT / "benches" / "stimulus" / "macro_state.sp").read_text())
+
+        def chain():
+            front = run(front_deck(header, netlist, slice_caps), folder, "model_front", cpu)
+            expect(front, ("clk_wl_ns", "wl_sae_ns", "sae_edge_ps", "wl_edge_ps"), "model_front")
+            read = run(read_deck(header, netlist, vdd, state, front["wl_sae_ns"], front["wl_edge_ps"],
+                                 front["sae_edge_ps"]), folder, "model_read", cpu)
+            expect(read, ("sae_q0_ns", "sae_q1_ns"), "model_read")
+            waves = front_waves(folder / FRONT_WAVES, vdd)
+            swept = run(split_deck(header, netlist, vdd, state, waves), folder, "model_split", cpu)
+            expect(swept, ("split_wl_s",), "model_split")
+            return front, read, swept
+
+        beside = [lambda: run(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense", cpu),
+                  lambda: run(access_deck(header, netlist, subcircuit_names(text)), folder, "model_access", cpu),
+                  lambda: run(ncurve_deck(header, netlist, vdd, cell_cases), folder, "model_ncurve", cpu)]
+        (front, read, swept), (values, sim, _) = side_by_side(chain, beside, pool_folder(folder))
+
         # cell margins and read current
-        run(ncurve_deck(header, netlist, vdd, cell_cases), folder, "model_ncurve", cpu)
         cell, curve, voltage, current = cell_statistics(folder, cell_cases, cell_devices, coefficients)
         for figure, (nominal, mean, sigma, sigma_vth) in cell.items():
             printed[f"{figure}_nominal"] = nominal
@@ -775,20 +808,12 @@ def main(argv=None):
                     f"C = {curve.c:.6g} V", [voltage, current])
 
         # access steps on the blocks
-        slice_caps = port_capacitance(text, "slice", ("wl15", "sae", "pch_n", "rsel_n", "wsel", "wpulse"))
-        front = run(front_deck(header, netlist, slice_caps), folder, "model_front", cpu)
-        expect(front, ("clk_wl_ns", "wl_sae_ns", "sae_edge_ps", "wl_edge_ps"), "model_front")
-        state = bit_state_lines((ROOT / "benches" / "stimulus" / "macro_state.sp").read_text())
-        read = run(read_deck(header, netlist, vdd, state, front["wl_sae_ns"], front["wl_edge_ps"], front["sae_edge_ps"]),
-                   folder, "model_read", cpu)
-        expect(read, ("sae_q0_ns", "sae_q1_ns"), "model_read")
         sae_q_ns = max(read["sae_q0_ns"], read["sae_q1_ns"])
         access_ns = front["clk_wl_ns"] + front["wl_sae_ns"] + sae_q_ns
         printed.update({"clk_wl_ns": front["clk_wl_ns"], "wl_sae_ns": front["wl_sae_ns"],
                         "sae_q_ns": sae_q_ns, "access_ns": access_ns})
 
         # sense amplifier offset
-        values = run(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense", cpu)
         offset_nominal, offset_sigma, offset_sigma_vth = offset_statistics(values, sense_cases)
         printed["offset_nominal_mv"] = offset_nominal
         printed["offset_sigma_mv"] = offset_sigma
@@ -797,9 +822,6 @@ def main(argv=None):
         # read failure against SAE time
         # mu_split(t) is the swept split of the nominal cell on the extracted bit; the split
         # grows with the cell current, so its sigma is mu_split times sigma/mean of iread
-        waves = front_waves(folder / FRONT_WAVES, vdd)
-        swept = run(split_deck(header, netlist, vdd, state, waves), folder, "model_split", cpu)
-        expect(swept, ("split_wl_s",), "model_split")
         since_wl, mu_split = read_split(folder / "model_split.data", swept["split_wl_s"])
         relative = cell["iread"][2] / cell["iread"][1]
         bit, array = failure_probability(mu_split, relative * np.abs(mu_split), offset_sigma * 1e-3)
@@ -816,7 +838,6 @@ def main(argv=None):
             printed["sae_time_1e9_ns"] = reached * 1e9
 
         # whole-macro access on the extracted slice
-        sim = run(access_deck(header, netlist, subcircuit_names(text)), folder, "model_access", cpu)
         expect(sim, ("access_ns", "split_min_mv"), "model_access")
         printed["access_sim_ns"] = sim["access_ns"]
         printed.update({name: value for name, value in sim.items() if name.startswith("sim_")})

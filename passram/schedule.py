@@ -1,38 +1,46 @@
-"""The CI schedule of the rows from each run's measured CPU: signoff's slots and the macro's extra slots.
+"""The CI schedule of the rows from each run's measured CPU: signoff's slots and the extra slots.
 
-signoff starts its jobs in the configuration's order, bench by bench, one slot a job. A macro
-command runs its first part in its own slot and takes one of the shared extra slots, where one is
-free, for each further part it runs beside it, so that at most slots + extra processes run at
-once. Every other job is one process. The simulation assumes that each run takes its CPU time in
-wall time, which holds while no more processes run than there are cores.
+signoff starts its jobs in the order of the rows in the limits file, one slot a job. A macro or
+model command runs its first part in its own slot and takes one of the shared extra slots, where
+one is free, for each further part it runs beside it (passram/slots.py), so that at most slots +
+extra processes run at once. Every other job runs its processes one after another. The
+simulation assumes that each run takes its CPU time in wall time, which holds while no more
+processes run than there are cores. The model's chain of decks (front, read, split) is one part
+here and its other decks one part each, so a part of the chain waits for nothing else.
 """
 import argparse
 import csv
 import heapq
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from passram.processes import bench_of
+
+
+# the model's decks that depend on one another and run in turn in the command's own lane
+MODEL_CHAIN = ("model_front", "model_read", "model_split")
 
 
 @dataclass
 class Job:
     name: str
     minutes: list = field(default_factory=list)
+    parallel: int = 1  # parts at once, each beyond the first only with an extra slot
 
     @property
     def parts(self):
         return len(self.minutes)
 
 
-def simulate(jobs, slots, extra, parallel=2, priority=()):
+def simulate(jobs, slots, extra, priority=()):
     """(makespan, peak processes, {job: end}) of the jobs in this order.
 
-    A job with more than one entry in minutes is a macro command: it runs up to `parallel` parts
-    at once, each one beyond the first only with an extra slot. Extra slots go to the jobs named
-    in `priority` first, then to the others in the order they started.
+    A job runs its parts in turn in its slot, and up to job.parallel of them at once, each one
+    beyond the first only with an extra slot. Extra slots go to the jobs named in `priority`
+    first, then to the others in the order they started.
     """
-    if slots < 1 or extra < 0 or parallel < 1:
+    if slots < 1 or extra < 0 or any(job.parallel < 1 for job in jobs):
         raise ValueError("a schedule needs a slot, a part at a time and no negative extra slots")
     queue = list(jobs)
     events = []
@@ -62,7 +70,7 @@ def simulate(jobs, slots, extra, parallel=2, priority=()):
             parts_running[job.name] = 0
             start_part(job, False)
         for job in sorted((j for j in jobs if j.name in order), key=rank):
-            while state["extra"] and remaining[job.name] and 1 <= parts_running[job.name] < parallel:
+            while state["extra"] and remaining[job.name] and 1 <= parts_running[job.name] < job.parallel:
                 state["extra"] -= 1
                 start_part(job, True)
         end, _, job, with_extra = heapq.heappop(events)
@@ -80,22 +88,33 @@ def simulate(jobs, slots, extra, parallel=2, priority=()):
 
 
 def read_jobs(path, rows_only=True):
-    """Jobs from the sampler's runs.csv in the order they started: one job a bench and condition,
-    whose runs are its parts (a macro command's parts, or one run). Faults' reruns are left out
-    unless rows_only is false."""
-    jobs = {}
+    """Jobs from the sampler's runs.csv in the order they started: one job a bench and condition.
+    A macro command's runs are its parts, two at a time at most; the model's chain is one part and
+    each of its other decks another, up to all at once; any other job's runs are one part in turn.
+    Faults' reruns are left out unless rows_only is false."""
+    runs = {}
     with open(path, newline="") as handle:
         rows = sorted(csv.DictReader(handle), key=lambda row: float(row["start_s"]))
     for row in rows:
         bench, condition = bench_of(row["folder"])
         if rows_only and "(" in bench:
             continue
-        minutes = float(row["cpu_s"]) / 60
         name = f"{bench} {condition}".strip()
-        jobs.setdefault(name, Job(name)).minutes.append(minutes)
-    if not jobs:
+        runs.setdefault(name, []).append((bench, Path(row["deck"]).stem, float(row["cpu_s"]) / 60))
+    if not runs:
         raise ValueError(f"{path}: no runs")
-    return list(jobs.values())
+    jobs = []
+    for name, found in runs.items():
+        bench = found[0][0].split(" (")[0]
+        if bench == "macro":
+            jobs.append(Job(name, [minutes for _, _, minutes in found], parallel=2))
+        elif bench == "model":
+            chain = sum(minutes for _, deck, minutes in found if deck in MODEL_CHAIN)
+            others = [minutes for _, deck, minutes in found if deck not in MODEL_CHAIN]
+            jobs.append(Job(name, [chain] + others, parallel=1 + len(others)))
+        else:
+            jobs.append(Job(name, [sum(minutes for _, _, minutes in found)]))
+    return jobs
 
 
 def main(argv=None):
@@ -103,14 +122,14 @@ def main(argv=None):
                                      description="replay a CI run's measured CPU times for several splits of slots")
     parser.add_argument("runs", help="runs.csv written by python3 -m passram.processes")
     jobs = read_jobs(parser.parse_args(argv).runs)
-    macro = [j.name for j in jobs if j.parts > 1]
+    macro = [j.name for j in jobs if j.name.startswith("macro")]
     slowest = sorted(macro, key=lambda name: -sum(next(j for j in jobs if j.name == name).minutes))
-    print("slots  extra  parallel  priority        minutes  peak processes")
-    for slots, extra, parallel in ((8, 0, 1), (7, 1, 2), (6, 2, 2), (5, 3, 2), (8, 2, 2), (8, 5, 2)):
+    print("slots  extra  priority        minutes  peak processes")
+    for slots, extra in ((8, 0), (7, 1), (6, 2), (5, 3)):
         for priority in ((), tuple(slowest[:extra])):
-            makespan, peak, _ = simulate(jobs, slots, extra, parallel, priority)
+            makespan, peak, _ = simulate(jobs, slots, extra, priority)
             label = ",".join(priority) or "start order"
-            print(f"{slots:5d}  {extra:5d}  {parallel:8d}  {label:14s}  {makespan:7.1f}  {peak:14d}")
+            print(f"{slots:5d}  {extra:5d}  {label:14s}  {makespan:7.1f}  {peak:14d}")
     return 0
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from passram import macro
+from passram import macro, slots
 from passram.pattern import MACRO_PARTS, SEQUENCES, checkerboard_word
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,7 +78,8 @@ def test_summary_fails_with_a_part_missing():
 
 def run_parts(tmp_path, monkeypatch, fake=""):
     monkeypatch.setenv("MACRO_FAKE", fake)
-    runner = macro.Runner(tmp_path, "/run/header.spice", "/run/cells.spice", 1.2, timeout_s=60, command=FAKE)
+    runner = macro.Runner(tmp_path, "/run/header.spice", "/run/cells.spice", 1.2, timeout_s=60, command=FAKE,
+                          pool=tmp_path)
     return runner.run(list(MACRO_PARTS))
 
 
@@ -140,7 +141,7 @@ BUSY = ",".join(f"{part}:busy" for part in MACRO_PARTS)
 def test_a_free_extra_slot_runs_two_parts_side_by_side(tmp_path, monkeypatch):
     folder = tmp_path / "tt"
     monkeypatch.setenv("MACRO_FAKE", BUSY)
-    runner = macro.Runner(folder, "h", "n", 1.2, timeout_s=60, command=FAKE)
+    runner = macro.Runner(folder, "h", "n", 1.2, timeout_s=60, command=FAKE, pool=tmp_path)
     results = runner.run(list(MACRO_PARTS), extra_slots=1, poll_s=0.05)
     assert [r.name for r in results] == list(MACRO_PARTS)
     assert overlapping(spans(folder)) >= 2
@@ -150,33 +151,35 @@ def test_a_held_extra_slot_runs_the_parts_one_after_another(tmp_path, monkeypatc
     folder = tmp_path / "ss"
     monkeypatch.setenv("MACRO_FAKE", BUSY)
     # another corner's command holds the only extra slot for the whole run
-    held = macro.ExtraSlots(tmp_path, 1).take()
+    held = slots.ExtraSlots(tmp_path, 1).take()
     assert held is not None
-    assert macro.ExtraSlots(tmp_path, 1).take() is None
-    runner = macro.Runner(folder, "h", "n", 1.2, timeout_s=60, command=FAKE)
+    assert slots.ExtraSlots(tmp_path, 1).take() is None
+    runner = macro.Runner(folder, "h", "n", 1.2, timeout_s=60, command=FAKE, pool=tmp_path)
     results = runner.run(list(MACRO_PARTS), extra_slots=1, poll_s=0.05)
-    macro.ExtraSlots.give(held)
+    slots.ExtraSlots.give(held)
     assert macro.summary(results)["bits_checked"] == 512
     assert overlapping(spans(folder)) == 0
-    assert macro.ExtraSlots(tmp_path, 1).take() is not None
+    assert slots.ExtraSlots(tmp_path, 1).take() is not None
 
 
 def test_no_extra_slot_means_one_part_at_a_time(tmp_path, monkeypatch):
     monkeypatch.setenv("MACRO_FAKE", BUSY)
-    runner = macro.Runner(tmp_path / "ff", "h", "n", 1.2, timeout_s=60, command=FAKE)
+    runner = macro.Runner(tmp_path / "ff", "h", "n", 1.2, timeout_s=60, command=FAKE, pool=tmp_path)
     runner.run(list(MACRO_PARTS), extra_slots=0)
     assert overlapping(spans(tmp_path / "ff")) == 0
 
 
 def test_a_part_that_never_ends_times_out(tmp_path):
     runner = macro.Runner(tmp_path, "h", "n", 1.2, timeout_s=1,
-                          command=(sys.executable, "-c", "import time; time.sleep(30)"))
+                          command=(sys.executable, "-c", "import time; time.sleep(30)"), pool=tmp_path)
     with pytest.raises(macro.MacroError, match="no result after"):
         runner.run(["checkerboard_lower"])
 
 
 def test_command_line_fails_on_a_failed_part(tmp_path, monkeypatch, capsys):
-    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+    folder = tmp_path / "spec" / "macro" / "tt"
+    folder.mkdir(parents=True)
+    for name, value in (("SIGNOFF_DIR", str(folder)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
                         ("SIGNOFF_VDD", "1.2"), ("MACRO_FAKE", "inverse_lower:no_readback")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(macro, "NGSPICE", FAKE)
@@ -187,6 +190,8 @@ def test_command_line_fails_on_a_failed_part(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "bit_errors = 0" in out and "bits_checked = 512" in out and "clock_mhz = 125" in out
     assert macro.main(["extra"]) == 2
+    # the extra slots lie in the run's spec folder, where the model's commands find them too
+    assert (tmp_path / "spec" / "extra_slot0.lock").exists()
 
 
 def test_a_time_step_stop_runs_the_part_again_at_the_next_settings(tmp_path, monkeypatch, capsys):
