@@ -49,6 +49,19 @@ Wall time of make test
        faults 1107 s, the sense-pair fault's model two corners at a time with
        its decks in turn (doc/failures/faults_model_in_turn.rst); 458 CPU
        minutes from the system (doc/ci_cost.rst)
+   * - 916fce1
+     - 5222 s
+     - rows 4049 s and faults 1050 s, the same schedule and the same decks as
+       3f1e324; green, at most eight ngspice processes. Its sampler tables were not kept, so what
+       made the rows 431 s longer than in the run of 3f1e324 is not known
+   * - d809b84
+     - 4539 s
+     - rows 3805 s, bounded by the macro at sf, which ran three of its
+       parts in turn and found an extra slot free only for its last one,
+       ending 65.4 minutes into the run; faults 614 s, the model's
+       independent decks beside its chain; six slots and two extra slots,
+       at most eight ngspice processes; 502 CPU minutes from the system, the
+       macro parts 316 of them (doc/ci_cost.rst)
 
 By commit 03afca2 the rows alone took longer than the 4500 s then required,
 and the run took 7140 s of the 7200 s that CI may take, so nothing more could

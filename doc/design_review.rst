@@ -390,17 +390,19 @@ with estimated wire loads, simulated by ``signoff sim``.
        stepping for the macro parts and the weak-cell run, gmin stepping for
        the access, power and model decks, each the cheapest setting that gave
        the deck's own initial solution within 1 mV on every node at every
-       corner. signoff runs on seven slots and the macro command takes one
-       shared extra slot for a second part, the weak-cell and model commands
-       run one deck at a time, so no more than eight ngspice processes run.
-       Each command takes its runs' CPU time from os.wait4, and CI samples
-       every ngspice process from /proc (``passram/processes.py``).
+       corner. signoff runs on six slots, and the macro and model commands
+       share two extra slots for the processes that they run beside their
+       first (``passram/slots.py``); the weak-cell command runs one deck at
+       a time, so no more than eight ngspice processes run. Each command
+       takes its runs' CPU time from os.wait4, and CI samples every ngspice
+       process from /proc (``passram/processes.py``).
      - doc/solver_settings.rst and doc/failures/operating_point_direct_attempt.rst
        (operating points 16 to 39% of their iterations on the macro parts,
        every figure unchanged at every corner); doc/ci_cost.rst (CI run of
-       commit 3f1e324: make test 4825 s against 4200 s required and 3600 s
-       aimed at, rows 3618 s, faults 1107 s; missed, row ci_make_test_time in
-       signoff/pending, see doc/failures/faults_model_in_turn.rst).
+       commit d809b84: make test 4539 s against 4200 s required and 3600 s
+       aimed at, rows 3805 s, faults 614 s, at most eight processes; missed
+       after 4659, 4825 and 5222 s in the CI runs of commits 6b64e1a,
+       3f1e324 and 916fce1, row ci_make_test_time in signoff/pending).
    * - G2
      - Three of the twenty macro parts stopped on a time step at node clk,
        each after the solver had grown its step across the write extension's
@@ -447,14 +449,16 @@ with estimated wire loads, simulated by ``signoff sim``.
        crowd the 8 cores, and a command that waits for a slot can run out its
        own time cap.
      - serious
-     - signoff runs on seven slots, one extra slot is shared by the macro
-       commands through a lock file, and a macro command without it runs its
-       parts in turn. The choice comes from ``python3 -m passram.schedule``,
-       which replays the measured runs for each split of slots. No command
-       waits for a slot before it starts, and the macro's cap allows its four
-       parts in turn.
-     - doc/ci_cost.rst: peak 8 ngspice processes, never more, in the CI run of commit
-       3f1e324.
+     - signoff runs on six slots, and two extra slots, lock files, are
+       shared by the macro and model commands; a macro command without one
+       runs its parts in turn, and the model runs its independent decks
+       after its chain. The choice comes from ``python3 -m passram.schedule``,
+       which replays the measured runs for each split of slots (six and two:
+       64.2 minutes of rows on the runs of the CI run of commit d809b84,
+       against 69.1 for seven and one). No command waits for a slot before
+       it starts, and the macro's cap allows its four parts in turn.
+     - doc/ci_cost.rst: peak 8 ngspice processes, never more, in the CI runs
+       of commits 3f1e324 (seven and one) and d809b84 (six and two).
    * - H3
      - The weak-cell and model commands did not look for a fallen-back
        operating point or a missed ``.ic``, and reaping a child with os.wait4

@@ -126,7 +126,7 @@ def main(argv=None):
     slowest = sorted(macro, key=lambda name: -sum(next(j for j in jobs if j.name == name).minutes))
     print("slots  extra  priority        minutes  peak processes")
     for slots, extra in ((8, 0), (7, 1), (6, 2), (5, 3)):
-        for priority in ((), tuple(slowest[:extra])):
+        for priority in ((),) + ((tuple(slowest[:extra]),) if extra else ()):
             makespan, peak, _ = simulate(jobs, slots, extra, priority)
             label = ",".join(priority) or "start order"
             print(f"{slots:5d}  {extra:5d}  {label:14s}  {makespan:7.1f}  {peak:14d}")

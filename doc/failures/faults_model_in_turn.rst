@@ -17,8 +17,24 @@ Cause
   faults phase, where most cores are idle.
 
 Fix
-  Not made yet. The model's offset search and its whole-macro access run
-  depend on none of its other steps, so they can run beside them whenever
-  fewer than eight ngspice processes run on the machine. That would bring
-  the faults phase back to about 600 s without crowding the rows. The CPU
-  time is unchanged either way (6.2 CPU minutes a corner at tt in that run).
+  The model's N-curve sweeps, offset search and whole-macro access run need
+  nothing from its other decks. Each now runs beside the chain front end, SAE
+  to Q and split sweep while the command holds one of the two extra slots
+  that it shares with the macro command (``passram/slots.py``), and after the
+  chain where none is free, so the machine still runs no more than eight
+  ngspice processes: signoff runs on six slots. Every figure is computed
+  after the decks have ended, in the same order as before.
+
+  At tt on a machine otherwise idle the command printed the same 34 figures
+  to the last digit with its decks in turn (signoff sim run build/base/model_tt,
+  commit 916fce1) and side by side (run build/lanes/model_tt, commit d809b84,
+  both extra slots free): 355 and 358 CPU s, 360 and 149 s of wall time. The
+  decks took 10 s (N-curve), 100 s (front end), 28 s (SAE to Q), 116 s
+  (offset search), 19 s (split sweep) and about 84 s (access run) in the
+  first run, so the chain of 147 s bounds a corner with two extra slots, and
+  about 200 s with one.
+
+  In the CI run of commit d809b84 the planted faults took 614 s against
+  1107 s. Each model corner of the sense-pair fault took 2.4 to 6.4 minutes
+  of wall time, as it found two, one or no extra slot free when it started;
+  at most eight ngspice processes ran at once (doc/ci_cost.rst).

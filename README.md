@@ -39,14 +39,16 @@ four bits.
 ## Results
 
 The figures come from `signoff run` inside `.ci/run` on a clean clone of
-commit 3f1e324 (CI run of commit 3f1e324), which ended in SIGNOFF OPEN with
+commit d809b84 (CI run of commit d809b84), which ended in SIGNOFF OPEN with
 only read_bitline_swing failing, 33 of 34 specification items, 10 of 10
 goals and 3 of 3 planted faults passed, and SIGNOFF PASS for the drawn
 slice. Every macro part read all its bits at its first solver setting
-(row macro_parts_rerun 0 at every corner). The figures equal those of the
-CI run of commit 6b64e1a to the digits given here, because no circuit
-changed and the operating points and the macro's step bound were chosen to
-leave them so (doc/solver_settings.rst).
+(row macro_parts_rerun 0 at every corner). No circuit and no deck changed
+since the CI run of commit 3f1e324, and every figure here but the weak-cell
+rows equals the one that this table gave from that run, to the digits given.
+The weak-cell rows had been given from the CI run of commit 6b64e1a, when
+the bench still took two runs a corner; the one run differs from them by at
+most 0.19% (times) and 0.16 mV (splits) (doc/weak_cells.rst).
 
 "Extracted slice" means that the drawn column slice is simulated from its
 extracted netlist (capacitance only) as column 0 of all four bits, with every
@@ -63,38 +65,38 @@ Corners (from the locked limits): tt 1.2 V 27 C; ss 1.08 V 125 C; ff 1.32 V
 
 | Row | Limit | Source, run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| write_read: bit errors / bits checked, checkerboard and inverse, 64 words at 125 MHz | 0 errors, 512 bits | extracted slice, CI 3f1e324 | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 |
-| macro_parts_rerun, macro parts run again after a time-step stop (own, printed) | printed | extracted slice, CI 3f1e324 | 0 | 0 | 0 | 0 | 0 |
-| read_access, CLK to Q, ns (read_access_stretch at tt) | 5.0 (2.5 at tt) | extracted slice, CI 3f1e324 | 1.022 | 1.634 | 0.675 | 1.289 | 1.317 |
-| SVNM mean - 4 sigma, 30 samples, V | at least 0.12 | schematic, CI 3f1e324 | 0.351 | 0.299 | 0.394 | 0.401 | 0.186 |
-| WTV mean - 4 sigma, 30 samples, V | at least 0.12 | schematic, CI 3f1e324 | 0.510 | 0.463 | 0.556 | 0.463 | 0.380 |
-| sense_offset_sigma, 30 samples, mV | 15 | schematic, CI 3f1e324 | 6.43 | 6.43 | 6.59 | 6.02 | 7.51 |
-| supply_current, read and write alternating at 125 MHz, mA (supply_current_corners, printed, at the other corners) | 0.4 at tt | extracted slice, CI 3f1e324 | 0.229 | 0.201 | 0.260 | 0.202 | 0.211 |
-| standby_leakage, array, nA | 200 at ff, 27 C | schematic, CI 3f1e324 | - | - | 74.5 at 27 C | - | - |
-| array leakage at the corner's own temperature, nA (own, printed) | printed | schematic, CI 3f1e324 | 7.78 | 31.0 | 16.4 | 1.02 | 566 |
-| model_access_agreement, model against the access run, % | 10 | model, CI 3f1e324 | 0.96 | 1.28 | 0.72 | 1.30 | 0.95 |
-| model_offset_sigma, mV (own) | 15 | model, CI 3f1e324 | 7.96 | 7.86 | 8.16 | 7.66 | 8.67 |
-| model_split_agreement, split at SAE against the access run's read of 1, % (own, printed) | printed | model, CI 3f1e324 | 2.78 | 2.97 | 2.36 | 3.21 | 2.66 |
-| model_access, ns (own, printed) | printed | model, CI 3f1e324 | 1.012 | 1.613 | 0.670 | 1.273 | 1.305 |
-| model_array_failure_at_sae, 256 bits at the replica's SAE (own, printed) | printed | model, CI 3f1e324 | 4.0e-52 | 2.4e-35 | 1.0e-72 | 3.0e-31 | 7.2e-45 |
-| access_read_data, wrong reads (own) | 0 | extracted slice, CI 3f1e324 | 0 | 0 | 0 | 0 | 0 |
-| short_clock_read_data, 0.5 ns clock high, wrong reads (own) | 0 | extracted slice, CI 3f1e324 | 0 | 0 | 0 | 0 | 0 |
-| read_split_nominal_min / max, SBL/SBLB at SAE, mV (own) | 100 / 300 | extracted slice, CI 3f1e324 | 215.7 / 223.2 | 182.8 / 189.3 | 242.6 / 250.6 | 182.7 / 189.4 | 200.2 / 206.6 |
-| read_split_cold_min / max at -40 C and 1.08 V, mV (own) | 100 / 300 | extracted slice, CI 3f1e324 | - | 188.4 / 194.9 | - | - | 211.1 / 217.6 |
-| read_bitline_swing, bitline swing at wordline fall over the split (own, pending) | at most 2.5 | extracted slice, CI 3f1e324 | 4.23 | 4.09 | 4.18 | 4.08 | 4.28 |
-| bitline swing at wordline fall, mV (own, printed) | printed | extracted slice, CI 3f1e324 | 920 | 757 | 1025 | 753 | 865 |
-| read_wordline_off_ps, RDONE to WLOFF, ps (own, printed) | printed | extracted slice, CI 3f1e324 | 157 | 242 | 107 | 190 | 204 |
-| sense_before_precharge, ps (own) | at least 0 | extracted slice, CI 3f1e324 | 779 | 1211 | 515 | 954 | 988 |
-| write_before_wordline_off, ns (own) | at least 0.1 | extracted slice, CI 3f1e324 | 0.719 | 1.186 | 0.478 | 0.754 | 1.025 |
-| powerup_flop_clear, V / powerup_read_data (own) | 0.1 / 0 | extracted slice, CI 3f1e324 | 1.4e-04 / 0 | 1.1e-05 / 0 | 4.0e-05 / 0 | 3.0e-03 / 0 | 2.1e-04 / 0 |
-| weak_cell_write, ns / weak_cell_write_data, one macro run with four shifted cells (own) | at least 0 / 0 | extracted slice, CI 3f1e324 | 0.695 / 0 | 1.134 / 0 | 0.466 / 0 | 0.684 / 0 | 0.999 / 0 |
-| weak_cell_split, mV / weak_cell_read_data (own) | at least 100 / 0 | extracted slice, CI 3f1e324 | 175.0 / 0 | 139.4 / 0 | 206.0 / 0 | 134.1 / 0 | 162.1 / 0 |
-| readpath_read_data, reads of 0, 1 and 0 from two bit cells through the output latch (own) | 0 | schematic, CI 3f1e324 | 0 | 0 | 0 | 0 | 0 |
-| slice_read_data (own) / split at SAE, mV (printed) | 0 / printed | extracted slice alone, CI 3f1e324 | 0 / 123.2 | 0 / 45.1 | 0 / 234.0 | 0 / 78.7 | 0 / 78.7 |
-| slice_sense_offset, drawn sense amplifier at nominal, mV (own) | at most 2 | extracted slice alone, CI 3f1e324 | 0.33 | 0.34 | 0.29 | 0.31 | 0.34 |
+| write_read: bit errors / bits checked, checkerboard and inverse, 64 words at 125 MHz | 0 errors, 512 bits | extracted slice, CI d809b84 | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 |
+| macro_parts_rerun, macro parts run again after a time-step stop (own, printed) | printed | extracted slice, CI d809b84 | 0 | 0 | 0 | 0 | 0 |
+| read_access, CLK to Q, ns (read_access_stretch at tt) | 5.0 (2.5 at tt) | extracted slice, CI d809b84 | 1.022 | 1.634 | 0.675 | 1.289 | 1.317 |
+| SVNM mean - 4 sigma, 30 samples, V | at least 0.12 | schematic, CI d809b84 | 0.351 | 0.299 | 0.394 | 0.401 | 0.186 |
+| WTV mean - 4 sigma, 30 samples, V | at least 0.12 | schematic, CI d809b84 | 0.510 | 0.463 | 0.556 | 0.463 | 0.380 |
+| sense_offset_sigma, 30 samples, mV | 15 | schematic, CI d809b84 | 6.43 | 6.43 | 6.59 | 6.02 | 7.51 |
+| supply_current, read and write alternating at 125 MHz, mA (supply_current_corners, printed, at the other corners) | 0.4 at tt | extracted slice, CI d809b84 | 0.229 | 0.201 | 0.260 | 0.202 | 0.211 |
+| standby_leakage, array, nA | 200 at ff, 27 C | schematic, CI d809b84 | - | - | 74.5 at 27 C | - | - |
+| array leakage at the corner's own temperature, nA (own, printed) | printed | schematic, CI d809b84 | 7.78 | 31.0 | 16.4 | 1.02 | 566 |
+| model_access_agreement, model against the access run, % | 10 | model, CI d809b84 | 0.96 | 1.28 | 0.72 | 1.30 | 0.95 |
+| model_offset_sigma, mV (own) | 15 | model, CI d809b84 | 7.96 | 7.86 | 8.16 | 7.66 | 8.67 |
+| model_split_agreement, split at SAE against the access run's read of 1, % (own, printed) | printed | model, CI d809b84 | 2.78 | 2.97 | 2.36 | 3.21 | 2.66 |
+| model_access, ns (own, printed) | printed | model, CI d809b84 | 1.012 | 1.613 | 0.670 | 1.273 | 1.305 |
+| model_array_failure_at_sae, 256 bits at the replica's SAE (own, printed) | printed | model, CI d809b84 | 4.0e-52 | 2.4e-35 | 1.0e-72 | 3.0e-31 | 7.2e-45 |
+| access_read_data, wrong reads (own) | 0 | extracted slice, CI d809b84 | 0 | 0 | 0 | 0 | 0 |
+| short_clock_read_data, 0.5 ns clock high, wrong reads (own) | 0 | extracted slice, CI d809b84 | 0 | 0 | 0 | 0 | 0 |
+| read_split_nominal_min / max, SBL/SBLB at SAE, mV (own) | 100 / 300 | extracted slice, CI d809b84 | 215.7 / 223.2 | 182.8 / 189.3 | 242.6 / 250.6 | 182.7 / 189.4 | 200.2 / 206.6 |
+| read_split_cold_min / max at -40 C and 1.08 V, mV (own) | 100 / 300 | extracted slice, CI d809b84 | - | 188.4 / 194.9 | - | - | 211.1 / 217.6 |
+| read_bitline_swing, bitline swing at wordline fall over the split (own, pending) | at most 2.5 | extracted slice, CI d809b84 | 4.23 | 4.09 | 4.18 | 4.08 | 4.28 |
+| bitline swing at wordline fall, mV (own, printed) | printed | extracted slice, CI d809b84 | 920 | 757 | 1025 | 753 | 865 |
+| read_wordline_off_ps, RDONE to WLOFF, ps (own, printed) | printed | extracted slice, CI d809b84 | 157 | 242 | 107 | 190 | 204 |
+| sense_before_precharge, ps (own) | at least 0 | extracted slice, CI d809b84 | 779 | 1211 | 515 | 954 | 988 |
+| write_before_wordline_off, ns (own) | at least 0.1 | extracted slice, CI d809b84 | 0.719 | 1.186 | 0.478 | 0.754 | 1.025 |
+| powerup_flop_clear, V / powerup_read_data (own) | 0.1 / 0 | extracted slice, CI d809b84 | 1.4e-04 / 0 | 1.1e-05 / 0 | 4.0e-05 / 0 | 3.0e-03 / 0 | 2.1e-04 / 0 |
+| weak_cell_write, ns / weak_cell_write_data, one macro run with four shifted cells (own) | at least 0 / 0 | extracted slice, CI d809b84 | 0.695 / 0 | 1.136 / 0 | 0.466 / 0 | 0.684 / 0 | 0.998 / 0 |
+| weak_cell_split, mV / weak_cell_read_data (own) | at least 100 / 0 | extracted slice, CI d809b84 | 175.0 / 0 | 139.5 / 0 | 206.0 / 0 | 134.1 / 0 | 161.9 / 0 |
+| readpath_read_data, reads of 0, 1 and 0 from two bit cells through the output latch (own) | 0 | schematic, CI d809b84 | 0 | 0 | 0 | 0 | 0 |
+| slice_read_data (own) / split at SAE, mV (printed) | 0 / printed | extracted slice alone, CI d809b84 | 0 / 123.2 | 0 / 45.1 | 0 / 234.0 | 0 / 78.7 | 0 / 78.7 |
+| slice_sense_offset, drawn sense amplifier at nominal, mV (own) | at most 2 | extracted slice alone, CI d809b84 | 0.33 | 0.34 | 0.29 | 0.31 | 0.34 |
 
 The self-test and its flow have no corner of their own (CI run of commit
-3f1e324): 59 tests, no failure, no unknown output after reset, no listed
+d809b84): 59 tests, no failure, no unknown output after reset, no listed
 miss, 7 of 10 runs with random read failures flagged; no route or antenna
 violation; setup and hold slack 0.853 / 0.265 ns at the slow corner and
 1.989 / 0.084 ns at the fast one. The drawn slice passes DRC and LVS
@@ -109,24 +111,24 @@ Three rows stand in `signoff/pending`. read_bitline_swing is missed after
 three recorded attempts (doc/failures/read_bitline_swing.rst), and the
 wordline pulse waits for its redesign. drv_gumbel, the Gumbel estimate of the
 worst-case data-retention voltage, is the specification's later work and is
-not built. ci_make_test_time is CI's own time, 4825 s against 4200 s (see
+not built. ci_make_test_time is CI's own time, 4539 s against 4200 s (see
 below).
 
 ### Simulation cost
 
-make test took 4825 s in the CI run of commit 3f1e324. That misses the
-simulation budget's requirement of 4200 s (the second recorded attempt at it,
-after 4659 s in the CI run of commit 6b64e1a) and the 3600 s aimed at before
-the retention work (the first attempt at that), and it stands in
-`signoff/pending` as ci_make_test_time. The run spent about 100 s before the
-passram sign-off, 3618 s in the rows and 1107 s in the planted faults. The rows ran at eight ngspice
-processes, never more, until the macro's last parts ended; the faults then
-reran the model two corners at a time with its decks in turn, three times
-the 375 s that a corner took (doc/failures/faults_model_in_turn.rst). signoff
-runs on seven slots and the macro command takes one shared extra slot for a
-second part (doc/ci_cost.rst). The 30 minutes that CI aims at stay missed:
-the checkerboard alone took 287 CPU minutes at five corners in that run,
-36 minutes of 8 cores if nothing else ran.
+make test took 4539 s in the CI run of commit d809b84. That misses the
+simulation budget's requirement of 4200 s, after 4659 s (6b64e1a), 4825 s
+(3f1e324) and 5222 s (916fce1) in the earlier recorded attempts, and the 3600
+s aimed at before the retention work, and it stands in `signoff/pending` as
+ci_make_test_time. The run spent about 120 s before the passram sign-off,
+3805 s in the rows and 614 s in the planted faults. signoff runs on six
+slots, and the macro and model commands share two extra slots for the
+processes that they run beside their first, so that no more than eight
+ngspice processes ran at once (doc/ci_cost.rst). The rows' runs took 463
+CPU minutes, 58 minutes of 8 cores, so no schedule can bring the rows much
+below an hour; only cheaper runs can. The 30 minutes that CI aims at stay
+missed: the checkerboard alone took 316 CPU minutes at five corners in that
+run, 40 minutes of 8 cores if nothing else ran.
 
 The table gives each bench's CPU time, user plus system, in minutes, as
 CI's process sampler (`passram/processes.py`) read it from the system in
@@ -134,18 +136,20 @@ that run, with at most eight processes on the 8 cores.
 
 | Bench | tt | ss | ff | sf | fs | In all |
 |---|---|---|---|---|---|---|
-| macro, four parts | 60.0 | 51.7 | 63.8 | 60.0 | 51.9 | 287.3 |
-| access with the short-clock cycles | 4.8 | 4.5 | 4.2 | 4.6 | 4.3 | 22.4 |
-| access at -40 C and 1.08 V | - | 4.1 | - | - | 4.2 | 8.4 |
-| power | 4.5 | 4.0 | 4.8 | 4.8 | 4.3 | 22.5 |
-| powerup | 4.0 | 3.7 | 3.9 | 3.9 | 3.6 | 19.1 |
-| weak cells, one run | 3.9 | 3.2 | 3.6 | 4.0 | 3.5 | 18.2 |
-| model, six decks in turn | 6.2 | 6.0 | 5.7 | 5.0 | 5.2 | 28.2 |
-| sense, 30 samples | 3.2 | 2.8 | 3.1 | 3.0 | 2.9 | 15.0 |
-| ncurve, leakage, read path, slice and its offset search | 1.4 | 1.2 | 1.4 | 1.2 | 1.2 | 6.5 |
-| planted faults (sense pair, output latch) | 6.3 | 6.1 | 6.3 | 6.0 | 6.2 | 31.0 |
+| macro, four parts | 67.3 | 57.3 | 69.4 | 63.7 | 58.3 | 316.0 |
+| access with the short-clock cycles | 5.0 | 4.8 | 4.8 | 4.8 | 4.9 | 24.3 |
+| access at -40 C and 1.08 V | - | 4.6 | - | - | 4.5 | 9.1 |
+| power | 5.0 | 4.4 | 4.5 | 4.2 | 4.3 | 22.4 |
+| powerup | 4.2 | 3.3 | 3.9 | 4.3 | 3.9 | 19.6 |
+| weak cells, one run | 3.6 | 3.2 | 3.9 | 4.5 | 3.8 | 18.9 |
+| model, six decks | 7.0 | 6.7 | 6.6 | 6.1 | 6.5 | 32.8 |
+| sense, 30 samples | 3.3 | 3.8 | 3.6 | 3.1 | 3.8 | 17.5 |
+| ncurve, leakage, read path, slice and its offset search | 1.6 | 1.6 | 1.5 | 1.7 | 1.5 | 7.9 |
+| planted faults (sense pair, output latch) | 6.3 | 6.7 | 6.8 | 6.6 | 6.7 | 33.0 |
 
-In all 458 CPU minutes. The history of CI runs is in doc/ci_runs.rst, the
+In all 502 CPU minutes. The same decks took 458 CPU minutes in the CI run of
+commit 3f1e324: a run's CPU time varies by up to 10% from one CI run to the
+next on this machine. The history of CI runs is in doc/ci_runs.rst, the
 schedule and the sampler in doc/ci_cost.rst, and the solver settings in
 doc/solver_settings.rst and doc/solver_settings_access.rst.
 
@@ -179,9 +183,9 @@ reads them back at the typical corner:
 make
 ```
 
-It runs the macro bench's four parts two at a time, since no other macro
-command holds the extra slot, and takes about half an hour: the four parts at
-tt took 14.6 to 15.8 CPU minutes each in the CI run of commit 3f1e324 (`make`
+It runs the macro bench's four parts two at a time, since no other command
+holds the extra slots, and takes about half an hour: the four parts at tt
+took 16.3 to 17.3 CPU minutes each in the CI run of commit d809b84 (`make`
 itself was not timed on this commit). Nothing is printed until the
 first pair ends; then a line such as `macro part checkerboard_lower: 0 of 128
 bits wrong, 877 CPU s` shows as each part ends, and the rows at the end. Each
@@ -213,7 +217,7 @@ redraws the datasheet's plots from the last `signoff run`.
 | `flow/` | `run.sh` takes the controller through the kit's stock OpenROAD flow and times it at the slow and fast corners |
 | `layout/` | `column_slice.py` draws the slice with the kit's PCells, `junctions.py` measures the bit cell's drawn junctions, `rules.py` measures LU.b and the wide-line spaces, `plot_slice.py` draws its picture |
 | `benches/` | ngspice decks of the benches; `stimulus.py` writes the pin stimulus and the start states from `passram/pattern.py` |
-| `passram/` | the macro bench's parts (`macro.py`), the weak-cell bench, the error model (`model.py`), the N-curve extractor, the behavioural memory for the self-test (`memory.py`), the flow report reader, access sequences, readback check, the bench net names, the run-log check, the operating-point comparison (`opcheck.py`), CI's ngspice process sampler (`processes.py`) and the schedule replay (`schedule.py`) |
+| `passram/` | the macro bench's parts (`macro.py`), the weak-cell bench, the error model (`model.py`), the N-curve extractor, the behavioural memory for the self-test (`memory.py`), the flow report reader, access sequences, readback check, the bench net names, the run-log check, the operating-point comparison (`opcheck.py`), CI's ngspice process sampler (`processes.py`), the extra slots that the macro and model commands share (`slots.py`) and the schedule replay (`schedule.py`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases; `tests/selftest/` the cocotb bench of the self-test in Icarus; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
 | `doc/` | the datasheet with its plots, block ports, bit cell sizing, sense amplifier, the drawn slice (`slice.rst`), decoding and write path, the access sequence, weak cells, the corner crossings, the solver settings, the history of CI runs (`ci_runs.rst`), the CI schedule and cost (`ci_cost.rst`), the review table, the design failures (`doc/failures/`) and the slice's picture |
