@@ -152,6 +152,7 @@ Commit    make test   Rows    Faults  Schedule
 d809b84   4539 s      3805 s  614 s   6 slots, 2 extra slots for the macro
                                       and the model; model decks beside
                                       its chain
+67d2b93   4598 s      3864 s  602 s   the same as d809b84
 ========  ==========  ======  ======  ===================================
 
 What would lower it next

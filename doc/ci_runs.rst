@@ -62,6 +62,11 @@ Wall time of make test
        independent decks beside its chain; six slots and two extra slots,
        at most eight ngspice processes; 502 CPU minutes from the system, the
        macro parts 316 of them (doc/ci_cost.rst)
+   * - 67d2b93
+     - 4598 s
+     - the code of d809b84 with the documents of its run: rows 3864 s, faults
+       602 s, at most eight ngspice processes, 509 CPU minutes; every figure
+       equal to that run's
 
 By commit 03afca2 the rows alone took longer than the 4500 s then required,
 and the run took 7140 s of the 7200 s that CI may take, so nothing more could

@@ -121,7 +121,8 @@ simulation budget's requirement of 4200 s, after 4659 s (6b64e1a), 4825 s
 (3f1e324) and 5222 s (916fce1) in the earlier recorded attempts, and the 3600
 s aimed at before the retention work, and it stands in `signoff/pending` as
 ci_make_test_time. The run spent about 120 s before the passram sign-off,
-3805 s in the rows and 614 s in the planted faults. signoff runs on six
+3805 s in the rows and 614 s in the planted faults; the CI run of commit
+67d2b93, with the same code, took 4598 s and gave the same figures. signoff runs on six
 slots, and the macro and model commands share two extra slots for the
 processes that they run beside their first, so that no more than eight
 ngspice processes ran at once (doc/ci_cost.rst). The rows' runs took 463
