@@ -32,23 +32,23 @@ XCOL14 BL14 BLB14 VDD VDD VDD VDD WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOF
 XCOL15 BL15 BLB15 VDD VDD VDD VDD WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF PCH_N RSEL_N WSEL VPRE VDDA 0 column
 
 * replica column: sixteen cells on RBL, as in standby
-XREP0 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP1 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP2 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP3 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP4 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP5 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP6 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP7 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP8 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP9 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP10 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP11 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP12 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP13 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP14 RBL VDDA WLOFF VDDA 0 replica_cell
-XREP15 RBL VDDA WLOFF VDDA 0 replica_cell
-XRPCH RBL VDDA PCH_N VPRE precharge
+XREP0 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP1 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP2 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP3 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP4 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP5 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP6 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP7 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP8 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP9 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP10 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP11 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP12 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP13 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP14 RBL RBLB WLOFF VDDA 0 replica_cell
+XREP15 RBL RBLB WLOFF VDDA 0 replica_cell
+XRPCH RBL RBLB PCH_N VPRE precharge
 
 .options method=gear reltol=1e-4 itl4=200
 .tran 0.5n 200n 0 5n

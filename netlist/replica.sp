@@ -2,25 +2,25 @@
 .subckt replica RWL RBL RSBL RDONE PCH_N VDD VDDA VSS
 
 * sixteen replica cells on RWL pull RBL sixteen times faster than one real cell
-XON0 RBL VDDA RWL VDDA VSS replica_cell
-XON1 RBL VDDA RWL VDDA VSS replica_cell
-XON2 RBL VDDA RWL VDDA VSS replica_cell
-XON3 RBL VDDA RWL VDDA VSS replica_cell
-XON4 RBL VDDA RWL VDDA VSS replica_cell
-XON5 RBL VDDA RWL VDDA VSS replica_cell
-XON6 RBL VDDA RWL VDDA VSS replica_cell
-XON7 RBL VDDA RWL VDDA VSS replica_cell
-XON8 RBL VDDA RWL VDDA VSS replica_cell
-XON9 RBL VDDA RWL VDDA VSS replica_cell
-XON10 RBL VDDA RWL VDDA VSS replica_cell
-XON11 RBL VDDA RWL VDDA VSS replica_cell
-XON12 RBL VDDA RWL VDDA VSS replica_cell
-XON13 RBL VDDA RWL VDDA VSS replica_cell
-XON14 RBL VDDA RWL VDDA VSS replica_cell
-XON15 RBL VDDA RWL VDDA VSS replica_cell
+XON0 RBL RBLB RWL VDDA VSS replica_cell
+XON1 RBL RBLB RWL VDDA VSS replica_cell
+XON2 RBL RBLB RWL VDDA VSS replica_cell
+XON3 RBL RBLB RWL VDDA VSS replica_cell
+XON4 RBL RBLB RWL VDDA VSS replica_cell
+XON5 RBL RBLB RWL VDDA VSS replica_cell
+XON6 RBL RBLB RWL VDDA VSS replica_cell
+XON7 RBL RBLB RWL VDDA VSS replica_cell
+XON8 RBL RBLB RWL VDDA VSS replica_cell
+XON9 RBL RBLB RWL VDDA VSS replica_cell
+XON10 RBL RBLB RWL VDDA VSS replica_cell
+XON11 RBL RBLB RWL VDDA VSS replica_cell
+XON12 RBL RBLB RWL VDDA VSS replica_cell
+XON13 RBL RBLB RWL VDDA VSS replica_cell
+XON14 RBL RBLB RWL VDDA VSS replica_cell
+XON15 RBL RBLB RWL VDDA VSS replica_cell
 
-* precharge as on a real column
-XPCH RBL VDDA PCH_N VDD precharge
+* precharge as on a real column; RBLB is a node of its own, so that only cells connect to VDDA
+XPCH RBL RBLB PCH_N VDD precharge
 
 * read mux copy, held on, and the loads behind it
 XRM RBL VSS RSBL VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as the colmux read PMOS
