@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # (doc/ci_cost.rst)
 SLOTS ?= 6
 
-.PHONY: all macro macro16 inputs generated check-generated test pytest signoff setup clean layout slice-plot datasheet-plots crossings
+.PHONY: all macro macro16 inputs generated check-generated test pytest signoff setup clean layout slice-plot datasheet-plots crossings drv
 
 all: macro
 
@@ -24,9 +24,10 @@ macro16: generated layout
 generated:
 	$(PYTHON) netlist/levels.py
 	$(PYTHON) benches/stimulus.py
+	$(PYTHON) benches/drv_block.py
 
 check-generated: generated
-	git diff --exit-code -- netlist benches/stimulus
+	git diff --exit-code -- netlist benches/stimulus benches/drv
 
 test: check-generated layout pytest signoff
 
@@ -65,3 +66,29 @@ setup:
 
 clean:
 	rm -rf build
+
+# outside CI: 8 DRV blocks at each corner, then 64 blocks at the corner where their mean is highest at
+# -40, 27 and 125 C, and the Gumbel fit of the block maxima (doc/retention.rst). Every run starts from
+# an empty build/drv because the fit fails on a block that it did not expect.
+DRV_JOBS ?= 4
+drv: generated
+	rm -rf build/drv
+	mkdir -p build/drv
+	@for corner in tt ss ff sf fs; do \
+		echo "$(SIGNOFF) sim signoff/passram.toml drv --corner $$corner --samples 8 -j $(DRV_JOBS) --out build/drv/survey_$$corner"; \
+		$(SIGNOFF) sim signoff/passram.toml drv --corner $$corner --samples 8 -j $(DRV_JOBS) \
+			--out build/drv/survey_$$corner > build/drv/survey_$$corner.log 2>&1 || exit 1; \
+	done
+	@corner=$$($(PYTHON) -m passram.gumbel build/drv --corner) || exit 1; \
+	for temp in -40 27 125; do \
+		echo "$(SIGNOFF) sim signoff/passram.toml drv --corner $$corner --samples 64 --at temp=$$temp -j $(DRV_JOBS) --out build/drv/temp_$$temp"; \
+		$(SIGNOFF) sim signoff/passram.toml drv --corner $$corner --samples 64 --at temp=$$temp -j $(DRV_JOBS) \
+			--out build/drv/temp_$$temp > build/drv/temp_$$temp.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) -m passram.gumbel build/drv --table build/drv/fit.txt --plot doc/retention_gumbel.png
+
+# outside CI: the drv bench's swept DRV against the lowest VDDA from which the block's worst cells
+# read back after VDDA is held there and restored, on two samples at tt
+.PHONY: drv-restore
+drv-restore: generated
+	$(PYTHON) benches/drv_restore.py

@@ -8,6 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import quad
+from scipy.special import ndtr
 from scipy.stats import norm
 
 from passram import ncurve, spice
@@ -276,11 +278,15 @@ def ncurve_deck(header, netlist, vdd, case_list):
     return "\n".join(lines) + "\n"
 
 
-def ncurve_figures(path):
+def read_sweep(path):
     try:
-        voltage, vectors = ncurve.read_wrdata(path)
+        return ncurve.read_wrdata(path)
     except (OSError, ncurve.NcurveError) as error:
         raise ModelError(f"{path}: {error}") from None
+
+
+def ncurve_figures(path):
+    voltage, vectors = read_sweep(path)
     if len(vectors) < 2:
         raise ModelError(f"{path}: no read current beside the node current")
     try:
@@ -750,6 +756,341 @@ def relative_error_pct(model_value, sim_value):
     return 100 * abs(model_value / sim_value - 1)
 
 
+# Data retention: each stored state's hold margin at low VDDA
+
+DRV_LEVELS = tuple(round(0.04 + 0.02 * k, 2) for k in range(19))  # VDDA, 40 to 400 mV
+MARGIN_STEP = 0.5e-3
+RETENTION_STEP = 1e-3
+SWITCHED_BELOW = -1e-3  # the merged nominal nodes stay within a few uV of each other
+BLOCK_CELLS = 256
+DRV_BLOCKS = (1, 16, 256, 4096)
+DRV_WORST_PROBABILITY = 1e-3
+STATES = ("1", "0")
+HELD = {"1": "v(xcell.q) - v(xcell.qb)", "0": "v(xcell.qb) - v(xcell.q)"}
+UPSETTING = {"1": 1, "0": -1}  # the sign of NOISE that pushes each state towards the other
+
+
+def noisy_cell(text):
+    """The bit cell with a DC source in series with the gates of each inverter.
+
+    NOISE raises the gates that QB drives and lowers the gates that Q drives, so a positive
+    NOISE pushes a stored 1 (Q high) towards 0, and a negative one a stored 0 towards 1.
+    """
+    lines = subcircuit(text, "bitcell")
+    ports = lines[0].split()[2:]
+    moved = {"qb": "GL", "q": "GR"}
+    body, gates = [], []
+    for line in lines[1:-1]:
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith("x") and words[2].lower() in moved:
+            gates.append(words[2].lower())
+            words[2] = moved[words[2].lower()]
+        body.append(" ".join(words))
+    if sorted(set(gates)) != ["q", "qb"]:
+        raise ModelError("the bit cell has no gates on both Q and QB")
+    return ([f".subckt noisy_bitcell {' '.join(ports)} NOISE"] + body
+            + ["EL GL QB NOISE 0 1", "ER GR Q 0 NOISE 1", ".ends noisy_bitcell"])
+
+
+def sweep_reach(level, step=MARGIN_STEP):
+    """Half the noise range swept at one VDDA level, a whole number of steps.
+
+    A hold margin never exceeds half the supply, so at -reach the other state is gone and the
+    swept state is the cell's only one.
+    """
+    return step * math.ceil((0.45 * level + 0.05) / step)
+
+
+# the row driver and the precharge hold WL and the bitlines within microvolts of their rails
+STANDBY = ["VDDA VDDA 0 {vdd}", "VWL WL 0 0", "VBL BL 0 {vdd}", "VBLB BLB 0 {vdd}"]
+
+
+def margin_deck(header, netlist, cell_lines, case_list, levels=DRV_LEVELS, step=MARGIN_STEP):
+    """Hold-margin sweeps of both stored states at each VDDA level in standby, for every case.
+
+    Each sweep starts from noise that leaves the state as the cell's only one and ends past
+    the noise at which it is lost, so a state already lost at zero noise gives a negative
+    margin. The sweeps of one case and state are appended to one file, a level a block, with
+    seven digits, which resolve a microvolt at the largest noise.
+    """
+    lines = ["passram error model: hold margins of both stored states at low VDDA",
+             includes([header, netlist]), *cell_lines,
+             "Xcell BL BLB WL VDDA 0 NOISE noisy_bitcell", *STANDBY, "VNOISE NOISE 0 0",
+             ".control", "set num_threads=1", "option reltol=1e-4 abstol=1e-15",
+             "set appendwrite", "set wr_singlescale", "set numdgt=7"]
+    for label, device, term, value, _ in [("nominal", None, None, None, None)] + case_list:
+        if device is not None:
+            lines += alter_lines("xcell", device, term, value)
+        for level in levels:
+            reach = sweep_reach(level, step)
+            lines.append(f"alter vdda = {level:.4f}")
+            for state in STATES:
+                sign = UPSETTING[state]
+                lines += [f"dc VNOISE {-sign * reach:.5f} {sign * reach:.5f} {sign * step:.6f}",
+                          f"let held = {HELD[state]}", f"wrdata margin_{label}_{state}.data held", "destroy"]
+        if device is not None:
+            lines += alter_lines("xcell", device, term, nominal_value(device, term))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def retention_deck(header, netlist, vdd, step=RETENTION_STEP):
+    """The nominal cell in each stored state as VDDA falls slowly from vdd to 0 in standby."""
+    lines = ["passram error model: the nominal cell's stored states as VDDA falls",
+             includes([header, netlist]),
+             "XONE BL BLB WL VDDA 0 bitcell", "XZERO BL BLB WL VDDA 0 bitcell", *STANDBY,
+             ".nodeset v(xone.q)={vdd} v(xone.qb)=0 v(xzero.q)=0 v(xzero.qb)={vdd}",
+             ".control", "set num_threads=1", "option reltol=1e-4 abstol=1e-15",
+             f"dc VDDA {vdd:.4f} 0 {-step:.6f}",
+             "let held1 = v(xone.q) - v(xone.qb)", "let held0 = v(xzero.qb) - v(xzero.q)",
+             "wrdata model_retention.data held1 held0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def switched_states(path):
+    """How many of the two stored states switch as VDDA falls, from the nominal cell's sweep."""
+    vdda, vectors = read_sweep(path)
+    if len(vectors) != 2:
+        raise ModelError(f"{path}: {len(vectors)} vectors where the two held states were written")
+    if np.any(np.diff(vdda) >= 0):
+        raise ModelError(f"{path}: VDDA does not fall")
+    if min(vectors[0][0], vectors[1][0]) <= 0:
+        raise ModelError(f"{path}: the sweep does not start in both stored states")
+    return sum(int(np.any(held < SWITCHED_BELOW)) for held in vectors)
+
+
+def margin_sweeps(path, count, state):
+    """The (noise, held) sweeps of one state, one a level, from appended wrdata blocks of the
+    swept NOISE and the held difference.
+
+    The state's own noise rises within a sweep, so each fall of it starts the next level's sweep.
+    """
+    try:
+        text = Path(path).read_text(encoding="ascii", errors="replace")
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    if not text.endswith("\n"):
+        raise ModelError(f"{path}: the file is empty or its last line is cut off")
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != 2 or not all(map(math.isfinite, row)):
+            raise ModelError(f"{path}: line {number} is not a sweep point of noise and held: {line.strip()!r}")
+        rows.append(row)
+    noise, held = UPSETTING[state] * np.array(rows)[:, 0], np.array(rows)[:, 1]
+    bounds = [0] + [k for k in range(1, len(noise)) if noise[k] < noise[k - 1]] + [len(noise)]
+    if len(bounds) - 1 != count:
+        raise ModelError(f"{path}: {len(bounds) - 1} sweeps where {count} levels were swept")
+    if min(np.diff(bounds)) < 2:
+        raise ModelError(f"{path}: a sweep of a single point")
+    return [(noise[start:end], held[start:end]) for start, end in zip(bounds, bounds[1:])]
+
+
+def hold_margin(noise, held):
+    """The noise at which a stored state is lost, where its held difference first falls to zero (V)."""
+    noise, held = np.asarray(noise, dtype=float), np.asarray(held, dtype=float)
+    if held[0] <= 0:
+        raise ModelError("the sweep never finds the state")
+    lost = np.nonzero(held <= 0)[0]
+    if len(lost) == 0:
+        raise ModelError("the state outlives the sweep")
+    k = lost[0]
+    return float(noise[k - 1] + held[k - 1] / (held[k - 1] - held[k]) * (noise[k] - noise[k - 1]))
+
+
+def swept_margins(folder, labels, levels):
+    """margin[label, state], one value a level, from the sweep files of every case."""
+    margins = {}
+    for label in labels:
+        for state in STATES:
+            path = folder / f"margin_{label}_{state}.data"
+            values = []
+            for level, (noise, held) in zip(levels, margin_sweeps(path, len(levels), state)):
+                try:
+                    values.append(hold_margin(noise, held))
+                except ModelError as error:
+                    raise ModelError(f"{path}, VDDA {level * 1e3:.0f} mV: {error}") from None
+            margins[label, state] = np.array(values)
+    return margins
+
+
+def check_nominal_margins(levels, margins, resolution=MARGIN_STEP):
+    """The nominal cell must hold both states at the top level and have lost them at the bottom.
+
+    Below the nominal cell's merge both states are one, and its margins are zero there to within
+    the sweep's resolution.
+    """
+    for state in STATES:
+        nominal = margins["nominal", state]
+        if nominal[-1] <= resolution:
+            raise ModelError(f"the nominal cell has no margin for state {state} at {levels[-1] * 1e3:.0f} mV")
+        if nominal[0] > resolution:
+            raise ModelError(f"the nominal cell's margin for state {state} stays positive down to "
+                             f"{levels[0] * 1e3:.0f} mV")
+
+
+def margin_statistics(margins, case_list):
+    """Taylor mean, first-order sigma and weighted threshold gradient (f'_k sigma_k) of each
+    state's margin at each level, and the correlation of the two states' margins."""
+    plus = [(label, sigma) for label, _, term, _, sigma in case_list if term == "delvto" and label.endswith("_p")]
+    sigmas = [sigma for _, sigma in plus]
+    statistics = {}
+    for state in STATES:
+        mean, sigma, weighted = [], [], []
+        for k in range(len(margins["nominal", state])):
+            up = [margins[label, state][k] for label, _ in plus]
+            down = [margins[label[:-2] + "_m", state][k] for label, _ in plus]
+            level_mean, variance = taylor(margins["nominal", state][k], up, down, sigmas)
+            mean.append(level_mean)
+            sigma.append(math.sqrt(variance))
+            weighted.append((np.array(up) - np.array(down)) / 2)
+        statistics[state] = (np.array(mean), np.array(sigma), np.array(weighted))
+    spread = statistics["1"][1] * statistics["0"][1]
+    if np.any(spread <= 0):
+        raise ModelError("a margin has no threshold sensitivity")
+    rho = np.clip(np.sum(statistics["1"][2] * statistics["0"][2], axis=1) / spread, -1.0, 1.0)
+    return statistics, rho
+
+
+def both_below(a, b, rho):
+    """P(X < a and Y < b) for standard normal X and Y with correlation rho."""
+    if rho > 1 - 1e-9:
+        return float(norm.cdf(min(a, b)))
+    if rho < -1 + 1e-9:
+        return float(max(0.0, norm.cdf(a) + norm.cdf(b) - 1))
+    spread = math.sqrt(1 - rho ** 2)
+    value, _ = quad(lambda x: math.exp(-x * x / 2) * ndtr((b - rho * x) / spread), -math.inf, a,
+                    epsabs=0, epsrel=1e-10, limit=200)
+    return value / math.sqrt(2 * math.pi)
+
+
+def either_fails(mu1, sigma1, mu0, sigma0, rho):
+    """P(m1 < 0 or m0 < 0) for two Gaussian margins with correlation rho."""
+    if sigma1 <= 0 or sigma0 <= 0:
+        raise ModelError("a margin has no spread")
+    one, zero = -mu1 / sigma1, -mu0 / sigma0
+    return float(min(1.0, norm.cdf(one) + norm.cdf(zero) - both_below(one, zero, rho)))
+
+
+def resolved_line(levels, mean, resolution=MARGIN_STEP):
+    """The lowest level from which a state's mean margin stays resolved up to the top, and the
+    slope of the straight line through that level and the next (V/V)."""
+    resolved = np.asarray(mean) > resolution
+    if not resolved[-1]:
+        raise ModelError(f"a state has no mean margin at {levels[-1] * 1e3:.0f} mV")
+    first = len(levels) - 1
+    while first > 0 and resolved[first - 1]:
+        first -= 1
+    if first == 0:
+        raise ModelError(f"a state keeps a mean margin down to {levels[0] * 1e3:.0f} mV")
+    if first == len(levels) - 1:
+        raise ModelError("a state's mean margin is resolved at the top level alone")
+    slope = (mean[first + 1] - mean[first]) / (levels[first + 1] - levels[first])
+    if slope <= 0:
+        raise ModelError("a state's mean margin falls with VDDA")
+    return first, slope
+
+
+def unfolded(levels, mean, resolution=MARGIN_STEP):
+    """A state's mean margin with the levels below the lowest resolved one on its straight line.
+
+    Below the nominal cell's merge its two states are one and the mean margin is zero.
+    Interpolating from zero to the first resolved level would overstate the margin in that
+    interval, so the line through the two lowest resolved levels is continued below zero.
+    """
+    first, slope = resolved_line(levels, mean, resolution)
+    levels, mean = np.asarray(levels, dtype=float), np.array(mean, dtype=float)
+    mean[:first] = mean[first] + slope * (levels[:first] - levels[first])
+    return mean
+
+
+def state_drv(levels, mean, sigma, resolution=MARGIN_STEP):
+    """A state's DRV, where its mean margin reaches zero, and its first-order sigma (V)."""
+    first, slope = resolved_line(levels, mean, resolution)
+    drv = levels[first] - mean[first] / slope
+    return drv, float(np.interp(drv, levels, sigma)) / slope
+
+
+def retention_curve(levels, statistics, rho, step=1e-3):
+    """P(a cell loses either state) on a fine VDDA grid, the margins' means, sigmas and correlation
+    interpolated between the levels."""
+    voltages = np.arange(levels[0], levels[-1] + step / 2, step)
+    columns = {}
+    for state in STATES:
+        mean, sigma, _ = statistics[state]
+        columns[state] = (np.interp(voltages, levels, unfolded(levels, mean)), np.interp(voltages, levels, sigma))
+    correlation = np.interp(voltages, levels, rho)
+    failing = np.array([either_fails(columns["1"][0][k], columns["1"][1][k], columns["0"][0][k],
+                                     columns["0"][1][k], correlation[k]) for k in range(len(voltages))])
+    return voltages, failing
+
+
+def drv_moments(voltages, failing):
+    """Mean and sigma of the cell's DRV from P(DRV > V) on a grid that spans the whole distribution."""
+    voltages, failing = np.asarray(voltages, dtype=float), np.asarray(failing, dtype=float)
+    if failing[0] < 1 - 1e-6:
+        raise ModelError(f"{1 - failing[0]:.3g} of the cells still hold both states at {voltages[0] * 1e3:.0f} mV")
+    if failing[-1] > 1e-6:
+        raise ModelError(f"{failing[-1]:.3g} of the cells lose a state at {voltages[-1] * 1e3:.0f} mV")
+    start = voltages[0]
+    mean = start + np.trapezoid(failing, voltages)
+    second = start ** 2 + np.trapezoid(2 * voltages * failing, voltages)
+    return float(mean), math.sqrt(max(0.0, second - mean ** 2))
+
+
+def gaussian_worst(voltages, failing, blocks, cells=BLOCK_CELLS, probability=DRV_WORST_PROBABILITY):
+    """VDDA at which an instance of `blocks` blocks loses a cell with the given probability,
+    1 - (1 - P(V))^(cells blocks) = probability, or None above the grid."""
+    target = -math.expm1(math.log1p(-probability) / (cells * blocks))
+    failing = np.asarray(failing, dtype=float)
+    above = np.nonzero(failing >= target)[0]
+    if len(above) == 0:
+        raise ModelError(f"fewer cells than {target:.3g} lose a state at {voltages[0] * 1e3:.0f} mV")
+    k = above[-1]
+    if k == len(voltages) - 1:
+        return None
+    logs = np.log(np.maximum(failing[k:k + 2], 1e-300))
+    fraction = (logs[0] - math.log(target)) / (logs[0] - logs[1])
+    return float(voltages[k] + fraction * (voltages[k + 1] - voltages[k]))
+
+
+def drv_figures(folder, case_list, levels=DRV_LEVELS):
+    """The DRV figures (mV) and the per-level table of the margins and the failure probability."""
+    labels = ["nominal"] + [label for label, _, term, *_ in case_list if term == "delvto"]
+    margins = swept_margins(folder, labels, levels)
+    check_nominal_margins(levels, margins)
+    statistics, rho = margin_statistics(margins, case_list)
+    figures, columns = retention_figures(levels, statistics, rho)
+    figures["drv_nominal_switched"] = switched_states(folder / "model_retention.data")
+    return figures, columns
+
+
+def retention_figures(levels, statistics, rho):
+    """Each state's DRV, the cell's DRV and the Gaussian worst cases (mV) from the margins' statistics."""
+    figures = {}
+    for state in STATES:
+        drv, sigma = state_drv(levels, *statistics[state][:2])
+        figures[f"drv{state}_mean_mv"] = drv * 1e3
+        figures[f"drv{state}_sigma_mv"] = sigma * 1e3
+    voltages, failing = retention_curve(levels, statistics, rho)
+    figures["drv_mean_mv"], figures["drv_sigma_mv"] = (value * 1e3 for value in drv_moments(voltages, failing))
+    for blocks in DRV_BLOCKS:
+        worst = gaussian_worst(voltages, failing, blocks)
+        if worst is None:
+            print(f"model: an instance of {blocks} blocks loses a cell with more than 0.1% probability at "
+                  f"{levels[-1] * 1e3:.0f} mV", file=sys.stderr)
+        else:
+            figures[f"drv_gauss_{blocks}_block{'s' if blocks > 1 else ''}_mv"] = worst * 1e3
+    columns = [np.asarray(levels)]
+    for state in STATES:
+        columns += [unfolded(levels, statistics[state][0]), statistics[state][1]]
+    columns += [rho, np.interp(levels, voltages, failing)]
+    return figures, columns
+
+
 # Outputs
 
 def write_table(path, header, columns):
@@ -765,12 +1106,14 @@ def main(argv=None):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     printed = {}
     cpu = {"s": 0.0}
+    drv_cpu = {"s": 0.0}
     try:
         coefficients = kit_coefficients(models / KIT_MISMATCH)
         text = Path(netlist).read_text()
         cell_devices = devices(text, "bitcell")
         sense_devices = devices(text, "sense_amp")
         cell_cases = cases(cell_devices, coefficients)
+        margin_cases = [case for case in cell_cases if case[2] == "delvto"]
         sense_cases = one_sided(cases(sense_devices, coefficients))
 
         # The N-curve sweeps, the offset search and the whole-macro access run need nothing from
@@ -791,10 +1134,22 @@ def main(argv=None):
             expect(swept, ("split_wl_s",), "model_split")
             return front, read, swept
 
+        def retention():
+            try:
+                run(retention_deck(header, netlist, vdd), folder, "model_retention", drv_cpu)
+                # the margin sweeps append to their files
+                for path in folder.glob("margin_*.data"):
+                    path.unlink()
+                run(margin_deck(header, netlist, noisy_cell(text), margin_cases), folder, "model_margin", drv_cpu)
+            finally:
+                with CPU_LOCK:
+                    cpu["s"] += drv_cpu["s"]
+
         beside = [lambda: run(sense_deck(header, netlist, vdd, sense_cases), folder, "model_sense", cpu),
                   lambda: run(access_deck(header, netlist, subcircuit_names(text)), folder, "model_access", cpu),
-                  lambda: run(ncurve_deck(header, netlist, vdd, cell_cases), folder, "model_ncurve", cpu)]
-        (front, read, swept), (values, sim, _) = side_by_side(chain, beside, pool_folder(folder))
+                  lambda: run(ncurve_deck(header, netlist, vdd, cell_cases), folder, "model_ncurve", cpu),
+                  retention]
+        (front, read, swept), (values, sim, _, _) = side_by_side(chain, beside, pool_folder(folder))
 
         # cell margins and read current
         cell, curve, voltage, current = cell_statistics(folder, cell_cases, cell_devices, coefficients)
@@ -844,6 +1199,15 @@ def main(argv=None):
         printed["access_error_pct"] = relative_error_pct(access_ns, sim["access_ns"])
         printed["split_sim_mv"] = sim["split_min_mv"]
         printed["split_error_pct"] = relative_error_pct(printed["split_at_sae_mv"], sim["split_min_mv"])
+
+        # data retention of each stored state in standby
+        drv, columns = drv_figures(folder, margin_cases)
+        printed.update(drv)
+        printed["drv_cpu_s"] = drv_cpu["s"]
+        write_table(folder / "model_drv.txt",
+                    "VDDA (V); mean and sigma of the hold margin of state 1, then of state 0 (V), below the "
+                    "lowest resolved level on the line of the two lowest; their correlation; P(either state lost)",
+                    columns)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu['s']:.6g}")

@@ -70,13 +70,11 @@ class Ncurve:
         }
 
 
-def read_wrdata(path):
-    """Return the scale and the vectors of a file written by ngspice's wrdata.
+def read_rows(path):
+    """The vector names (None where the file has none) and the rows of a wrdata file.
 
-    ngspice 45 writes one row a sweep point. By default every vector takes
-    two columns, its scale and its value, so two vectors give four columns.
-    With wr_singlescale the scale is written once, and with wr_vecnames the
-    first line holds the names.
+    With wr_vecnames the first line holds the names. A short last line is a cut-off file, and
+    any other short, non-numeric or infinite line a garbled one.
     """
     with open(path, encoding="ascii", errors="replace") as stream:
         text = stream.read()
@@ -114,12 +112,22 @@ def read_wrdata(path):
 
     if len(rows) < 3:
         raise TruncatedFileError(f"{path}: only {len(rows)} sweep points")
-    if width < 2:
-        raise GarbledFileError(f"{path}: one column, so no vector beside the scale")
     if names is not None and len(names) != width:
         raise GarbledFileError(f"{path}: {len(names)} names over {width} columns")
+    return names, np.array(rows)
 
-    table = np.array(rows)
+
+def read_wrdata(path):
+    """Return the scale and the vectors of a file written by ngspice's wrdata.
+
+    ngspice 45 writes one row a sweep point. By default every vector takes
+    two columns, its scale and its value, so two vectors give four columns.
+    With wr_singlescale the scale is written once.
+    """
+    _, table = read_rows(path)
+    width = table.shape[1]
+    if width < 2:
+        raise GarbledFileError(f"{path}: one column, so no vector beside the scale")
     scale = table[:, 0]
 
     # pairs of scale and value unless every even column repeats the scale

@@ -291,3 +291,233 @@ def test_every_deck_has_one_options_line_with_the_operating_point():
     assert options_lines(model.sense_deck("header.spice", "cells.spice", 1.2, cases)) == \
         [".options method=gear reltol=1e-4"]
     assert options_lines(model.ncurve_deck("header.spice", "cells.spice", 1.2, cases)) == []
+
+
+# Data retention
+
+LEVELS = np.array(model.DRV_LEVELS)
+
+
+def linear_state(drv, sigma_drv, slope=0.5, levels=LEVELS):
+    """A state whose margin is slope (V - DRV) with a threshold spread that moves its DRV by sigma_drv."""
+    mean = slope * (levels - drv)
+    sigma = np.full(len(levels), slope * sigma_drv)
+    return mean, sigma
+
+
+def retention(one, zero, rho):
+    statistics = {"1": one + (None,), "0": zero + (None,)}
+    return model.retention_figures(LEVELS, statistics, np.full(len(LEVELS), rho))[0]
+
+
+def test_either_state_fails_for_independent_margins_in_both_orders():
+    # P1 = Phi(-1) = 0.158655, P0 = Phi(-2) = 0.022750, P = P1 + P0 - P1 P0
+    assert model.either_fails(0.01, 0.01, 0.02, 0.01, 0.0) == pytest.approx(0.1777960, rel=1e-6)
+    assert model.either_fails(0.02, 0.01, 0.01, 0.01, 0.0) == pytest.approx(0.1777960, rel=1e-6)
+
+
+def test_either_state_fails_for_anticorrelated_margins():
+    # the two failures never coincide, so P = P1 + P0, and never above 1
+    assert model.either_fails(0.01, 0.01, 0.02, 0.01, -1.0) == pytest.approx(0.1814054, rel=1e-6)
+    assert model.either_fails(0.01, 0.01, 0.02, 0.01, -0.999999) == pytest.approx(0.1814054, rel=1e-3)
+    assert model.either_fails(-0.01, 0.01, 0.0, 0.01, -1.0) == 1.0
+    # fully correlated, the weaker state alone
+    assert model.either_fails(0.01, 0.01, 0.02, 0.02, 1.0) == pytest.approx(0.1586553, rel=1e-6)
+
+
+def test_both_below_against_known_values():
+    assert model.both_below(0.0, 0.0, 0.5) == pytest.approx(1 / 3, rel=1e-9)
+    assert model.both_below(0.0, 0.0, -0.5) == pytest.approx(1 / 6, rel=1e-9)
+    assert model.both_below(-1.0, 2.0, 0.0) == pytest.approx(norm.cdf(-1) * norm.cdf(2), rel=1e-9)
+
+
+def test_gaussian_worst_case_against_a_hand_quantile():
+    # DRV ~ N(70 mV, 20 mV): one block needs P = 1 - 0.999^(1/256) = 3.908e-6, z = 4.4702, 159.40 mV;
+    # 4096 blocks P = 9.542e-10, z = 6.0054, 190.11 mV
+    voltages = np.arange(0.04, 0.4, 1e-3)
+    failing = norm.sf((voltages - 0.07) / 0.02)
+    assert model.gaussian_worst(voltages, failing, 1) == pytest.approx(0.15940, abs=2e-4)
+    assert model.gaussian_worst(voltages, failing, 4096) == pytest.approx(0.19011, abs=2e-4)
+    assert model.gaussian_worst(voltages[:100], failing[:100], 1) is None
+
+
+def test_gaussian_worst_cases_of_one_weak_state():
+    figures = retention(linear_state(0.07, 0.02), linear_state(0.05, 0.002), 0.0)
+    assert figures["drv_gauss_1_block_mv"] == pytest.approx(159.40, abs=0.3)
+    assert figures["drv_gauss_4096_blocks_mv"] == pytest.approx(190.11, abs=0.3)
+    assert figures["drv_gauss_16_blocks_mv"] < figures["drv_gauss_256_blocks_mv"] < figures["drv_gauss_4096_blocks_mv"]
+
+
+def test_a_symmetric_pair_of_states_gives_a_folded_normal():
+    # DRV = 70 mV + |k x| with sigma 20 mV: mean 70 + 20 sqrt(2/pi) = 85.96 mV,
+    # sigma 20 sqrt(1 - 2/pi) = 12.06 mV
+    state = linear_state(0.07, 0.02)
+    figures = retention(state, state, -1.0)
+    assert figures["drv_mean_mv"] == pytest.approx(85.96, abs=1.0)
+    assert figures["drv_sigma_mv"] == pytest.approx(12.06, abs=1.0)
+    for name in ("drv1", "drv0"):
+        assert figures[f"{name}_mean_mv"] == pytest.approx(70.0, abs=1e-6)
+        assert figures[f"{name}_sigma_mv"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_unequal_states_in_both_orders():
+    # independent DRV1 ~ N(150, 20) and DRV0 ~ N(180, 10) mV; the larger by Clark's moments
+    spread = math.sqrt(0.02 ** 2 + 0.01 ** 2)
+    alpha = (0.15 - 0.18) / spread
+    mean = 0.15 * norm.cdf(alpha) + 0.18 * norm.cdf(-alpha) + spread * norm.pdf(alpha)
+    second = ((0.15 ** 2 + 0.02 ** 2) * norm.cdf(alpha) + (0.18 ** 2 + 0.01 ** 2) * norm.cdf(-alpha)
+              + (0.15 + 0.18) * spread * norm.pdf(alpha))
+    sigma = math.sqrt(second - mean ** 2)
+    weak, strong = linear_state(0.15, 0.02), linear_state(0.18, 0.01)
+    forward = retention(weak, strong, 0.0)
+    backward = retention(strong, weak, 0.0)
+    for figures in (forward, backward):
+        assert figures["drv_mean_mv"] == pytest.approx(mean * 1e3, abs=0.5)
+        assert figures["drv_sigma_mv"] == pytest.approx(sigma * 1e3, abs=0.5)
+    assert forward["drv1_mean_mv"] == pytest.approx(150.0) and backward["drv0_mean_mv"] == pytest.approx(150.0)
+    assert forward["drv0_mean_mv"] == pytest.approx(180.0) and backward["drv1_mean_mv"] == pytest.approx(180.0)
+    assert forward["drv_gauss_4096_blocks_mv"] == pytest.approx(backward["drv_gauss_4096_blocks_mv"], rel=1e-9)
+
+
+def test_merged_states_continue_on_the_line_of_the_resolved_levels():
+    # a margin of zero below the merge at 80 mV, then 0.5 (V - 70 mV)
+    mean = np.where(LEVELS < 0.08, 0.0, 0.5 * (LEVELS - 0.07))
+    continued = model.unfolded(LEVELS, mean)
+    assert continued == pytest.approx(0.5 * (LEVELS - 0.07), abs=1e-12)
+    assert model.state_drv(LEVELS, mean, np.full(len(LEVELS), 0.01)) == pytest.approx((0.07, 0.02))
+    with pytest.raises(model.ModelError, match="keeps a mean margin"):
+        model.unfolded(LEVELS, 0.5 * (LEVELS + 0.01))
+    with pytest.raises(model.ModelError, match="no mean margin"):
+        model.unfolded(LEVELS, -0.5 * LEVELS)
+
+
+def test_hold_margin_is_where_the_state_is_lost():
+    noise = np.linspace(-0.1, 0.1, 201)
+    held = np.where(noise < 0.0305, 0.1, -0.1)
+    assert model.hold_margin(noise, held) == pytest.approx(0.0305, abs=1e-12)
+    # a state lost before zero noise
+    assert model.hold_margin(noise, 0.2 * (-0.02 - noise)) == pytest.approx(-0.02, abs=1e-12)
+    with pytest.raises(model.ModelError, match="never finds"):
+        model.hold_margin(noise, -np.ones(len(noise)))
+    with pytest.raises(model.ModelError, match="outlives"):
+        model.hold_margin(noise, np.ones(len(noise)))
+
+
+def margin_file(path, margins, state="1", reach=0.1, step=1e-3):
+    """Appended sweeps of one state, one a margin, as the margin deck's wrdata writes them:
+    the swept NOISE and the held difference."""
+    sign = model.UPSETTING[state]
+    rows = []
+    for margin in margins:
+        for noise in np.arange(-reach, reach + step / 2, step):
+            held = 0.1 if noise < margin else -0.1
+            rows.append(f" {sign * noise:.6e}  {held:.6e}\n")
+    path.write_text("".join(rows))
+
+
+@pytest.mark.parametrize("state", model.STATES)
+def test_margin_sweeps_split_at_each_level(tmp_path, state):
+    path = tmp_path / f"margin_nominal_{state}.data"
+    margin_file(path, [-0.0205, 0.0105, 0.0405], state)
+    sweeps = model.margin_sweeps(path, 3, state)
+    assert [model.hold_margin(*sweep) for sweep in sweeps] == pytest.approx([-0.0205, 0.0105, 0.0405], abs=1e-9)
+    with pytest.raises(model.ModelError, match="3 sweeps where 4 levels"):
+        model.margin_sweeps(path, 4, state)
+    # read as the other state, every sweep falls and none holds the state
+    with pytest.raises(model.ModelError, match="601 sweeps where 3"):
+        model.margin_sweeps(path, 3, "0" if state == "1" else "1")
+
+
+@pytest.mark.parametrize("damage", ["garbled", "truncated", "one column", "missing"])
+def test_a_garbled_margin_file_fails(tmp_path, damage):
+    path = tmp_path / "margin_xpdl_delvto_p_0.data"
+    margin_file(path, [0.01, 0.02])
+    lines = path.read_text().splitlines(keepends=True)
+    if damage == "garbled":
+        lines[50] = lines[50].replace("e", "x", 1)
+    elif damage == "truncated":
+        lines[-1] = lines[-1][:20]
+    elif damage == "one column":
+        lines[50] = lines[50].split()[0] + "\n"
+    path.write_text("".join(lines))
+    if damage == "missing":
+        path.unlink()
+    with pytest.raises(model.ModelError, match="margin_xpdl_delvto_p_0.data"):
+        model.margin_sweeps(path, 2, "0")
+
+
+def test_margin_statistics_and_the_states_correlation():
+    devices = [model.Device("xpdl", "nmos", 0.45e-6, 0.13e-6), model.Device("xpgl", "nmos", 0.15e-6, 0.13e-6)]
+    case_list = [case for case in model.cases(devices, KIT) if case[2] == "delvto"]
+    margins = {("nominal", "1"): np.array([0.02]), ("nominal", "0"): np.array([0.02])}
+    # the pull-down moves the two states oppositely by 5 mV a sigma, the access device both down by 2 mV
+    for label, device, _, value, sigma in case_list:
+        sign = 1 if label.endswith("_p") else -1
+        first, second = (5e-3, -5e-3) if device.name == "xpdl" else (-2e-3, -2e-3)
+        margins[label, "1"] = np.array([0.02 + sign * first])
+        margins[label, "0"] = np.array([0.02 + sign * second])
+    statistics, rho = model.margin_statistics(margins, case_list)
+    assert statistics["1"][0] == pytest.approx([0.02], abs=1e-12)
+    assert statistics["1"][1] == pytest.approx([math.sqrt(29) * 1e-3], rel=1e-9)
+    assert rho == pytest.approx([(-25 + 4) / 29], rel=1e-9)
+
+
+def test_the_nominal_margins_must_span_the_merge():
+    levels = (0.04, 0.08, 0.12)
+    good = {("nominal", "1"): np.array([0.0, 0.005, 0.02]), ("nominal", "0"): np.array([0.0, 0.005, 0.02])}
+    model.check_nominal_margins(levels, good)
+    high = dict(good)
+    high["nominal", "0"] = np.array([0.003, 0.01, 0.02])
+    with pytest.raises(model.ModelError, match="state 0 stays positive down to 40 mV"):
+        model.check_nominal_margins(levels, high)
+    low = dict(good)
+    low["nominal", "1"] = np.array([-0.02, -0.01, 0.0])
+    with pytest.raises(model.ModelError, match="no margin for state 1 at 120 mV"):
+        model.check_nominal_margins(levels, low)
+
+
+def retention_file(path, held1, held0):
+    vdda = np.linspace(1.2, 0.0, len(held1))
+    path.write_text("".join(f" {v:.10e}  {a:.10e}  {v:.10e}  {b:.10e}\n" for v, a, b in zip(vdda, held1, held0)))
+
+
+def test_switched_states_of_the_nominal_sweep(tmp_path):
+    path = tmp_path / "model_retention.data"
+    vdda = np.linspace(1.2, 0.0, 121)
+    merged = np.where(vdda > 0.07, vdda, 1e-6 * np.cos(1000 * vdda))
+    retention_file(path, merged, merged)
+    assert model.switched_states(path) == 0
+    retention_file(path, np.where(vdda > 0.1, vdda, -vdda), merged)
+    assert model.switched_states(path) == 1
+    retention_file(path, merged, np.where(vdda > 0.1, vdda, -vdda))
+    assert model.switched_states(path) == 1
+    retention_file(path, -merged, merged)
+    with pytest.raises(model.ModelError, match="does not start"):
+        model.switched_states(path)
+    path.write_text(path.read_text()[:-30])
+    with pytest.raises(model.ModelError, match="model_retention.data"):
+        model.switched_states(path)
+
+
+def test_the_noisy_cell_moves_every_inverter_gate():
+    text = (ROOT / "netlist" / "bitcell.sp").read_text()
+    lines = model.noisy_cell(text)
+    assert lines[0].split() == [".subckt", "noisy_bitcell", "BL", "BLB", "WL", "VDDA", "VSS", "NOISE"]
+    gates = {line.split()[0].lower(): line.split()[2] for line in lines if line.lower().startswith("x")}
+    assert gates == {"xpul": "GL", "xpdl": "GL", "xpgl": "WL", "xpur": "GR", "xpdr": "GR", "xpgr": "WL"}
+    assert "EL GL QB NOISE 0 1" in lines and "ER GR Q 0 NOISE 1" in lines
+    with pytest.raises(model.ModelError, match="gates"):
+        model.noisy_cell(text.replace(" Q QB VDDA", " Q BL VDDA").replace(" Q QB VSS", " Q BL VSS"))
+
+
+def test_the_margin_deck_sweeps_both_states_at_every_level():
+    device = model.Device("xpdl", "nmos", 0.45e-6, 0.13e-6)
+    case_list = [case for case in model.cases([device], KIT) if case[2] == "delvto"]
+    deck = model.margin_deck("header.spice", "cells.spice", ["* cell"], case_list, levels=(0.1, 0.2))
+    # reach at 100 mV: 0.45 * 0.1 + 0.05 = 95 mV
+    assert deck.count("dc VNOISE -0.09500 0.09500 0.000500") == 3
+    assert deck.count("dc VNOISE 0.09500 -0.09500 -0.000500") == 3
+    assert deck.count("wrdata margin_xpdl_delvto_m_0.data held") == 2
+    assert deck.index("alter n.xcell.xpdl.nsg13_lv_nmos delvto = 0.0161") < deck.index("margin_xpdl_delvto_p_1")
+    assert "let held = v(xcell.qb) - v(xcell.q)" in deck
+    assert options_lines(deck) == []
