@@ -11,7 +11,8 @@ VVDDA VDDA 0 PWL(0 {vdd} 10m {vdd} 20m {level+20m} 220m {level} 720m {level} 730
 .param held_qb={(1-held)*vdd}
 .csparam level_held={level}
 .save v(vdda)
-.options klu method=gear
+* the sparse solver, as in benches/drv.sp
+.options method=gear
 
 .control
 set num_threads=1

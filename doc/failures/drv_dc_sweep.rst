@@ -16,12 +16,13 @@ starts the point again from a heavily loaded circuit and lets cells that still
 hold their state settle into the other one, so each fallback knocks a few
 cells over and the answer depends on where the fallbacks fall.
 
-Fix. The bench ramps VDDA down in a transient, gear with KLU, at 0.1 mV per
+Fix. The bench ramps VDDA down in a transient (gear) at 0.1 mV per
 ms (0.35 V to 0 in 3.5 s) with a 5 mV maximum step. A transient never leaves a
 cell's state, it only cuts its step where a cell switches. The ramp must be
 this slow because a cell near its switching point flips slowly: ramps of
 350 us, 3.5 ms, 35 ms and 350 ms gave a block's worst cell at 107.5, 135.5,
 142.5 and 142.5 mV and the cells' mean at 30, 80, 93 and 95 mV at tt (runs
 build/helpers/drv/var/p_*, q_*, s_* and t_*). Against a 2.5 mV step the 5 mV
-step keeps the block's worst within 2.1 mV and its mean within 1.1 mV at tt
-and fs, although single cells move by more (doc/retention.rst).
+step kept the block's worst within 2.1 mV and its mean within 1.1 mV at tt
+and fs, although single cells moved by more. These runs used KLU, which the
+bench then dropped (doc/failures/drv_klu_timestep.rst).
