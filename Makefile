@@ -91,4 +91,4 @@ drv: generated
 # read back after VDDA is held there and restored, on two samples at tt
 .PHONY: drv-restore
 drv-restore: generated
-	$(PYTHON) benches/drv_restore.py
+	$(PYTHON) benches/drv_restore.py --jobs $(DRV_JOBS)

@@ -18,9 +18,8 @@ VVDDA VDDA 0 PWL(0 {ramp_start} {ramp_time} 0)
 .csparam tran_step={ramp_time*level_step/ramp_start}
 .csparam ramp_time={ramp_time}
 .save v(vdda)
-* KLU stopped the ramp on "timestep too small" in 2 of 64 blocks at fs (samples 14 and 48), where
-* the default sparse solver ran both through, and on three other blocks it gave the worst cell within
-* 2.2 mV and the mean within 0.4 mV of KLU (runs build/lead/ts)
+* the default sparse solver, with which every block of the rows runs through
+* (doc/failures/drv_ramp_timestep.rst)
 .options method=gear
 
 * Both states in one run: the run keeps its mismatch draws across alterparam and reset, and only

@@ -20,12 +20,11 @@ WORST_CELLS = 3
 SPACING = 0.005
 OFFSETS = (-0.010, -0.005, 0.0, 0.005, 0.010)
 TOLERANCE = 0.010
-JOBS = 3
 
 
-def simulate(bench, out, *extra):
+def simulate(bench, out, jobs, *extra):
     command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(SAMPLES),
-               "-j", str(JOBS), "--out", str(out), *extra]
+               "-j", str(jobs), "--out", str(out), *extra]
     print(" ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, check=True)
 
@@ -80,12 +79,13 @@ def main(argv=None):
     parser.add_argument("--sweep", type=Path,
                         help="an earlier drv run at the same corner, samples and seeds, instead of a new one")
     parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     arguments = parser.parse_args(argv)
 
     sweep = arguments.sweep
     if sweep is None:
         sweep = arguments.out / "sweep"
-        simulate("drv", sweep)
+        simulate("drv", sweep, arguments.jobs)
     chosen = {}
     for folder in sorted((sweep / "spec" / "drv").glob(f"{CORNER}*sample_*")):
         if sample_of(folder) <= SAMPLES:
@@ -96,7 +96,7 @@ def main(argv=None):
     levels = sorted({round((value + offset) / SPACING) * SPACING
                      for states in chosen.values() for _, _, value in states for offset in OFFSETS})
     restore = arguments.out / "restore"
-    simulate("drv_restore", restore, "--at", "level=" + ",".join(f"{level:.4f}" for level in levels))
+    simulate("drv_restore", restore, arguments.jobs, "--at", "level=" + ",".join(f"{level:.4f}" for level in levels))
 
     results = {sample: {} for sample in chosen}
     for folder in sorted((restore / "spec" / "drv_restore").glob(f"{CORNER}*sample_*")):

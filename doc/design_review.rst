@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it. A second reading of the plan added cases
 C1 to C4, a reading of the plan for the drawn slice and the CI budget added
-V1 to V8, a review of the first circuit added D1 to D4, and a review of the drawn slice, the model and the CI cost added E1 to E5, and a review of the third landing and of the plan for CI's finish added G1 to G5 and H1 to H5. Each row gives the failing case, its severity, the fix that is now
+V1 to V8, a review of the first circuit added D1 to D4, and a review of the drawn slice, the model and the CI cost added E1 to E5, and a review of the third landing and of the plan for CI's finish added G1 to G5 and H1 to H5, and a review of the plan for retention and CI added T1 to T5. Each row gives the failing case, its severity, the fix that is now
 in the design, and the bench or test that covers it with its result. Results
 name their run. "Schematic" means the transistor netlists of ``netlist/``
 with estimated wire loads, simulated by ``signoff sim``.
@@ -489,3 +489,56 @@ with estimated wire loads, simulated by ``signoff sim``.
        0.16 mV (splits) of the CI run of commit 6b64e1a at every corner
        (runs sim_weak1_tt to sim_weak1_fs), 197 to 240 CPU s a corner
        against 511 to 929 s for the two runs.
+   * - T1
+     - The replica column's BLB side was VDDA itself, so its precharge
+       joined VDD to VDDA while the macro was idle; no bench had run VDDA
+       apart from VDD.
+     - serious
+     - RBLB is a net of its own in netlist/replica.sp and in the leakage
+       bench, precharged from VDD.
+     - tests/test_vdda.py fails if anything but bit cells and replica cells
+       reaches VDDA in any netlist or the leakage bench; the access bench at
+       tt and its cold crossing before and after (runs build/t1/access_head_tt
+       and build/t1/access_tt, extracted slice): RDONE and SAE within 1 ps,
+       splits within 1.2 mV (doc/failures/replica_vdda.rst). The retention
+       bench's VDDA and VDD current rows are not built yet (retention_mode
+       in signoff/pending).
+   * - T2
+     - The nominal cell has no DRV gradient, since its two states merge
+       without switching.
+     - serious
+     - The model takes each stored state on its own through its hold margin
+       (a DC noise source in series with each inverter's gates) at VDDA
+       levels from 40 to 400 mV, with Taylor mean and sigma from the six
+       thresholds and the states' correlation from their gradients.
+     - The model at every corner prints the per-state DRV, the cell DRV's
+       mean and sigma with their gaps to the drv bench, and the Gaussian
+       worst cases; the nominal cell switches in neither state at any corner
+       and the model passes (doc/retention.rst, section Model). The
+       retention bench's shifted cell is not built yet.
+   * - T3
+     - The budget's own lines did not add up, and commands that start two
+       ngspice processes in one slot put more than eight on eight cores.
+     - serious
+     - Every run is in the cost table with its CPU from the system, and the
+       macro and model commands share two extra slots beside six signoff
+       slots.
+     - doc/ci_cost.rst; make test stays over its 4200 s (ci_make_test_time
+       in signoff/pending), and the drv bench over its 15 CPU minutes
+       (ci_drv_bench_cost, doc/failures/drv_bench_cost.rst).
+   * - T4
+     - A macro half at ff missed its CPU budget and the tolerance check never
+       ran there.
+     - serious
+     - Four parts of 64 cycles a corner, each holding whole rows.
+     - macro_parts_rerun 0 and 0 of 512 bits wrong at every corner in the
+       CI run of commit d809b84.
+   * - T5
+     - Gumbel figures from a handful of blocks carry large errors that fixed
+       seeds freeze.
+     - serious
+     - CI runs 30 blocks at fs, the corner where DRV is worst, and prints m,
+       s and the moments estimates as goals with their block count; make drv
+       fits 64 blocks at -40, 27 and 125 C by maximum likelihood with 95%
+       intervals.
+     - The drv rows and goals in CI; doc/retention.rst.

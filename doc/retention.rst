@@ -11,6 +11,17 @@ Sections 2 and 3 of "Statistical Analysis of Temperature Dependence of Worst
 Case SRAM Data Retention Voltage Using Extreme Value Theory" (Mizutani,
 Takeuchi, Saraya, Kobayashi and Hiramoto).
 
+Only cells on VDDA
+------------------
+
+VDDA feeds the 256 bit cells and the sixteen replica cells and nothing else.
+The replica column's BLB side used to be the VDDA pin itself, so that its
+precharge joined VDD to VDDA whenever the macro was idle. RBLB is now a net
+of its own, precharged from VDD like any BLB (doc/failures/replica_vdda.rst),
+and ``tests/test_vdda.py`` walks every netlist from the macro down and fails
+if any other element reaches VDDA. The replica's RDONE and SAE moved by less
+than 1 ps in the access bench.
+
 DRV of a cell
 -------------
 
@@ -20,8 +31,29 @@ The drv bench (``benches/drv.sp``) starts every cell of a 256-cell block in
 one state and ramps VDDA slowly from 0.35 V to 0 in steps of 5 mV, then does
 the same with every cell in the other state. DRV1 and DRV0 are the levels at
 which a stored 1 or a stored 0 is lost, and the cell's DRV is the larger of
-the two. A cell whose two nodes merge without switching in either state is
-counted and taken at the ramp's lowest level, 0 V, never dropped.
+the two. ``passram/drv.py`` takes a state as lost at the first point where
+the node that stored 0 is above the one that stored 1, and gives the
+midpoint between that level and the last one held. A cell whose two nodes
+merge without switching in either state is counted and taken at the ramp's
+lowest level, 0 V, never dropped; no cell of any block in the runs below
+kept both states.
+
+The ramp is a transient at 0.1 mV per ms, with gear integration and
+ngspice's default sparse solver. A ``.dc`` sweep gave a different set of
+cells for every convergence option (doc/failures/drv_dc_sweep.rst), a faster
+ramp reads DRV low because a cell close to its switching point flips slowly,
+and ramps stopped on a time step while the row driver's inputs hung on
+resistors (doc/failures/drv_ramp_timestep.rst). Against a 2.5 mV step the 5 mV step
+kept the block's worst cell within 2.1 mV and the cells' mean within 1.1 mV
+at tt and fs, but single cells moved by up to 44 mV, mostly upwards: a long
+step lets a cell close to its switching point jump early, and in the fine
+run several cells switched together. Neither step gives every single cell
+free of the solver's path, so we use the bench for block figures (the worst
+cell, the mean and sigma of a block) and not for single cells. These
+comparisons were made with KLU (runs build/helpers/drv/var/ref_tt_2m5 and
+ref_fs_2m5 against survey sample 1, commit 891830b with the working tree);
+the sparse solver gave the same worst cell within 2.2 mV and the same mean
+within 0.4 mV on three blocks.
 
 The kit draws the mismatch of every MOS instance on its own, so one run of
 the bench is 256 independent cells, the size of one passram array. Sample K
@@ -91,50 +123,125 @@ Corner survey
 
 ``make drv`` first runs 8 blocks at each of the five corners and goes on at
 the corner whose mean block maximum is highest. The table is from the
-schematic bit cell with the kit's mismatch (runs ``build/drv/survey_tt`` to
-``build/drv/survey_fs`` of ``make drv``, commit 891830b plus the working
-tree).
+schematic bit cell with the kit's mismatch, from the ``make drv`` of commit
+1f98030 (runs ``build/drv/survey_tt`` to ``survey_fs``), with the bench as
+it stands.
 
 ======  ===========  =====  ==============  ===============  =============
 Corner  Supply, V    Temp.  Mean of maxima  Sigma of maxima  Largest block
                      (C)    (mV)            (mV)             maximum (mV)
 ======  ===========  =====  ==============  ===============  =============
-tt      1.20         27     142.6           6.2              150.1
-ss      1.08         125    157.0           7.7              168.5
-ff      1.32         -40    116.1           3.7              119.6
-sf      1.08         -40    149.5           8.4              163.5
-fs      1.08         125    221.2           8.2              233.5
+tt      1.20         27     142.9           6.4              151.4
+ss      1.08         125    157.2           7.3              168.5
+ff      1.32         -40    116.4           3.1              120.7
+sf      1.08         -40    148.5           8.7              163.5
+fs      1.08         125    221.0           8.6              233.5
 ======  ===========  =====  ==============  ===============  =============
 
 The fs corner is the worst by a wide margin. There the slow PMOS pull-up of
-the high node has to hold it against the leakage of a fast NMOS pull-down,
-and at 125 C that leakage is at its largest.
+the high node has to hold it against the leakage of a fast NMOS pull-down
+and of the access device from the bitline held at VDD.
 
 Fit at the worst corner
 -----------------------
 
 The worst corner is then run with 64 blocks (16,384 cells, as in the paper)
-at -40, 27 and 125 C. The parameters, the GEV shape and the worst-case DRV
-against instance size come from that run.
+at -40, 27 and 125 C, and ``python3 -m passram.gumbel build/drv`` fits them.
+The instances are 256 bit (1 block), 4 kbit (16), 64 kbit (256) and 1 Mbit
+(4,096 blocks).
 
-=========  =======  =======================================
-Instance   Blocks   Cells
-=========  =======  =======================================
-256 bit    1        256
-4 kbit     16       4,096
-64 kbit    256      65,536
-1 Mbit     4,096    1,048,576
-=========  =======  =======================================
+That ``make drv`` (commit 1f98030) stopped at 27 C: sample 51 stopped on a
+time step (doc/failures/drv_ramp_timestep.rst), and the 125 C sweep did not
+run. The fit command refuses a set with a missing block, so
+``build/drv/fit.txt`` and the probability plot were not written. ``make
+drv`` has to run again once the ramp runs every block, and
+``drv_make_fit`` in signoff/pending says so. For the record, the same fits applied to the 64
+blocks at -40 C and the 63 blocks at 27 C that did run give the following
+(build/lead/partial_fit.txt, schematic):
 
-These runs have not been made yet, so this section holds no figures and
-``doc/retention_gumbel.png`` does not exist.
+=========  =============================  =============================
+Figure     fs, -40 C, 64 blocks           fs, 27 C, 63 blocks
+=========  =============================  =============================
+ML mu, b   219.0 mV (217.4 to 220.5),     214.1 mV (212.5 to 215.7),
+           6.08 mV (4.93 to 7.24)         6.19 mV (5.02 to 7.36)
+GEV xi     -0.102 (-0.319 to 0.114)       -0.129 (-0.339 to 0.082)
+Maxima     mean 222.4 mV, sigma 7.30 mV   mean 217.5 mV, sigma 7.31 mV
+Cells      mean 167.5 mV, sigma 18.4 mV   mean 164.6 mV, sigma 17.6 mV
+=========  =============================  =============================
+
+Both GEV intervals hold zero, so the maxima lie on a straight Gumbel line.
+The worst-case DRV at 99.9% against instance size:
+
+=========  ======  ========================  =========  ==============
+Instance   Blocks  ML and 95% interval (mV)  Moments    Gaussian per
+                                             (mV)       cell (mV)
+=========  ======  ========================  =========  ==============
+-40 C
+256 bit    1       261.0 (252.4 to 269.6)    258.4      249.9
+4 kbit     16      277.8 (266.1 to 289.6)    274.2      260.2
+64 kbit    256     294.7 (279.8 to 309.7)    290.0      269.6
+1 Mbit     4096    311.6 (293.4 to 329.7)    305.8      278.2
+27 C
+256 bit    1       256.9 (248.1 to 265.6)    253.6      243.2
+4 kbit     16      274.0 (262.1 to 286.0)    269.4      253.0
+64 kbit    256     291.2 (276.0 to 306.4)    285.2      262.0
+1 Mbit     4096    308.4 (289.9 to 326.8)    301.0      270.2
+=========  ======  ========================  =========  ==============
+
+The Gaussian fit of every cell reads the tail 11 to 38 mV low against the
+block maxima, as the folded distribution leads us to expect, and the
+moments estimate that CI prints lies 2.6 to 7.4 mV below the ML fit, well inside
+its interval. At the fs process DRV hardly depends on temperature: the mean
+block maximum is 222.4 mV at -40 C, 217.5 mV at 27 C and 219.2 mV at 125 C
+(CI's 30 blocks, run build/lead/drv_ci).
 
 Model
 -----
 
-The error model's per-state Gaussian estimate of the worst-case DRV for the
-same instance sizes follows.
+The error model (``passram/model.py``) treats each stored state on its own,
+because the larger of DRV1 and DRV0 has its V-shaped minimum at the nominal
+cell, where its gradient is zero. The model puts a DC noise source in series
+with the gates of each inverter of the bit cell and, in the standby state
+(wordline at 0, both bitlines at VDD), sweeps that noise at VDDA levels from
+40 to 400 mV in 20 mV steps. Each sweep starts where the stored state is the
+cell's only one, and the state's hold margin is the noise at which it is
+lost, so a state that is already lost has a negative margin. A state's DRV
+is the VDDA at which its margin reaches zero. The margin's Taylor mean and
+first-order sigma come from the threshold sensitivities of the six cell
+devices, and their gradients give the correlation between the two states'
+margins (about -0.7 above the nominal merge at tt). From the two correlated
+Gaussian margins the model computes the probability that a cell loses either
+state at each VDDA, and from that the distribution of max(DRV1, DRV0) and
+the Gaussian worst case of an instance of N blocks at 99.9%.
 
+The nominal cell never switches. Its two states merge near 65 mV at tt,
+below which both margins are zero, and the model continues the mean margin
+below the lowest resolved level on the line through the two lowest resolved
+levels. Its own slow sweep, in both states, prints ``drv_nominal_switched``
+= 0 at every corner, which the model reports and does not fail on.
+
+The model against the drv bench, both on the schematic bit cell (model runs
+build/helpers/model/tt and fs and build/lead/model_corners at ss, ff and sf;
+drv bench run build/lead/drv_ci, 30 blocks at fs and 2 at each other corner,
+the CI set of rows; the CI run repeats both, see below):
+
+======  ===============  ================  ===============  ==============
+Corner  DRV1 = DRV0,     Cell DRV, model,  Cell DRV, drv    Model's
+        model, mean /    mean / sigma      bench, mean /    Gaussian worst
+        sigma (mV)       (mV)              sigma (mV)       of 1 block (mV)
+======  ===============  ================  ===============  ==============
+tt      72.6 / 27.1      91.7 / 14.2       95.4 / 15.4      165.0
+ss      89.8 / 24.1      107.5 / 13.2      108.4 / 16.2     177.3
+ff      54.2 / 29.6      73.6 / 13.1       74.9 / 14.0      139.5
+sf      74.6 / 23.0      93.4 / 15.7       93.4 / 17.2      175.0
+fs      148.7 / 26.3     166.7 / 15.0      169.1 / 17.2     249.6
+======  ===============  ================  ===============  ==============
+
+The model's mean DRV is within 4 mV of the bench at every corner, and its
+sigma 0.9 to 3.0 mV low. Its per-state sigma comes from the slope of the margin
+at the foot of the curve, where the margin rises about 0.36 V per V of VDDA
+at tt, against about 0.49 V per V higher up. The model's decks add about
+30 CPU s to a corner (``drv_cpu_s``) and run beside its chain of decks.
 Running it
 ----------
 
@@ -144,7 +251,15 @@ to ``build/drv/fit.txt`` and the plot to ``doc/retention_gumbel.png``. The
 fit fails if a survey corner or a temperature lacks a block or holds an extra
 one, if a block's printed worst, mean or count of unswitched cells disagrees
 with its own cells file, or if a cells file is garbled or short of its 256
-cells. Two schematic blocks at tt took 183 CPU s together (``signoff sim`` with
-``--samples 2`` on commit 891830b plus the working tree), so the 232 blocks
-of ``make drv`` need about 350 CPU minutes, close to 90 minutes of wall time
-with four processes.
+cells. With ``DRV_JOBS=8`` the run of commit 1f98030 took 16 minutes for the
+survey and 14 minutes for each temperature, and 339 CPU minutes (user and
+system) for the 168 blocks that it ran before it stopped, about 2 CPU
+minutes a block with eight at once.
+
+In CI the drv bench runs 30 blocks at fs and two at each other corner, for
+the rows drv_block_worst, drv_block_max_mean and drv_block_max_sigma, the
+cells' mean and sigma at every corner, and the goals of the moments
+estimate. The 38 blocks took 42.8 CPU minutes with eight at once (run
+build/lead/drv_ci), against the 15 CPU minutes that the simulation budget
+gives them; ci_drv_bench_cost in signoff/pending holds the figure and
+doc/failures/drv_bench_cost.rst the attempts to lower it.

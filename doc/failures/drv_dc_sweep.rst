@@ -25,4 +25,4 @@ this slow because a cell near its switching point flips slowly: ramps of
 build/helpers/drv/var/p_*, q_*, s_* and t_*). Against a 2.5 mV step the 5 mV
 step kept the block's worst within 2.1 mV and its mean within 1.1 mV at tt
 and fs, although single cells moved by more. These runs used KLU, which the
-bench then dropped (doc/failures/drv_klu_timestep.rst).
+bench then dropped (doc/failures/drv_ramp_timestep.rst).

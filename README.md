@@ -8,7 +8,10 @@ by a replica bitline. Every block is a hand-written SPICE subcircuit, and the
 whole macro is simulated on transistors in ngspice. One column slice (16 cells,
 precharge, mux, sense amplifier and write driver) is drawn with the kit's
 PCells, and every whole-macro bench simulates its extracted netlist in all
-four bits.
+four bits. The array's cells run from their own supply pin, VDDA, to which
+nothing but bit cells and replica cells connect, and the cells' data-retention
+voltage (DRV) under mismatch is measured on 256-cell blocks and extrapolated
+to larger instances by extreme-value statistics (doc/retention.rst).
 
 ```
             A[5:0] D[3:0] WE CE CLK
@@ -206,8 +209,12 @@ reference (doc/solver_settings.rst), `make slice-plot` redraws
 `doc/slice_layout.png`, `make crossings` runs each block's shortest bench at
 the crossings of the supply and temperature ranges and writes
 `doc/crossings.rst` (about 90 CPU minutes), `make inputs` measures the setup
-and hold times of the inputs for the datasheet, and `make datasheet-plots`
-redraws the datasheet's plots from the last `signoff run`.
+and hold times of the inputs for the datasheet, `make datasheet-plots`
+redraws the datasheet's plots from the last `signoff run`, `make drv` runs
+the DRV survey and the 64-block sweeps at -40, 27 and 125 C with their
+Gumbel fit (`build/drv/fit.txt`, `doc/retention_gumbel.png`, about 45 minutes
+with `DRV_JOBS=8`), and `make drv-restore` compares the swept DRV of a block's
+worst cells with the lowest VDDA from which they read back.
 
 ## Files
 
@@ -217,8 +224,8 @@ redraws the datasheet's plots from the last `signoff run`.
 | `rtl/` | `march_c.sv`, the March C- self-test controller |
 | `flow/` | `run.sh` takes the controller through the kit's stock OpenROAD flow and times it at the slow and fast corners |
 | `layout/` | `column_slice.py` draws the slice with the kit's PCells, `junctions.py` measures the bit cell's drawn junctions, `rules.py` measures LU.b and the wide-line spaces, `plot_slice.py` draws its picture |
-| `benches/` | ngspice decks of the benches; `stimulus.py` writes the pin stimulus and the start states from `passram/pattern.py` |
-| `passram/` | the macro bench's parts (`macro.py`), the weak-cell bench, the error model (`model.py`), the N-curve extractor, the behavioural memory for the self-test (`memory.py`), the flow report reader, access sequences, readback check, the bench net names, the run-log check, the operating-point comparison (`opcheck.py`), CI's ngspice process sampler (`processes.py`), the extra slots that the macro and model commands share (`slots.py`) and the schedule replay (`schedule.py`) |
+| `benches/` | ngspice decks of the benches; `stimulus.py` writes the pin stimulus and the start states from `passram/pattern.py`, `drv_block.py` the 256-cell block of the DRV benches |
+| `passram/` | the macro bench's parts (`macro.py`), the weak-cell bench, the error model (`model.py`), the N-curve extractor, the behavioural memory for the self-test (`memory.py`), the flow report reader, access sequences, readback check, the bench net names, the run-log check, the operating-point comparison (`opcheck.py`), CI's ngspice process sampler (`processes.py`), the extra slots that the macro and model commands share (`slots.py`), the schedule replay (`schedule.py`), the DRV of a block's cells from the drv bench's ramps (`drv.py`) and the extreme-value fits of `make drv` (`gumbel.py`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases; `tests/selftest/` the cocotb bench of the self-test in Icarus; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
-| `doc/` | the datasheet with its plots, block ports, bit cell sizing, sense amplifier, the drawn slice (`slice.rst`), decoding and write path, the access sequence, weak cells, the corner crossings, the solver settings, the history of CI runs (`ci_runs.rst`), the CI schedule and cost (`ci_cost.rst`), the review table, the design failures (`doc/failures/`) and the slice's picture |
+| `doc/` | the datasheet with its plots, block ports, bit cell sizing, sense amplifier, the drawn slice (`slice.rst`), decoding and write path, the access sequence, weak cells, the corner crossings, the solver settings, data retention (`retention.rst`), the history of CI runs (`ci_runs.rst`), the CI schedule and cost (`ci_cost.rst`), the review table, the design failures (`doc/failures/`) and the slice's picture |
