@@ -13,9 +13,10 @@ IACC 0 xmac.xctl.acc PWL(0 0 0.2n 30u 2n 30u 2.2n 0)
 * Gear, because trapezoidal integration stopped on CLK_N just after the ramp at sf
 * (doc/failures/powerup_trap_sf.rst). The access figures need reltol 1e-4: at 2e-3 the access
 * time moved by 2.9% and the split by 17 mV, and KLU moved them slightly for no saving
-* (doc/solver_settings.rst).
+* (doc/solver_settings.rst). The step is bounded at 0.1 ns because gear with 0.5 ns stopped on
+* CLK_N at sf once the replica's RBLB had a net of its own (doc/failures/powerup_gear_sf.rst).
 .options method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl4=100
-.tran 20p {tstop} 0 0.5n uic
+.tran 20p {tstop} 0 0.1n uic
 .include $ROOT/benches/stimulus/probes.sp
 .include $ROOT/benches/access_measure.sp
 

@@ -153,7 +153,18 @@ d809b84   4539 s      3805 s  614 s   6 slots, 2 extra slots for the macro
                                       and the model; model decks beside
                                       its chain
 67d2b93   4598 s      3864 s  602 s   the same as d809b84
+9d88320   4507 s      4023 s  375 s   the same, with the drv bench and
+                                      the model's DRV decks
 ========  ==========  ======  ======  ===================================
+
+The CI run of commit 9d88320 added the drv bench's 38 blocks (38.1 CPU
+minutes, 39 to 97 s a block) and the model's two DRV decks (about 30 CPU s a
+corner, beside its chain); the rows' runs took 485 CPU minutes and the rows
+4023 s, bounded by the macro at sf, whose parts took 75.9 CPU minutes there.
+The drv runs come last in signoff's order and filled the slots that the other
+benches left while the macro ran. The faults took 375 s. That run ended in
+SIGNOFF FAIL on the powerup bench at sf (doc/failures/powerup_gear_sf.rst);
+the README gives its cost bench by bench.
 
 What would lower it next
 ------------------------

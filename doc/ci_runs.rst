@@ -67,6 +67,15 @@ Wall time of make test
      - the code of d809b84 with the documents of its run: rows 3864 s, faults
        602 s, at most eight ngspice processes, 509 CPU minutes; every figure
        equal to that run's
+   * - 9d88320
+     - 4507 s
+     - the replica's own RBLB, the drv bench (38 blocks, 38.1 CPU minutes)
+       and the model's DRV decks added: rows 4023 s, bounded by the macro
+       at sf, faults 375 s, at most eight ngspice processes, 510 CPU
+       minutes; two powerup runs outside CI shared the machine for the
+       last 102 s of the faults. SIGNOFF FAIL: the powerup bench stopped on a time step at
+       sf (doc/failures/powerup_gear_sf.rst); its step is bounded at 0.1 ns
+       since, and the whole CI was not run again
 
 By commit 03afca2 the rows alone took longer than the 4500 s then required,
 and the run took 7140 s of the 7200 s that CI may take, so nothing more could

@@ -223,7 +223,7 @@ levels. Its own slow sweep, in both states, prints ``drv_nominal_switched``
 The model against the drv bench, both on the schematic bit cell (model runs
 build/helpers/model/tt and fs and build/lead/model_corners at ss, ff and sf;
 drv bench run build/lead/drv_ci, 30 blocks at fs and 2 at each other corner,
-the CI set of rows; the CI run repeats both, see below):
+the CI set of rows; the CI run of commit 9d88320 gave the same figures):
 
 ======  ===============  ================  ===============  ==============
 Corner  DRV1 = DRV0,     Cell DRV, model,  Cell DRV, drv    Model's
@@ -260,6 +260,11 @@ In CI the drv bench runs 30 blocks at fs and two at each other corner, for
 the rows drv_block_worst, drv_block_max_mean and drv_block_max_sigma, the
 cells' mean and sigma at every corner, and the goals of the moments
 estimate. The 38 blocks took 42.8 CPU minutes with eight at once (run
-build/lead/drv_ci), against the 15 CPU minutes that the simulation budget
-gives them; ci_drv_bench_cost in signoff/pending holds the figure and
+build/lead/drv_ci) and 38.1 in the CI run of commit 9d88320, against the 15
+CPU minutes that the simulation budget gives them; ci_drv_bench_cost in signoff/pending holds the figure and
 doc/failures/drv_bench_cost.rst the attempts to lower it.
+
+In the CI run of commit 9d88320 the 30 blocks at fs gave block maxima from
+207.6 to 233.5 mV, a mean of 219.2 mV and a sigma of 7.08 mV, so the goals
+print 254.2, 269.5, 284.8 and 300.1 mV for 1, 16, 256 and 4,096 blocks
+(256 bit to 1 Mbit). No cell of the 38 blocks kept both states.

@@ -97,6 +97,12 @@ Corners (from the locked limits): tt 1.2 V 27 C; ss 1.08 V 125 C; ff 1.32 V
 | readpath_read_data, reads of 0, 1 and 0 from two bit cells through the output latch (own) | 0 | schematic, CI d809b84 | 0 | 0 | 0 | 0 | 0 |
 | slice_read_data (own) / split at SAE, mV (printed) | 0 / printed | extracted slice alone, CI d809b84 | 0 / 123.2 | 0 / 45.1 | 0 / 234.0 | 0 / 78.7 | 0 / 78.7 |
 | slice_sense_offset, drawn sense amplifier at nominal, mV (own) | at most 2 | extracted slice alone, CI d809b84 | 0.33 | 0.34 | 0.29 | 0.31 | 0.34 |
+| drv_block_worst, DRV of the worst cell of a 256-cell block, 30 blocks at fs, mV (own, printed) | printed | schematic, CI 9d88320 | - | - | - | - | 207.6 to 233.5 |
+| drv_block_max_mean / sigma, the 30 block maxima, mV (own, printed) | printed | schematic, CI 9d88320 | - | - | - | - | 219.2 / 7.08 |
+| Gumbel goals by moments, worst-case DRV at 99.9% of 1 / 16 / 256 / 4096 blocks (256 bit to 1 Mbit), mV | printed | schematic, CI 9d88320 | - | - | - | - | 254.2 / 269.5 / 284.8 / 300.1 |
+| drv_cell_mean / sigma, cells' DRV in a block (30 blocks at fs, 2 elsewhere), mV (own, printed) | printed | schematic, CI 9d88320 | 95.4 / 15.4 | 108.4 / 16.2 | 74.9 / 14.0 | 93.4 / 17.2 | 169.1 / 17.2 |
+| model_drv_mean / sigma, cell DRV from the two states' hold margins, mV (own, printed) | printed | model, CI 9d88320 | 91.7 / 14.2 | 107.5 / 13.2 | 73.6 / 13.1 | 93.4 / 15.7 | 166.7 / 15.0 |
+| model_drv_gauss, Gaussian worst-case DRV of 1 / 4096 blocks, mV (own, printed) | printed | model, CI 9d88320 | 165.0 / 186.1 | 177.3 / 207.5 | 139.5 / 160.3 | 175.0 / 206.0 | 249.6 / 278.7 |
 
 The self-test and its flow have no corner of their own (CI run of commit
 d809b84): 59 tests, no failure, no unknown output after reset, no listed
@@ -110,51 +116,63 @@ swapped output-latch inputs fail readpath_read_data at every corner, the
 minimum-size sense pair fails model_offset_sigma, and the skipped March read
 fails the self-test.
 
-Three rows stand in `signoff/pending`. read_bitline_swing is missed after
+The DRV rows come from the CI run of commit 9d88320, which ended in SIGNOFF
+FAIL: the powerup bench at sf stopped on a time step, its first run after the
+replica's RBLB got a net of its own (doc/failures/powerup_gear_sf.rst). The
+bench's step is now bounded at 0.1 ns, and `signoff sim` ran it through at
+the five corners; the whole CI was not run again. Every other row of that run
+passed. Its read access came within 0.2% of the run of commit d809b84, its
+weak-cell write times within 0.9% and its read splits within 1.4 mV, and all
+three planted faults were caught.
+doc/retention.rst explains the DRV figures.
+
+Six rows stand in `signoff/pending`. read_bitline_swing is missed after
 three recorded attempts (doc/failures/read_bitline_swing.rst), and the
-wordline pulse waits for its redesign. drv_gumbel, the Gumbel estimate of the
-worst-case data-retention voltage, is the specification's later work and is
-not built. ci_make_test_time is CI's own time, 4539 s against 4200 s (see
-below).
+wordline pulse waits for its redesign. ci_make_test_time is CI's own time
+(see below), and ci_drv_bench_cost the drv bench's 42.8 CPU minutes against
+the 15 it is given. drv_make_fit stands because `make drv` stopped at 27 C on
+a time step in one block, so its maximum-likelihood fit is not made, and
+retention_mode because the retention mode on VDDA is not built.
 
 ### Simulation cost
 
-make test took 4539 s in the CI run of commit d809b84. That misses the
-simulation budget's requirement of 4200 s, after 4659 s (6b64e1a), 4825 s
-(3f1e324) and 5222 s (916fce1) in the earlier recorded attempts, and the 3600
-s aimed at before the retention work, and it stands in `signoff/pending` as
-ci_make_test_time. The run spent about 120 s before the passram sign-off,
-3805 s in the rows and 614 s in the planted faults; the CI run of commit
-67d2b93, with the same code, took 4598 s and gave the same figures. signoff runs on six
-slots, and the macro and model commands share two extra slots for the
-processes that they run beside their first, so that no more than eight
-ngspice processes ran at once (doc/ci_cost.rst). The rows' runs took 463
-CPU minutes, 58 minutes of 8 cores, so no schedule can bring the rows much
-below an hour; only cheaper runs can. The 30 minutes that CI aims at stay
-missed: the checkerboard alone took 316 CPU minutes at five corners in that
-run, 40 minutes of 8 cores if nothing else ran.
+make test took 4507 s in the CI run of commit 9d88320, with the drv bench and
+the model's DRV decks added: about 110 s before the passram sign-off, 4023 s
+in the rows (bounded by the macro at sf) and 375 s in the planted faults. That
+misses the simulation budget's requirement of 4200 s, as every recorded CI run
+since the requirement was set has (4539 s on d809b84, 4598 s on 67d2b93,
+4659 s on 6b64e1a, 4825 s on 3f1e324, 5222 s on 916fce1), and it stands in
+`signoff/pending` as ci_make_test_time. signoff runs on six slots, and the
+macro and model commands share two extra slots for the processes that they
+run beside their first, so that no more than eight ngspice processes ran at
+once (doc/ci_cost.rst). The rows' runs took 485 CPU minutes, 61 minutes of 8
+cores, so only cheaper runs can bring the rows much below an hour. The drv
+bench took 38.1 CPU minutes against the 15 it is given (ci_drv_bench_cost).
 
 The table gives each bench's CPU time, user plus system, in minutes, as
 CI's process sampler (`passram/processes.py`) read it from the system in
-that run, with at most eight processes on the 8 cores.
+that run, with at most eight processes on the 8 cores. The powerup run at sf
+stopped after 0.8 minutes (doc/failures/powerup_gear_sf.rst).
 
 | Bench | tt | ss | ff | sf | fs | In all |
 |---|---|---|---|---|---|---|
-| macro, four parts | 67.3 | 57.3 | 69.4 | 63.7 | 58.3 | 316.0 |
-| access with the short-clock cycles | 5.0 | 4.8 | 4.8 | 4.8 | 4.9 | 24.3 |
-| access at -40 C and 1.08 V | - | 4.6 | - | - | 4.5 | 9.1 |
-| power | 5.0 | 4.4 | 4.5 | 4.2 | 4.3 | 22.4 |
-| powerup | 4.2 | 3.3 | 3.9 | 4.3 | 3.9 | 19.6 |
-| weak cells, one run | 3.6 | 3.2 | 3.9 | 4.5 | 3.8 | 18.9 |
-| model, six decks | 7.0 | 6.7 | 6.6 | 6.1 | 6.5 | 32.8 |
-| sense, 30 samples | 3.3 | 3.8 | 3.6 | 3.1 | 3.8 | 17.5 |
-| ncurve, leakage, read path, slice and its offset search | 1.6 | 1.6 | 1.5 | 1.7 | 1.5 | 7.9 |
-| planted faults (sense pair, output latch) | 6.3 | 6.7 | 6.8 | 6.6 | 6.7 | 33.0 |
+| macro, four parts | 59.7 | 51.3 | 67.4 | 75.9 | 55.1 | 309.5 |
+| access with the short-clock cycles | 4.0 | 4.0 | 4.2 | 4.2 | 3.9 | 20.4 |
+| access at -40 C and 1.08 V | - | 4.7 | - | - | 4.8 | 9.5 |
+| power | 4.4 | 4.0 | 4.2 | 3.8 | 3.1 | 19.5 |
+| powerup | 4.8 | 4.4 | 4.4 | 0.8 | 4.1 | 18.5 |
+| weak cells, one run | 2.8 | 2.3 | 2.6 | 2.8 | 2.4 | 12.8 |
+| model, eight decks | 7.9 | 7.7 | 6.9 | 7.4 | 7.2 | 37.1 |
+| sense, 30 samples | 2.7 | 2.4 | 2.5 | 3.3 | 2.7 | 13.6 |
+| drv, 30 blocks at fs and 2 at each other corner | 2.2 | 2.2 | 2.9 | 1.6 | 29.2 | 38.1 |
+| ncurve, leakage, read path, slice and its offset search | 1.2 | 1.3 | 1.4 | 1.2 | 1.2 | 6.3 |
+| planted faults (sense pair, output latch) | 4.2 | 4.2 | 4.2 | 4.3 | 4.3 | 21.2 |
 
-In all 502 CPU minutes. The same decks took 458 CPU minutes in the CI run of
-commit 3f1e324: a run's CPU time varies by up to 10% from one CI run to the
-next on this machine. The history of CI runs is in doc/ci_runs.rst, the
-schedule and the sampler in doc/ci_cost.rst, and the solver settings in
+In all 510 CPU minutes, with 3.5 minutes of pytest's small decks and of two
+powerup runs outside CI that shared the machine for the last 102 s of the
+faults. A run's CPU time varies by up to 10% from one CI run to the next on
+this machine. The history of CI runs is in doc/ci_runs.rst, the schedule and
+the sampler in doc/ci_cost.rst, and the solver settings in
 doc/solver_settings.rst and doc/solver_settings_access.rst.
 
 ## Tools and sign-off
@@ -212,7 +230,7 @@ the crossings of the supply and temperature ranges and writes
 and hold times of the inputs for the datasheet, `make datasheet-plots`
 redraws the datasheet's plots from the last `signoff run`, `make drv` runs
 the DRV survey and the 64-block sweeps at -40, 27 and 125 C with their
-Gumbel fit (`build/drv/fit.txt`, `doc/retention_gumbel.png`, about 45 minutes
+Gumbel fit (`build/drv/fit.txt`, `doc/retention_gumbel.png`, about an hour
 with `DRV_JOBS=8`), and `make drv-restore` compares the swept DRV of a block's
 worst cells with the lowest VDDA from which they read back.
 
