@@ -126,7 +126,7 @@ weak-cell write times within 0.9% and its read splits within 1.4 mV, and all
 three planted faults were caught.
 doc/retention.rst explains the DRV figures.
 
-Six rows stand in `signoff/pending`. read_bitline_swing is missed after
+Five rows stand in `signoff/pending`. read_bitline_swing is missed after
 three recorded attempts (doc/failures/read_bitline_swing.rst), and the
 wordline pulse waits for its redesign. ci_make_test_time is CI's own time
 (see below), and ci_drv_bench_cost the drv bench's 42.8 CPU minutes against
