@@ -61,6 +61,26 @@ of a run uses seed K. The 64 blocks at each temperature below are therefore
 the same cells at three temperatures, much as the paper measured one set of
 cells at three temperatures.
 
+The slow sweep's DRV is the level from which a cell reads back. ``make
+drv-restore`` takes each of the three worst cells of two blocks at tt down to
+a level near its swept DRV (quickly to 20 mV above it, then at the ramp's
+rate), holds it there for 0.5 s, restores VDDA to VDD and probes the cell,
+on a 5 mV grid from 10 mV below to 10 mV above. The lowest level read back
+right agrees with the swept DRV within 3.3 mV for all six cell states (run
+build/lead/drv_restore against the survey blocks build/drv/survey_tt, the
+bench of commit f03ab76, schematic):
+
+======  ====  =====  ============  =============  ==========
+Sample  Cell  State  Swept (mV)    Restored (mV)  Difference
+======  ====  =====  ============  =============  ==========
+1       200   1      145.73        142.50         -3.23
+1       120   0      143.54        142.50         -1.04
+1       64    0      135.73        132.50         -3.23
+2       224   1      143.54        142.50         -1.04
+2       87    1      138.54        137.50         -1.04
+2       99    0      138.54        137.50         -1.04
+======  ====  =====  ============  =============  ==========
+
 Why DRV is not normal
 ---------------------
 
