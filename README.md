@@ -129,7 +129,7 @@ doc/retention.rst explains the DRV figures.
 Five rows stand in `signoff/pending`. read_bitline_swing is missed after
 three recorded attempts (doc/failures/read_bitline_swing.rst), and the
 wordline pulse waits for its redesign. ci_make_test_time is CI's own time
-(see below), and ci_drv_bench_cost the drv bench's 42.8 CPU minutes against
+(see below), and ci_drv_bench_cost the drv bench's 38.1 CPU minutes in that run against
 the 15 it is given. drv_make_fit stands because `make drv` stopped at 27 C on
 a time step in one block, so its maximum-likelihood fit is not made, and
 retention_mode because the retention mode on VDDA is not built.
@@ -230,8 +230,9 @@ the crossings of the supply and temperature ranges and writes
 and hold times of the inputs for the datasheet, `make datasheet-plots`
 redraws the datasheet's plots from the last `signoff run`, `make drv` runs
 the DRV survey and the 64-block sweeps at -40, 27 and 125 C with their
-Gumbel fit (`build/drv/fit.txt`, `doc/retention_gumbel.png`, about an hour
-with `DRV_JOBS=8`), and `make drv-restore` compares the swept DRV of a block's
+Gumbel fit (`build/drv/fit.txt`, `doc/retention_gumbel.png`; with `DRV_JOBS=8` the run of
+commit 1f98030 took 16 minutes for the survey and 14 a temperature before it
+stopped at 27 C), and `make drv-restore` compares the swept DRV of a block's
 worst cells with the lowest VDDA from which they read back.
 
 ## Files
