@@ -18,42 +18,23 @@ VVDDA VDDA 0 PWL(0 {ramp_start} {ramp_time} 0)
 .csparam tran_step={ramp_time*level_step/ramp_start}
 .csparam ramp_time={ramp_time}
 .save v(vdda)
-* the default sparse solver, with which every block of the rows runs through
-* (doc/failures/drv_ramp_timestep.rst)
-.options method=gear
+* trapezoidal integration with the default sparse solver (doc/failures/drv_ramp_timestep.rst)
+.options method=trap
 
 * Both states in one run: the run keeps its mismatch draws across alterparam and reset, and only
-* the nodesets of held_q and held_qb change. About one ramp in 60 stops on "timestep too small"
-* where cells switch; that state's ramp is run again from its start at reltol 1e-4, which gave the
-* same switching levels as a whole run at 1e-4 (doc/failures/drv_ramp_timestep.rst), and the rerun
-* leaves drv_stateN.rerun for the post, which counts it. The option is set after reset, which
-* drops options set before it.
+* the nodesets of held_q and held_qb change.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 tran $&tran_step $&ramp_time 0 $&tran_step
-let ramp_end = time[length(time)-1]
-if ramp_end < ramp_time - tran_step/2
-  echo "drv: the state-1 ramp stopped at $&ramp_end s at reltol 1e-3 and was run again at 1e-4" > drv_state1.rerun
-  reset
-  option reltol=1e-4
-  tran $&tran_step $&ramp_time 0 $&tran_step
-end
 wrdata drv_state1.data all
 rusage all
 
 alterparam held=0
 reset
 tran $&tran_step $&ramp_time 0 $&tran_step
-let ramp_end = time[length(time)-1]
-if ramp_end < ramp_time - tran_step/2
-  echo "drv: the state-0 ramp stopped at $&ramp_end s at reltol 1e-3 and was run again at 1e-4" > drv_state0.rerun
-  reset
-  option reltol=1e-4
-  tran $&tran_step $&ramp_time 0 $&tran_step
-end
 wrdata drv_state0.data all
 rusage all
 .endc

@@ -145,17 +145,6 @@ def write_cells(path, cells, floor):
             writer.writerow([cell.index, millivolts(cell.drv1), millivolts(cell.drv0), millivolts(drv)])
 
 
-def rerun_marks(paths):
-    """The notes that the bench leaves beside a state whose ramp it ran again (drv_stateN.rerun)."""
-    marks = []
-    for path in paths:
-        mark = os.path.splitext(path)[0] + ".rerun"
-        if os.path.exists(mark):
-            with open(mark) as stream:
-                marks.append(stream.read().strip() or f"drv: {mark} is empty")
-    return marks
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m passram.drv",
@@ -167,9 +156,9 @@ def main(argv=None):
                         help="run folder, where relative files are read and drv_cells.csv is written")
     arguments = parser.parse_args(argv)
 
-    paths = [os.path.join(arguments.dir, path) for path in (arguments.state1, arguments.state0)]
     try:
-        sweeps = [read_sweep(path, arguments.cells) for path in paths]
+        sweeps = [read_sweep(os.path.join(arguments.dir, path), arguments.cells)
+                  for path in (arguments.state1, arguments.state0)]
         cells = cell_figures(*sweeps)
     except (OSError, DrvError) as error:
         print(f"drv: {error}", file=sys.stderr)
@@ -177,12 +166,8 @@ def main(argv=None):
 
     floor = float(sweeps[0].vdda[-1])
     write_cells(os.path.join(arguments.dir, "drv_cells.csv"), cells, floor)
-    marks = rerun_marks(paths)
     for name, value in block_figures(cells, floor).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"states_rerun = {len(marks)}")
-    for mark in marks:
-        print(mark)
     for cell in cells:
         if cell.drv1 is None and cell.drv0 is None:
             print(f"drv: cell {cell.index} kept both states down to {floor * 1e3:.1f} mV")

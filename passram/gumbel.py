@@ -49,7 +49,7 @@ INSTANCES = ((1, "256 bit"), (16, "4 kbit"), (256, "64 kbit"), (4096, "1 Mbit"))
 # (run.sp), ngspice's output (run.log), the post script's output (post.log) and the files that
 # the run writes. Sample K runs with seed K.
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)(?:_temp_(?P<temperature>-?[0-9]+(?:\.[0-9]+)?))?_sample_(?P<sample>[0-9]+)$")
-PRINTED = re.compile(r"^\s*(worst_mv|mean_mv|unswitched_cells|states_rerun)\s*=\s*(\S+)\s*$")
+PRINTED = re.compile(r"^\s*(worst_mv|mean_mv|unswitched_cells)\s*=\s*(\S+)\s*$")
 CELLS_HEADER = ["index", "drv1_mv", "drv0_mv", "drv_mv"]
 
 # The drv bench ramps VDDA down to 0 and counts a cell that keeps both states at that level.
@@ -254,7 +254,6 @@ class Block:
     sample: int
     worst_mv: float
     drv_mv: np.ndarray
-    reruns: int = 0    # stored states whose ramp the bench ran again at reltol 1e-4
 
 
 def floored(drv_mv):
@@ -291,13 +290,13 @@ def read_cells(path):
 
 
 def read_printed(path):
-    """worst_mv, mean_mv, unswitched_cells and states_rerun as the drv bench printed them, each exactly once."""
+    """worst_mv, mean_mv and unswitched_cells as the drv bench printed them, each exactly once."""
     printed = {}
     for line in Path(path).read_text().splitlines():
         if match := PRINTED.match(line):
             printed.setdefault(match.group(1), []).append(match.group(2))
     figures = {}
-    for name in ("worst_mv", "mean_mv", "unswitched_cells", "states_rerun"):
+    for name in ("worst_mv", "mean_mv", "unswitched_cells"):
         values = printed.get(name, [])
         if len(values) != 1:
             raise GumbelError(f"{path}: {name} printed {len(values)} times, not once")
@@ -327,12 +326,9 @@ def read_block(folder):
         raise GumbelError(f"{folder}: mean_mv {printed['mean_mv']} disagrees with the cells' mean DRV")
     if printed["unswitched_cells"] != np.count_nonzero(np.isnan(drv_mv)):
         raise GumbelError(f"{folder}: unswitched_cells {printed['unswitched_cells']:g} disagrees with the cells file")
-    reruns = printed["states_rerun"]
-    if reruns not in (0, 1, 2):
-        raise GumbelError(f"{folder}: states_rerun {reruns:g}, not 0, 1 or 2")
     temperature = match.group("temperature")
     return Block(folder, match.group("corner"), None if temperature is None else float(temperature),
-                 int(match.group("sample")), worst_mv, drv_mv, int(reruns))
+                 int(match.group("sample")), worst_mv, drv_mv)
 
 
 def find_blocks(root):
@@ -354,13 +350,12 @@ def survey(blocks):
             by_corner.setdefault(block.corner, []).append(block)
     if sorted(by_corner) != sorted(CORNERS):
         raise GumbelError(f"survey corners {sorted(by_corner)}, not {sorted(CORNERS)}")
-    maxima, reruns = {}, {}
+    maxima = {}
     for corner in CORNERS:
         _check_samples(by_corner[corner], SURVEY_BLOCKS, f"survey at {corner}")
         maxima[corner] = np.array([block.worst_mv for block in by_corner[corner]])
-        reruns[corner] = sum(block.reruns for block in by_corner[corner])
     worst = max(CORNERS, key=lambda corner: maxima[corner].mean())
-    return maxima, worst, reruns
+    return maxima, worst
 
 
 def temperature_blocks(blocks, corner):
@@ -383,19 +378,13 @@ def _interval(low, high):
     return f"{low:.1f} to {high:.1f}"
 
 
-def _reruns(blocks):
-    rerun = [f"{block.sample}" for block in blocks for _ in range(block.reruns)]
-    return f"{len(rerun)} stored states rerun at reltol 1e-4" + (f" (samples {', '.join(rerun)})" if rerun else "")
-
-
-def survey_table(maxima, worst, reruns):
-    lines = ["| Corner | Blocks | Mean of maxima (mV) | Sigma of maxima (mV) | Largest (mV) | States rerun |",
-             "|---|---|---|---|---|---|"]
+def survey_table(maxima, worst):
+    lines = ["| Corner | Blocks | Mean of maxima (mV) | Sigma of maxima (mV) | Largest (mV) |",
+             "|---|---|---|---|---|"]
     for corner in CORNERS:
         x = maxima[corner]
         mark = " (worst)" if corner == worst else ""
-        lines.append(f"| {corner}{mark} | {x.size} | {x.mean():.1f} | {x.std(ddof=1):.1f} | {x.max():.1f} "
-                     f"| {reruns[corner]} |")
+        lines.append(f"| {corner}{mark} | {x.size} | {x.mean():.1f} | {x.std(ddof=1):.1f} | {x.max():.1f} |")
     return lines
 
 
@@ -411,8 +400,7 @@ def temperature_table(corner, temperature, group):
     line = "on a straight Gumbel line" if shape.gumbel else "not on a straight Gumbel line"
 
     lines = [f"{corner} at {temperature:g} C: {maxima.size} blocks, {drv.size} cells, "
-             f"{unswitched} cells switched in neither state (taken at {SWEEP_FLOOR_MV:g} mV), "
-             f"{_reruns(group)}",
+             f"{unswitched} cells switched in neither state (taken at {SWEEP_FLOOR_MV:g} mV)",
              f"ML Gumbel location {ml.location:.1f} mV ({_interval(*location)}), "
              f"scale {ml.scale:.2f} mV ({scale[0]:.2f} to {scale[1]:.2f})",
              f"GEV shape xi {shape.xi:.3f} ({shape.low:.3f} to {shape.high:.3f}), {line}",
@@ -457,13 +445,13 @@ def main(argv=None):
 
     try:
         blocks = find_blocks(arguments.root)
-        maxima, worst, reruns = survey(blocks)
+        maxima, worst = survey(blocks)
         if arguments.corner:
             print(worst)
             return 0
 
         lines = [f"survey: {SURVEY_BLOCKS} blocks of {BLOCK_CELLS} cells at each corner, worst corner {worst}", ""]
-        lines += survey_table(maxima, worst, reruns)
+        lines += survey_table(maxima, worst)
         series = []
         for temperature, group in temperature_blocks(blocks, worst).items():
             table, temperature_maxima, ml = temperature_table(worst, temperature, group)

@@ -43,12 +43,8 @@ def run(tmp_path, state1="state1.data", state0="state0.data", cells=4):
 
 
 def printed(capsys):
-    return printed_from(capsys.readouterr().out)
-
-
-def printed_from(out):
     figures = {}
-    for line in out.splitlines():
+    for line in capsys.readouterr().out.splitlines():
         name, equals, value = line.partition(" = ")
         if equals:
             figures[name] = float(value)
@@ -83,28 +79,6 @@ def test_unswitched_cell_is_reported(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "unswitched_cells = 1" in out
     assert "cell 2 kept both states down to 20.0 mV" in out
-
-
-def test_no_rerun_mark_counts_zero(tmp_path, capsys):
-    assert run(tmp_path) == 0
-    assert printed(capsys)["states_rerun"] == 0
-
-
-def test_rerun_mark_is_counted_and_printed(tmp_path, capsys):
-    # the bench leaves drv_stateN.rerun beside the state it ran again; only state 0 here
-    (tmp_path / "state0.rerun").write_text("drv: the state-0 ramp stopped at 1.9 s\n")
-    assert run(tmp_path) == 0
-    out = capsys.readouterr().out
-    assert "states_rerun = 1" in out
-    assert "drv: the state-0 ramp stopped at 1.9 s" in out
-    check(printed_from(out), EXPECTED)
-
-
-def test_both_rerun_marks_are_counted(tmp_path, capsys):
-    for name in ("state1.rerun", "state0.rerun"):
-        (tmp_path / name).write_text("drv: rerun\n")
-    assert run(tmp_path) == 0
-    assert printed(capsys)["states_rerun"] == 2
 
 
 def test_rising_file_gives_the_same_figures(tmp_path, capsys):

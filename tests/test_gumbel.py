@@ -174,7 +174,7 @@ def test_gaussian_needs_two_blocks():
 WORST_CORNER = "sf"
 
 
-def write_block(folder, drv1, drv0, worst=None, header=True, reruns=0):
+def write_block(folder, drv1, drv0, worst=None, header=True):
     folder.mkdir(parents=True)
     lines = [",".join(gumbel.CELLS_HEADER)] if header else []
     drv = []
@@ -189,8 +189,7 @@ def write_block(folder, drv1, drv0, worst=None, header=True, reruns=0):
     worst = np.nanmax(drv) if worst is None else worst
     mean = np.mean(np.nan_to_num(drv, nan=gumbel.SWEEP_FLOOR_MV))
     (folder / "post.log").write_text(f"worst_mv = {worst:.6g}\nmean_mv = {mean:.6g}\n"
-                                    f"unswitched_cells = {np.count_nonzero(np.isnan(drv))}\ncells = 256\n"
-                                    f"states_rerun = {reruns}\n")
+                                    f"unswitched_cells = {np.count_nonzero(np.isnan(drv))}\ncells = 256\n")
 
 
 def cells(rng, offset):
@@ -233,21 +232,6 @@ def test_fit_command_writes_tables_and_plot(tree, tmp_path, capsys):
     assert 0 < png.stat().st_size < 100_000
 
 
-def test_fit_command_counts_reruns(tmp_path, capsys):
-    make_tree(tmp_path, {"tt": 40.0, "ss": 55.0, "ff": 30.0, "sf": 70.0, "fs": 60.0})
-    for folder, reruns in ((tmp_path / "temp_27/spec/drv/sf_temp_27.0_sample_51", 1),
-                           (tmp_path / "survey_ff/spec/drv/ff_sample_2", 2)):
-        log = folder / "post.log"
-        log.write_text(log.read_text().replace("states_rerun = 0", f"states_rerun = {reruns}"))
-    assert gumbel.main([str(tmp_path)]) == 0
-    text = capsys.readouterr().out
-    assert "| ff | 8 | " in text and text.split("| ff | 8 | ")[1].splitlines()[0].endswith("| 2 |")
-    lines = {line.split(":")[0]: line for line in text.splitlines() if line.startswith("sf at ")}
-    assert lines["sf at 27 C"].endswith(", 1 stored states rerun at reltol 1e-4 (samples 51)")
-    assert lines["sf at -40 C"].endswith(", 0 stored states rerun at reltol 1e-4")
-    assert lines["sf at 125 C"].endswith(", 0 stored states rerun at reltol 1e-4")
-
-
 def test_fit_command_worst_corner(tree, capsys):
     assert gumbel.main([str(tree), "--corner"]) == 0
     assert capsys.readouterr().out == "sf\n"
@@ -259,7 +243,7 @@ def test_fit_command_worst_corner(tree, capsys):
 ])
 def test_survey_picks_highest_mean_in_either_order(tmp_path, offsets, worst):
     make_tree(tmp_path, offsets, temperature_offsets={}, blocks=0)
-    maxima, found, _ = gumbel.survey(gumbel.find_blocks(tmp_path))
+    maxima, found = gumbel.survey(gumbel.find_blocks(tmp_path))
     assert found == worst
     assert maxima[worst].mean() == max(x.mean() for x in maxima.values())
 
@@ -274,7 +258,7 @@ def test_survey_goes_by_mean_not_by_one_block(tmp_path):
     drv1, drv0 = cells(rng, 40.0)
     drv1[5] = 200.0
     write_block(folder, drv1, drv0)
-    maxima, found, _ = gumbel.survey(gumbel.find_blocks(tmp_path))
+    maxima, found = gumbel.survey(gumbel.find_blocks(tmp_path))
     assert maxima["tt"].max() > maxima["sf"].max()
     assert found == "sf"
 
@@ -364,9 +348,6 @@ def test_cells_file_with_wrong_larger_state_fails(tmp_path):
     lambda log: re.sub(r"mean_mv = \S+", "mean_mv = 1", log),
     lambda log: re.sub(r"unswitched_cells = (\d+)", lambda m: f"unswitched_cells = {int(m.group(1)) + 1}", log),
     lambda log: log.replace("unswitched_cells", "cells"),
-    lambda log: log.replace("states_rerun = 0\n", ""),
-    lambda log: log.replace("states_rerun = 0", "states_rerun = 3"),
-    lambda log: log.replace("states_rerun = 0", "states_rerun = one"),
 ])
 def test_missing_or_garbled_printed_figure_fails(tmp_path, damage):
     folder = tmp_path / "tt_sample_1"

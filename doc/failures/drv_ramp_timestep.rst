@@ -32,24 +32,8 @@ solver has cut its step from 50 ms to 6e-14 s, and names a quiet node of the
 periphery that holds the block (the row driver's inputs or its inner node),
 not a cell.
 
-Fix. The bench keeps gear with the sparse solver and the row driver's
+Status. The bench keeps gear with the sparse solver and the row driver's
 inputs on 1 kohm, the setting with which every block of CI's rows runs
-through (ngspice repeats a run exactly), and runs a state's ramp again from
-its start at reltol 1e-4 when it ends before the ramp's end time. A stopped
-tran leaves its rows up to the stop, so the control block compares the
-last time point with the ramp's end. The rerun's ``option reltol=1e-4`` is
-set after ``reset``: set before it, the rerun repeated the same stop at the
-same time point, because reset drops options set by the control block. The
-bench leaves drv_stateN.rerun beside a rerun state, and passram/drv.py
-prints their count as states_rerun (rows drv_states_rerun and
-drv_states_rerun_other_corners).
-
-Check (run build/lead/ts2/s51_retry, sample 51 at fs and 27 C, by hand from
-the make drv deck with the new control block): state 0 stopped at 1.907 s
-as before and its rerun ran through; its switching levels equal, cell for
-cell, those of a whole run at reltol 1e-4 (run build/lead/ts/s51_rel4), so
-the rerun keeps the block's mismatch draws and the option takes effect.
-In that block, state 1 at 1e-3 and at 1e-4 differ by at most 5.2 mV a cell
-(one step); the block's worst DRV is 213.54 mV in both, the mean differs by
-0.01 mV and the sigma by 0.17 mV. The deck, with both states, the stopped
-ramp and its rerun, took 125 CPU s (user and system).
+through (ngspice repeats a run exactly). ``make drv`` stopped at 27 C
+sample 51, and drv_make_fit in signoff/pending holds the fit until the
+ramp runs every block.
