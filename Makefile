@@ -69,7 +69,9 @@ clean:
 
 # outside CI: 8 DRV blocks at each corner, then 64 blocks at the corner where their mean is highest at
 # -40, 27 and 125 C, and the Gumbel fit of the block maxima (doc/retention.rst). Every run starts from
-# an empty build/drv because the fit fails on a block that it did not expect.
+# an empty build/drv because the fit fails on a block that it did not expect. A block whose gear ramp
+# stopped on a time step is run again from its own deck with the trapezoidal rule (benches/drv_rerun.py),
+# and the fit names it.
 DRV_JOBS ?= 4
 drv: generated
 	rm -rf build/drv
@@ -77,13 +79,15 @@ drv: generated
 	@for corner in tt ss ff sf fs; do \
 		echo "$(SIGNOFF) sim signoff/passram.toml drv --corner $$corner --samples 8 -j $(DRV_JOBS) --out build/drv/survey_$$corner"; \
 		$(SIGNOFF) sim signoff/passram.toml drv --corner $$corner --samples 8 -j $(DRV_JOBS) \
-			--out build/drv/survey_$$corner > build/drv/survey_$$corner.log 2>&1 || exit 1; \
+			--out build/drv/survey_$$corner > build/drv/survey_$$corner.log 2>&1 || \
+		$(PYTHON) benches/drv_rerun.py build/drv/survey_$$corner >> build/drv/survey_$$corner.log 2>&1 || exit 1; \
 	done
 	@corner=$$($(PYTHON) -m passram.gumbel build/drv --corner) || exit 1; \
 	for temp in -40 27 125; do \
 		echo "$(SIGNOFF) sim signoff/passram.toml drv --corner $$corner --samples 64 --at temp=$$temp -j $(DRV_JOBS) --out build/drv/temp_$$temp"; \
 		$(SIGNOFF) sim signoff/passram.toml drv --corner $$corner --samples 64 --at temp=$$temp -j $(DRV_JOBS) \
-			--out build/drv/temp_$$temp > build/drv/temp_$$temp.log 2>&1 || exit 1; \
+			--out build/drv/temp_$$temp > build/drv/temp_$$temp.log 2>&1 || \
+		$(PYTHON) benches/drv_rerun.py build/drv/temp_$$temp >> build/drv/temp_$$temp.log 2>&1 || exit 1; \
 	done
 	$(PYTHON) -m passram.gumbel build/drv --table build/drv/fit.txt --plot doc/retention_gumbel.png
 

@@ -18,8 +18,9 @@ VVDDA VDDA 0 PWL(0 {ramp_start} {ramp_time} 0)
 .csparam tran_step={ramp_time*level_step/ramp_start}
 .csparam ramp_time={ramp_time}
 .save v(vdda)
-* trapezoidal integration with the default sparse solver (doc/failures/drv_ramp_timestep.rst)
-.options method=trap
+* the default sparse solver, with which every block of the rows runs through
+* (doc/failures/drv_ramp_timestep.rst)
+.options method=gear
 
 * Both states in one run: the run keeps its mismatch draws across alterparam and reset, and only
 * the nodesets of held_q and held_qb change.

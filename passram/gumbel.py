@@ -254,6 +254,7 @@ class Block:
     sample: int
     worst_mv: float
     drv_mv: np.ndarray
+    rerun: bool = False    # run again with the trapezoidal rule after a time-step stop (rerun.txt)
 
 
 def floored(drv_mv):
@@ -328,7 +329,7 @@ def read_block(folder):
         raise GumbelError(f"{folder}: unswitched_cells {printed['unswitched_cells']:g} disagrees with the cells file")
     temperature = match.group("temperature")
     return Block(folder, match.group("corner"), None if temperature is None else float(temperature),
-                 int(match.group("sample")), worst_mv, drv_mv)
+                 int(match.group("sample")), worst_mv, drv_mv, (folder / "rerun.txt").is_file())
 
 
 def find_blocks(root):
@@ -350,12 +351,13 @@ def survey(blocks):
             by_corner.setdefault(block.corner, []).append(block)
     if sorted(by_corner) != sorted(CORNERS):
         raise GumbelError(f"survey corners {sorted(by_corner)}, not {sorted(CORNERS)}")
-    maxima = {}
+    maxima, rerun = {}, {}
     for corner in CORNERS:
         _check_samples(by_corner[corner], SURVEY_BLOCKS, f"survey at {corner}")
         maxima[corner] = np.array([block.worst_mv for block in by_corner[corner]])
+        rerun[corner] = sum(block.rerun for block in by_corner[corner])
     worst = max(CORNERS, key=lambda corner: maxima[corner].mean())
-    return maxima, worst
+    return maxima, worst, rerun
 
 
 def temperature_blocks(blocks, corner):
@@ -378,13 +380,20 @@ def _interval(low, high):
     return f"{low:.1f} to {high:.1f}"
 
 
-def survey_table(maxima, worst):
-    lines = ["| Corner | Blocks | Mean of maxima (mV) | Sigma of maxima (mV) | Largest (mV) |",
-             "|---|---|---|---|---|"]
+def reruns(blocks):
+    samples = [str(block.sample) for block in sorted(blocks, key=lambda block: block.sample) if block.rerun]
+    return (f"{len(samples)} blocks run again with the trapezoidal rule"
+            + (f" (samples {', '.join(samples)})" if samples else ""))
+
+
+def survey_table(maxima, worst, rerun):
+    lines = ["| Corner | Blocks | Mean of maxima (mV) | Sigma of maxima (mV) | Largest (mV) | Run again |",
+             "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         x = maxima[corner]
         mark = " (worst)" if corner == worst else ""
-        lines.append(f"| {corner}{mark} | {x.size} | {x.mean():.1f} | {x.std(ddof=1):.1f} | {x.max():.1f} |")
+        lines.append(f"| {corner}{mark} | {x.size} | {x.mean():.1f} | {x.std(ddof=1):.1f} | {x.max():.1f} "
+                     f"| {rerun[corner]} |")
     return lines
 
 
@@ -400,7 +409,8 @@ def temperature_table(corner, temperature, group):
     line = "on a straight Gumbel line" if shape.gumbel else "not on a straight Gumbel line"
 
     lines = [f"{corner} at {temperature:g} C: {maxima.size} blocks, {drv.size} cells, "
-             f"{unswitched} cells switched in neither state (taken at {SWEEP_FLOOR_MV:g} mV)",
+             f"{unswitched} cells switched in neither state (taken at {SWEEP_FLOOR_MV:g} mV), "
+             f"{reruns(group)}",
              f"ML Gumbel location {ml.location:.1f} mV ({_interval(*location)}), "
              f"scale {ml.scale:.2f} mV ({scale[0]:.2f} to {scale[1]:.2f})",
              f"GEV shape xi {shape.xi:.3f} ({shape.low:.3f} to {shape.high:.3f}), {line}",
@@ -445,13 +455,13 @@ def main(argv=None):
 
     try:
         blocks = find_blocks(arguments.root)
-        maxima, worst = survey(blocks)
+        maxima, worst, rerun = survey(blocks)
         if arguments.corner:
             print(worst)
             return 0
 
         lines = [f"survey: {SURVEY_BLOCKS} blocks of {BLOCK_CELLS} cells at each corner, worst corner {worst}", ""]
-        lines += survey_table(maxima, worst)
+        lines += survey_table(maxima, worst, rerun)
         series = []
         for temperature, group in temperature_blocks(blocks, worst).items():
             table, temperature_maxima, ml = temperature_table(worst, temperature, group)

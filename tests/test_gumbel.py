@@ -232,6 +232,20 @@ def test_fit_command_writes_tables_and_plot(tree, tmp_path, capsys):
     assert 0 < png.stat().st_size < 100_000
 
 
+def test_fit_command_names_blocks_run_again(tmp_path, capsys):
+    make_tree(tmp_path, {"tt": 40.0, "ss": 55.0, "ff": 30.0, "sf": 70.0, "fs": 60.0})
+    for folder in ("temp_27/spec/drv/sf_temp_27.0_sample_51", "temp_27/spec/drv/sf_temp_27.0_sample_7",
+                   "survey_ff/spec/drv/ff_sample_2"):
+        (tmp_path / folder / "rerun.txt").write_text("run again\n")
+    assert gumbel.main([str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    survey = {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
+    assert survey["ff"].endswith("| 1 |") and survey["tt"].endswith("| 0 |")
+    lines = {line.split(":")[0]: line for line in text.splitlines() if line.startswith("sf at ")}
+    assert lines["sf at 27 C"].endswith(", 2 blocks run again with the trapezoidal rule (samples 7, 51)")
+    assert lines["sf at -40 C"].endswith(", 0 blocks run again with the trapezoidal rule")
+
+
 def test_fit_command_worst_corner(tree, capsys):
     assert gumbel.main([str(tree), "--corner"]) == 0
     assert capsys.readouterr().out == "sf\n"
@@ -243,7 +257,7 @@ def test_fit_command_worst_corner(tree, capsys):
 ])
 def test_survey_picks_highest_mean_in_either_order(tmp_path, offsets, worst):
     make_tree(tmp_path, offsets, temperature_offsets={}, blocks=0)
-    maxima, found = gumbel.survey(gumbel.find_blocks(tmp_path))
+    maxima, found, _ = gumbel.survey(gumbel.find_blocks(tmp_path))
     assert found == worst
     assert maxima[worst].mean() == max(x.mean() for x in maxima.values())
 
@@ -258,7 +272,7 @@ def test_survey_goes_by_mean_not_by_one_block(tmp_path):
     drv1, drv0 = cells(rng, 40.0)
     drv1[5] = 200.0
     write_block(folder, drv1, drv0)
-    maxima, found = gumbel.survey(gumbel.find_blocks(tmp_path))
+    maxima, found, _ = gumbel.survey(gumbel.find_blocks(tmp_path))
     assert maxima["tt"].max() > maxima["sf"].max()
     assert found == "sf"
 
