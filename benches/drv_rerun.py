@@ -1,9 +1,9 @@
 """make drv: run a block again with the trapezoidal rule where its gear ramp stopped on a time step.
 
-About one drv ramp in 100 to 200 stops on "timestep too small" where cells switch
+About one drv ramp in a hundred stops on "timestep too small" where cells switch
 (doc/failures/drv_ramp_timestep.rst), and signoff gives such a run no figures. For
 make drv's fit, which needs every block, this script takes each run folder under
-ROOT/*/spec/drv/ that has no post.log, checks that its ngspice log holds that stop
+OUT/spec/drv/, with OUT one signoff sim --out folder, that has no post.log, checks that its ngspice log holds that stop
 and nothing else went wrong, and runs the deck that signoff wrote for it (same
 models, seed and temperature) again with method=trap in place of method=gear. It
 then runs passram.drv on the new sweeps into post.log, as signoff's post would,
@@ -49,7 +49,7 @@ def trap_deck(text):
 
 def stopped_folders(root):
     """Run folders without figures, each of which stopped on a time step."""
-    folders = sorted(path for path in Path(root).glob("*/spec/drv/*") if path.is_dir())
+    folders = sorted(path for path in Path(root).glob("spec/drv/*") if path.is_dir())
     if not folders:
         raise RerunError(f"{root}: no drv run folders")
     stopped = []

@@ -20,7 +20,8 @@ STOPPED = 'doAnalyses: TRAN:  Timestep too small; time = 1.9: trouble with node 
 
 
 def folder(root, name, post=None, log=None, deck=DECK):
-    path = root / "temp_27" / "spec" / "drv" / name
+    # root stands for one signoff sim --out folder, as make drv passes build/drv/temp_27
+    path = root / "spec" / "drv" / name
     path.mkdir(parents=True)
     (path / "run.sp").write_text(deck)
     if post is not None:
