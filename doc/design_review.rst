@@ -541,4 +541,8 @@ with estimated wire loads, simulated by ``signoff sim``.
        s and the moments estimates as goals with their block count; make drv
        fits 64 blocks at -40, 27 and 125 C by maximum likelihood with 95%
        intervals.
-     - The drv rows and goals in CI; doc/retention.rst.
+     - The drv rows and goals in CI; ``make drv`` of commits 9b7df19 and
+       2e33632 (its 125 C set, one rerun and the fit run with the
+       Makefile's commands after a path fix in benches/drv_rerun.py) fitted
+       all 64 blocks at each temperature (doc/retention.rst, section Fit at
+       the worst corner).

@@ -40,10 +40,13 @@ kept both states.
 
 The ramp is a transient at 0.1 mV per ms, with gear integration and
 ngspice's default sparse solver. A ``.dc`` sweep gave a different set of
-cells for every convergence option (doc/failures/drv_dc_sweep.rst), a faster
-ramp reads DRV low because a cell close to its switching point flips slowly,
-and ramps stopped on a time step while the row driver's inputs hung on
-resistors (doc/failures/drv_ramp_timestep.rst). Against a 2.5 mV step the 5 mV step
+cells for every convergence option (doc/failures/drv_dc_sweep.rst), and a
+faster ramp reads DRV low because a cell close to its switching point flips
+slowly. About one ramp in a hundred stops on "timestep too small" where
+cells switch, with every solver setting tried, and the cause is not found
+(doc/failures/drv_ramp_timestep.rst). signoff gives such a run no figures;
+CI's 38 blocks all run through, and ``make drv`` runs a stopped block again
+from its own deck with the trapezoidal rule and names it. Against a 2.5 mV step the 5 mV step
 kept the block's worst cell within 2.1 mV and the cells' mean within 1.1 mV
 at tt and fs, but single cells moved by up to 44 mV, mostly upwards: a long
 step lets a cell close to its switching point jump early, and in the fine
@@ -144,8 +147,9 @@ Corner survey
 ``make drv`` first runs 8 blocks at each of the five corners and goes on at
 the corner whose mean block maximum is highest. The table is from the
 schematic bit cell with the kit's mismatch, from the ``make drv`` of commit
-1f98030 (runs ``build/drv/survey_tt`` to ``survey_fs``), with the bench as
-it stands.
+9b7df19 (runs ``build/drv/survey_tt`` to ``survey_fs``); no survey block
+stopped, and the earlier run of commit 1f98030 on the same bench gave the
+same figures.
 
 ======  ===========  =====  ==============  ===============  =============
 Corner  Supply, V    Temp.  Mean of maxima  Sigma of maxima  Largest block
@@ -168,52 +172,80 @@ Fit at the worst corner
 The worst corner is then run with 64 blocks (16,384 cells, as in the paper)
 at -40, 27 and 125 C, and ``python3 -m passram.gumbel build/drv`` fits them.
 The instances are 256 bit (1 block), 4 kbit (16), 64 kbit (256) and 1 Mbit
-(4,096 blocks).
+(4,096 blocks). The seeds are those of CI's drv rows, so CI's 30 blocks at
+fs are samples 1 to 30 of the 125 C set.
 
-That ``make drv`` (commit 1f98030) stopped at 27 C: sample 51 stopped on a
-time step (doc/failures/drv_ramp_timestep.rst), and the 125 C sweep did not
-run. The fit command refuses a set with a missing block, so
-``build/drv/fit.txt`` and the probability plot were not written. ``make
-drv`` has to run again once the ramp runs every block, and
-``drv_make_fit`` in signoff/pending says so. For the record, the same fits applied to the 64
-blocks at -40 C and the 63 blocks at 27 C that did run give the following
-(build/lead/partial_fit.txt, schematic):
+The figures below are from ``make drv`` of commit 9b7df19 (survey, -40 C and
+27 C) and of commit 2e33632, schematic bit cell with the kit's mismatch. At
+27 C sample 51 stopped on a time step, as it had before, and the Makefile's
+next step, benches/drv_rerun.py, stopped on a wrong folder pattern. With the
+pattern fixed (commit 2e33632) the rest of the target was run with the
+Makefile's own commands: the rerun of that block with the trapezoidal rule
+(worst cell 213.54 mV, as gear gave it at reltol 1e-4), the 125 C set, in
+which no block stopped, and the fit (build/drv/fit.txt, plot
+doc/retention_gumbel.png). Every block's figures are from gear except that
+one, which the fit names.
 
-=========  =============================  =============================
-Figure     fs, -40 C, 64 blocks           fs, 27 C, 63 blocks
-=========  =============================  =============================
-ML mu, b   219.0 mV (217.4 to 220.5),     214.1 mV (212.5 to 215.7),
-           6.08 mV (4.93 to 7.24)         6.19 mV (5.02 to 7.36)
-GEV xi     -0.102 (-0.319 to 0.114)       -0.129 (-0.339 to 0.082)
-Maxima     mean 222.4 mV, sigma 7.30 mV   mean 217.5 mV, sigma 7.31 mV
-Cells      mean 167.5 mV, sigma 18.4 mV   mean 164.6 mV, sigma 17.6 mV
-=========  =============================  =============================
+=========  ====================  ====================  ====================
+Figure     -40 C                 27 C                  125 C
+=========  ====================  ====================  ====================
+ML mu      219.0 mV              214.1 mV              215.6 mV
+           (217.4 to 220.5)      (212.5 to 215.6)      (214.0 to 217.1)
+ML b       6.08 mV               6.13 mV               6.01 mV
+           (4.93 to 7.24)        (4.98 to 7.29)        (4.91 to 7.12)
+GEV xi     -0.102                -0.120                -0.108
+           (-0.319 to 0.114)     (-0.326 to 0.086)     (-0.274 to 0.058)
+Maxima     mean 222.4 mV,        mean 217.5 mV,        mean 218.9 mV,
+           sigma 7.30 mV         sigma 7.27 mV         sigma 7.08 mV
+Cells      mean 167.5 mV,        mean 164.6 mV,        mean 168.9 mV,
+           sigma 18.42 mV        sigma 17.58 mV        sigma 17.79 mV
+Rerun      none                  sample 51 (trap)      none
+=========  ====================  ====================  ====================
 
-Both GEV intervals hold zero, so the maxima lie on a straight Gumbel line.
-The worst-case DRV at 99.9% against instance size:
+All three GEV intervals hold zero, so the maxima lie on a straight Gumbel
+line (doc/retention_gumbel.png: the sorted maxima against the reduced
+variate, with the ML lines). The maxima step in 5 mV levels, as the note
+under Fits explains. The worst-case DRV at 99.9% against instance size,
+beside the moments estimate of the same 64 blocks, a Gaussian fitted to
+every cell, and, at 125 C, CI's moments goals from its 30 blocks (CI run of
+commit 9d88320) and the model's Gaussian estimate at fs (the same run):
 
-=========  ======  ========================  =========  ==============
-Instance   Blocks  ML and 95% interval (mV)  Moments    Gaussian per
-                                             (mV)       cell (mV)
-=========  ======  ========================  =========  ==============
+.. figure:: retention_gumbel.png
+
+   Gumbel probability plot of the 64 block maxima at fs at each
+   temperature, with the maximum-likelihood lines (make drv, schematic).
+
+=========  ======  ========================  =========  ==============  =======  ========
+Instance   Blocks  ML and 95% interval (mV)  Moments    Gaussian per    CI       Model
+                                             (mV)       cell (mV)       goal     Gaussian
+=========  ======  ========================  =========  ==============  =======  ========
 -40 C
 256 bit    1       261.0 (252.4 to 269.6)    258.4      249.9
 4 kbit     16      277.8 (266.1 to 289.6)    274.2      260.2
 64 kbit    256     294.7 (279.8 to 309.7)    290.0      269.6
 1 Mbit     4096    311.6 (293.4 to 329.7)    305.8      278.2
 27 C
-256 bit    1       256.9 (248.1 to 265.6)    253.6      243.2
-4 kbit     16      274.0 (262.1 to 286.0)    269.4      253.0
-64 kbit    256     291.2 (276.0 to 306.4)    285.2      262.0
-1 Mbit     4096    308.4 (289.9 to 326.8)    301.0      270.2
-=========  ======  ========================  =========  ==============
+256 bit    1       256.4 (247.8 to 265.0)    253.4      243.2
+4 kbit     16      273.4 (261.7 to 285.2)    269.1      253.0
+64 kbit    256     290.4 (275.5 to 305.4)    284.8      262.0
+1 Mbit     4096    307.4 (289.3 to 325.5)    300.5      270.2
+125 C
+256 bit    1       257.1 (248.9 to 265.4)    253.8      248.4           254.2    249.6
+4 kbit     16      273.8 (262.5 to 285.1)    269.1      258.4           269.5    260.4
+64 kbit    256     290.4 (276.1 to 304.8)    284.4      267.4           284.8    270.0
+1 Mbit     4096    307.1 (289.8 to 324.5)    299.7      275.7           300.1    278.7
+=========  ======  ========================  =========  ==============  =======  ========
 
-The Gaussian fit of every cell reads the tail 11 to 38 mV low against the
-block maxima, as the folded distribution leads us to expect, and the
-moments estimate that CI prints lies 2.6 to 7.4 mV below the ML fit, well inside
-its interval. At the fs process DRV hardly depends on temperature: the mean
-block maximum is 222.4 mV at -40 C, 217.5 mV at 27 C and 219.2 mV at 125 C
-(CI's 30 blocks, run build/lead/drv_ci).
+The Gaussian fit of every cell reads the tail 9 to 37 mV low against the
+ML fit of the block maxima, as the folded distribution leads us to expect,
+and so does the model's Gaussian estimate (7 to 28 mV low at 125 C). The
+moments estimates lie 2.6 to 7.4 mV below the ML fit, inside its interval,
+and CI's goals from 30 blocks lie within 0.4 mV of the moments estimate of
+all 64. The highest figure is the 1 Mbit instance at -40 C: 311.6 mV, with
+an upper 95% bound of 329.7 mV. At the fs process DRV hardly depends on
+temperature: the mean block maximum is 222.4 mV at -40 C, 217.5 mV at 27 C
+and 218.9 mV at 125 C. Why it does not fall with temperature was not
+analysed.
 
 Model
 -----
@@ -262,6 +294,7 @@ sigma 0.9 to 3.0 mV low. Its per-state sigma comes from the slope of the margin
 at the foot of the curve, where the margin rises about 0.36 V per V of VDDA
 at tt, against about 0.49 V per V higher up. The model's decks add about
 30 CPU s to a corner (``drv_cpu_s``) and run beside its chain of decks.
+
 Running it
 ----------
 
@@ -271,10 +304,14 @@ to ``build/drv/fit.txt`` and the plot to ``doc/retention_gumbel.png``. The
 fit fails if a survey corner or a temperature lacks a block or holds an extra
 one, if a block's printed worst, mean or count of unswitched cells disagrees
 with its own cells file, or if a cells file is garbled or short of its 256
-cells. With ``DRV_JOBS=8`` the run of commit 1f98030 took 16 minutes for the
-survey and 14 minutes for each temperature, and 339 CPU minutes (user and
-system) for the 168 blocks that it ran before it stopped, about 2 CPU
-minutes a block with eight at once.
+cells. A block whose ramp stopped on a time step is run again with the
+trapezoidal rule by benches/drv_rerun.py, which fails if any block failed
+otherwise or if the rerun stops too. With ``DRV_JOBS=8``, the run of commit
+9b7df19 took 31.0 minutes and 227 CPU minutes (user and system) for the
+survey, the -40 C set and the 27 C set, and the steps run after the fix of
+commit 2e33632 took 1.1 minutes (66 CPU s) for the rerun and 9.6 minutes
+and 70 CPU minutes for the 125 C set and the fit: 298 CPU minutes for the
+232 blocks, about 77 CPU s a block.
 
 In CI the drv bench runs 30 blocks at fs and two at each other corner, for
 the rows drv_block_worst, drv_block_max_mean and drv_block_max_sigma, the

@@ -126,13 +126,13 @@ weak-cell write times within 0.9% and its read splits within 1.4 mV, and all
 three planted faults were caught.
 doc/retention.rst explains the DRV figures.
 
-Five rows stand in `signoff/pending`. read_bitline_swing is missed after
+Four rows stand in `signoff/pending`. read_bitline_swing is missed after
 three recorded attempts (doc/failures/read_bitline_swing.rst), and the
 wordline pulse waits for its redesign. ci_make_test_time is CI's own time
 (see below), and ci_drv_bench_cost the drv bench's 38.1 CPU minutes in that run against
-the 15 it is given. drv_make_fit stands because `make drv` stopped at 27 C on
-a time step in one block, so its maximum-likelihood fit is not made, and
-retention_mode because the retention mode on VDDA is not built.
+the 15 it is given. retention_mode stands because the retention mode on VDDA
+is not built. `make drv` has fitted its 64 blocks at each of -40, 27 and
+125 C (doc/retention.rst).
 
 ### Simulation cost
 
@@ -230,9 +230,9 @@ the crossings of the supply and temperature ranges and writes
 and hold times of the inputs for the datasheet, `make datasheet-plots`
 redraws the datasheet's plots from the last `signoff run`, `make drv` runs
 the DRV survey and the 64-block sweeps at -40, 27 and 125 C with their
-Gumbel fit (`build/drv/fit.txt`, `doc/retention_gumbel.png`; with `DRV_JOBS=8` the run of
-commit 1f98030 took 16 minutes for the survey and 14 a temperature before it
-stopped at 27 C), and `make drv-restore` compares the swept DRV of a block's
+Gumbel fit (`build/drv/fit.txt`, `doc/retention_gumbel.png`; with `DRV_JOBS=8` its
+232 blocks took 298 CPU minutes and about 42 minutes, in the runs of commits
+9b7df19 and 2e33632 that doc/retention.rst gives), and `make drv-restore` compares the swept DRV of a block's
 worst cells with the lowest VDDA from which they read back.
 
 ## Files
@@ -243,7 +243,7 @@ worst cells with the lowest VDDA from which they read back.
 | `rtl/` | `march_c.sv`, the March C- self-test controller |
 | `flow/` | `run.sh` takes the controller through the kit's stock OpenROAD flow and times it at the slow and fast corners |
 | `layout/` | `column_slice.py` draws the slice with the kit's PCells, `junctions.py` measures the bit cell's drawn junctions, `rules.py` measures LU.b and the wide-line spaces, `plot_slice.py` draws its picture |
-| `benches/` | ngspice decks of the benches; `stimulus.py` writes the pin stimulus and the start states from `passram/pattern.py`, `drv_block.py` the 256-cell block of the DRV benches |
+| `benches/` | ngspice decks of the benches; `stimulus.py` writes the pin stimulus and the start states from `passram/pattern.py`, `drv_block.py` the 256-cell block of the DRV benches, `drv_rerun.py` runs a make drv block again with the trapezoidal rule where its ramp stopped on a time step, `drv_restore.py` the restore check |
 | `passram/` | the macro bench's parts (`macro.py`), the weak-cell bench, the error model (`model.py`), the N-curve extractor, the behavioural memory for the self-test (`memory.py`), the flow report reader, access sequences, readback check, the bench net names, the run-log check, the operating-point comparison (`opcheck.py`), CI's ngspice process sampler (`processes.py`), the extra slots that the macro and model commands share (`slots.py`), the schedule replay (`schedule.py`), the DRV of a block's cells from the drv bench's ramps (`drv.py`) and the extreme-value fits of `make drv` (`gumbel.py`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases; `tests/selftest/` the cocotb bench of the self-test in Icarus; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
