@@ -155,6 +155,8 @@ d809b84   4539 s      3805 s  614 s   6 slots, 2 extra slots for the macro
 67d2b93   4598 s      3864 s  602 s   the same as d809b84
 9d88320   4507 s      4023 s  375 s   the same, with the drv bench and
                                       the model's DRV decks
+b822b5c   4572 s      3938 s  501 s   the same as 9d88320, the powerup
+                                      step bounded at 0.1 ns
 ========  ==========  ======  ======  ===================================
 
 The CI run of commit 9d88320 added the drv bench's 38 blocks (38.1 CPU
@@ -163,8 +165,12 @@ corner, beside its chain); the rows' runs took 485 CPU minutes and the rows
 4023 s, bounded by the macro at sf, whose parts took 75.9 CPU minutes there.
 The drv runs come last in signoff's order and filled the slots that the other
 benches left while the macro ran. The faults took 375 s. That run ended in
-SIGNOFF FAIL on the powerup bench at sf (doc/failures/powerup_gear_sf.rst);
-the README gives its cost bench by bench.
+SIGNOFF FAIL on the powerup bench at sf (doc/failures/powerup_gear_sf.rst).
+In the CI run of commit b822b5c, with the powerup step bounded at 0.1 ns,
+the rows took 3938 s, bounded by the macro at sf (78.3 CPU minutes), and the
+faults 501 s; the sense-pair fault's model took 26.1 CPU minutes against
+21.2 for both faults before, and the drv bench 41.6 CPU minutes for the
+same 38 blocks. The README gives that run's cost bench by bench.
 
 What would lower it next
 ------------------------

@@ -75,7 +75,16 @@ Wall time of make test
        minutes; two powerup runs outside CI shared the machine for the
        last 102 s of the faults. SIGNOFF FAIL: the powerup bench stopped on a time step at
        sf (doc/failures/powerup_gear_sf.rst); its step is bounded at 0.1 ns
-       since, and the whole CI was not run again
+       since
+   * - b822b5c
+     - 4572 s
+     - the powerup step bounded at 0.1 ns (21.8 CPU minutes at the five
+       corners) and the drv bench unchanged (41.6 CPU minutes, the same
+       figures as 9d88320): rows 3938 s, bounded by the macro at sf, faults
+       501 s, at most eight ngspice processes, 515.4 CPU minutes; green,
+       SIGNOFF OPEN with only read_bitline_swing failing. The CI run after
+       the landing of commit e31f549 passed too, but its figures were not
+       kept here
 
 By commit 03afca2 the rows alone took longer than the 4500 s then required,
 and the run took 7140 s of the 7200 s that CI may take, so nothing more could

@@ -317,11 +317,12 @@ In CI the drv bench runs 30 blocks at fs and two at each other corner, for
 the rows drv_block_worst, drv_block_max_mean and drv_block_max_sigma, the
 cells' mean and sigma at every corner, and the goals of the moments
 estimate. The 38 blocks took 42.8 CPU minutes with eight at once (run
-build/lead/drv_ci) and 38.1 in the CI run of commit 9d88320, against the 15
+build/lead/drv_ci), 38.1 in the CI run of commit 9d88320 and 41.6 in that of
+commit b822b5c, against the 15
 CPU minutes that the simulation budget gives them; ci_drv_bench_cost in signoff/pending holds the figure and
 doc/failures/drv_bench_cost.rst the attempts to lower it.
 
-In the CI run of commit 9d88320 the 30 blocks at fs gave block maxima from
+In the CI runs of commits 9d88320 and b822b5c the 30 blocks at fs gave block maxima from
 207.6 to 233.5 mV, a mean of 219.2 mV and a sigma of 7.08 mV, so the goals
 print 254.2, 269.5, 284.8 and 300.1 mV for 1, 16, 256 and 4,096 blocks
 (256 bit to 1 Mbit). No cell of the 38 blocks kept both states.

@@ -91,7 +91,7 @@ Corners (from the locked limits): tt 1.2 V 27 C; ss 1.08 V 125 C; ff 1.32 V
 | read_wordline_off_ps, RDONE to WLOFF, ps (own, printed) | printed | extracted slice, CI d809b84 | 157 | 242 | 107 | 190 | 204 |
 | sense_before_precharge, ps (own) | at least 0 | extracted slice, CI d809b84 | 779 | 1211 | 515 | 954 | 988 |
 | write_before_wordline_off, ns (own) | at least 0.1 | extracted slice, CI d809b84 | 0.719 | 1.186 | 0.478 | 0.754 | 1.025 |
-| powerup_flop_clear, V / powerup_read_data (own) | 0.1 / 0 | extracted slice, CI d809b84 | 1.4e-04 / 0 | 1.1e-05 / 0 | 4.0e-05 / 0 | 3.0e-03 / 0 | 2.1e-04 / 0 |
+| powerup_flop_clear, V / powerup_read_data (own) | 0.1 / 0 | extracted slice, CI b822b5c | 1.5e-04 / 0 | 1.3e-05 / 0 | 4.1e-05 / 0 | 1.1e-02 / 0 | 2.7e-04 / 0 |
 | weak_cell_write, ns / weak_cell_write_data, one macro run with four shifted cells (own) | at least 0 / 0 | extracted slice, CI d809b84 | 0.695 / 0 | 1.136 / 0 | 0.466 / 0 | 0.684 / 0 | 0.998 / 0 |
 | weak_cell_split, mV / weak_cell_read_data (own) | at least 100 / 0 | extracted slice, CI d809b84 | 175.0 / 0 | 139.5 / 0 | 206.0 / 0 | 134.1 / 0 | 161.9 / 0 |
 | readpath_read_data, reads of 0, 1 and 0 from two bit cells through the output latch (own) | 0 | schematic, CI d809b84 | 0 | 0 | 0 | 0 | 0 |
@@ -116,14 +116,17 @@ swapped output-latch inputs fail readpath_read_data at every corner, the
 minimum-size sense pair fails model_offset_sigma, and the skipped March read
 fails the self-test.
 
-The DRV rows come from the CI run of commit 9d88320, which ended in SIGNOFF
-FAIL: the powerup bench at sf stopped on a time step, its first run after the
-replica's RBLB got a net of its own (doc/failures/powerup_gear_sf.rst). The
-bench's step is now bounded at 0.1 ns, and `signoff sim` ran it through at
-the five corners; the whole CI was not run again. Every other row of that run
-passed. Its read access came within 0.2% of the run of commit d809b84, its
-weak-cell write times within 0.9% and its read splits within 1.4 mV, and all
-three planted faults were caught.
+The DRV rows come from the CI run of commit 9d88320, and the CI run of commit
+b822b5c (clean clone, empty HOME, exit 0) gave every DRV figure of the table
+again to the digits given. That run ended in SIGNOFF OPEN with only
+read_bitline_swing failing (33 of 34 specification items), 10 of 10 goals,
+3 of 3 planted faults caught and SIGNOFF PASS for the drawn slice, after the
+replica's RBLB got a net of its own and the powerup bench's step was bounded
+at 0.1 ns (doc/failures/powerup_gear_sf.rst); the powerup row gives its
+figures. Against the run of commit d809b84 its read access came within
+0.2%, read_bitline_swing within 0.03, and model_access_agreement moved by
+up to 0.07 points; write_read was 0 of 512 and macro_parts_rerun 0 at every
+corner. The other rows were not compared figure by figure.
 doc/retention.rst explains the DRV figures.
 
 Four rows stand in `signoff/pending`. read_bitline_swing is missed after
@@ -136,41 +139,39 @@ is not built. `make drv` has fitted its 64 blocks at each of -40, 27 and
 
 ### Simulation cost
 
-make test took 4507 s in the CI run of commit 9d88320, with the drv bench and
-the model's DRV decks added: about 110 s before the passram sign-off, 4023 s
-in the rows (bounded by the macro at sf) and 375 s in the planted faults. That
-misses the simulation budget's requirement of 4200 s, as every recorded CI run
-since the requirement was set has (4539 s on d809b84, 4598 s on 67d2b93,
-4659 s on 6b64e1a, 4825 s on 3f1e324, 5222 s on 916fce1), and it stands in
-`signoff/pending` as ci_make_test_time. signoff runs on six slots, and the
-macro and model commands share two extra slots for the processes that they
-run beside their first, so that no more than eight ngspice processes ran at
-once (doc/ci_cost.rst). The rows' runs took 485 CPU minutes, 61 minutes of 8
+make test took 4572 s in the CI run of commit b822b5c: about 133 s before the
+passram sign-off, 3938 s in the rows (bounded by the macro at sf) and 501 s in
+the planted faults. That misses the simulation budget's requirement of
+4200 s, as every recorded CI run since the requirement was set has (4507 s on
+9d88320, 4539 s on d809b84, 4598 s on 67d2b93, 4659 s on 6b64e1a, 4825 s on
+3f1e324, 5222 s on 916fce1), and it stands in `signoff/pending` as
+ci_make_test_time. signoff runs on six slots, and the macro and model
+commands share two extra slots for the processes that they run beside their
+first, so that no more than eight ngspice processes ran at once
+(doc/ci_cost.rst). The rows' runs took 489 CPU minutes, 61 minutes of 8
 cores, so only cheaper runs can bring the rows much below an hour. The drv
-bench took 38.1 CPU minutes against the 15 it is given (ci_drv_bench_cost).
+bench took 41.6 CPU minutes against the 15 it is given (ci_drv_bench_cost).
 
 The table gives each bench's CPU time, user plus system, in minutes, as
 CI's process sampler (`passram/processes.py`) read it from the system in
-that run, with at most eight processes on the 8 cores. The powerup run at sf
-stopped after 0.8 minutes (doc/failures/powerup_gear_sf.rst).
+that run, with at most eight processes on the 8 cores.
 
 | Bench | tt | ss | ff | sf | fs | In all |
 |---|---|---|---|---|---|---|
-| macro, four parts | 59.7 | 51.3 | 67.4 | 75.9 | 55.1 | 309.5 |
-| access with the short-clock cycles | 4.0 | 4.0 | 4.2 | 4.2 | 3.9 | 20.4 |
-| access at -40 C and 1.08 V | - | 4.7 | - | - | 4.8 | 9.5 |
-| power | 4.4 | 4.0 | 4.2 | 3.8 | 3.1 | 19.5 |
-| powerup | 4.8 | 4.4 | 4.4 | 0.8 | 4.1 | 18.5 |
-| weak cells, one run | 2.8 | 2.3 | 2.6 | 2.8 | 2.4 | 12.8 |
-| model, eight decks | 7.9 | 7.7 | 6.9 | 7.4 | 7.2 | 37.1 |
-| sense, 30 samples | 2.7 | 2.4 | 2.5 | 3.3 | 2.7 | 13.6 |
-| drv, 30 blocks at fs and 2 at each other corner | 2.2 | 2.2 | 2.9 | 1.6 | 29.2 | 38.1 |
-| ncurve, leakage, read path, slice and its offset search | 1.2 | 1.3 | 1.4 | 1.2 | 1.2 | 6.3 |
-| planted faults (sense pair, output latch) | 4.2 | 4.2 | 4.2 | 4.3 | 4.3 | 21.2 |
+| macro, four parts | 60.7 | 52.4 | 64.7 | 78.3 | 53.9 | 310.0 |
+| access with the short-clock cycles | 4.0 | 3.7 | 4.0 | 4.0 | 3.7 | 19.5 |
+| access at -40 C and 1.08 V | - | 4.7 | - | - | 4.4 | 9.1 |
+| power | 4.7 | 3.9 | 4.0 | 3.6 | 3.1 | 19.3 |
+| powerup, step bounded at 0.1 ns | 4.2 | 3.7 | 4.9 | 4.7 | 4.3 | 21.8 |
+| weak cells, one run | 2.8 | 2.3 | 2.7 | 2.8 | 2.4 | 13.0 |
+| model, eight decks | 7.4 | 7.0 | 6.4 | 5.6 | 6.0 | 32.5 |
+| sense, 30 samples | 3.0 | 2.9 | 2.8 | 2.7 | 3.1 | 14.5 |
+| drv, 30 blocks at fs and 2 at each other corner | 2.6 | 2.6 | 3.6 | 1.9 | 30.9 | 41.6 |
+| ncurve, leakage, read path, slice and its offset search | 1.6 | 1.5 | 1.7 | 1.5 | 1.6 | 7.7 |
+| planted faults (sense pair, output latch) | 5.2 | 5.3 | 5.2 | 5.4 | 5.6 | 26.5 |
 
-In all 510 CPU minutes, with 3.5 minutes of pytest's small decks and of two
-powerup runs outside CI that shared the machine for the last 102 s of the
-faults. A run's CPU time varies by up to 10% from one CI run to the next on
+In all 515.4 CPU minutes for 472 ngspice runs, pytest's small decks
+included. A run's CPU time varies by up to 10% from one CI run to the next on
 this machine. The history of CI runs is in doc/ci_runs.rst, the schedule and
 the sampler in doc/ci_cost.rst, and the solver settings in
 doc/solver_settings.rst and doc/solver_settings_access.rst.
