@@ -128,8 +128,10 @@ figure.
      - -13.7
      - 100
 
-The datasheet column adds margin for the clock and input drivers of the
-chip, which the benches model only as 200 ohm and 10 fF.
+The datasheet column holds for input edges like the benches' (200 ohm and
+10 fF from 50 ps edges). CE drives the access flop's master directly, and a
+slower edge at CE needs more setup. With an sg13g2_buf_1 driving 30 fF on CE,
+accesses after an idle cycle fail at ss with CE 150 ps ahead of CLK.
 
 Clock
 -----

@@ -56,7 +56,9 @@ every read and recovers them from the 0.5 V left by the decision.
 Sense bench
 -----------
 
-benches/sense.sp feeds the sense amplifier the way the array does. Two 25 fF
+benches/sense.sp feeds the sense amplifier the way the array does, except
+that SBL and SBLB carry no wire capacitance. The macro's sense lines carry the
+wire of four columns, which raises the offset. Two 25 fF
 bitlines are precharged, one is discharged by a cell current for 400 ps, and
 the split reaches SBL/SBLB through the column mux, with three idle mux
 columns on SBL. RSEL_N and SAE rise together through 1 kohm with 50 ps edges,
@@ -84,7 +86,8 @@ sf      6.02              -14.9 to 11.7     187 to 220
 fs      7.51              -15.5 to 13.5     106 to 114
 ======  ================  ================  ===================
 
-Every corner meets the specification's 15 mV sigma and the 8 mV design target.
+Every corner meets the specification's 15 mV sigma, and the bench, without
+wire on SBL and SBLB, meets the 8 mV design target.
 The decision meets 200 ps at ss, but at sf (1.08 V, -40 C) some samples take
 up to 220 ps.
 

@@ -69,18 +69,22 @@ the last read data.
 Power-up
 --------
 
-The macro starts idle from any state. If ACCESS powers up set, the replica
-trips and END clears it. If RBL powers up low, RDONE and END are high and hold
-ACCESS clear. The sense amplifiers cannot split with their inputs near 0 V, so
-READY is given by TIMEOUT once RWL has been low long enough, and precharge
-restores every bitline and RBL. The powerup bench ramps both supplies from
-0 V in 2 ns with every node discharged, pushes the access flop to power up
-set (a 30 uA source into ACCESS during the ramp, zero afterwards), and then
-runs the access sequence. It prints the peak of ACCESS during the ramp, to
-show that the flop was set, and ACCESS 2.5 ns after the ramp (row
-powerup_flop_clear). The access and weak-cell benches start idle, and so do the macro's parts.
-Recovery takes about 3 ns at ss, so the first access may start 5 ns after the
-supplies are valid. Q is undefined until the first read.
+After a supply ramp the macro starts idle, even with the access flop set. If
+ACCESS powers up set, the replica trips and END clears it. If RBL powers up
+low, RDONE and END are high and hold ACCESS clear. The sense amplifiers
+cannot split with their inputs near 0 V, so READY is given by TIMEOUT once
+RWL has been low long enough, and precharge restores every bitline and RBL.
+The powerup bench ramps both supplies from 0 V in 2 ns with every node
+discharged, pushes the access flop to power up set (a 30 uA source into
+ACCESS during the ramp, zero afterwards), and then runs the access sequence.
+It prints the peak of ACCESS during the ramp, to show that the flop was set,
+and ACCESS 2.5 ns after the ramp (row powerup_flop_clear). The access and
+weak-cell benches start idle, and so do the macro's parts.
+After the powerup bench's 2 ns ramp, recovery takes about 3 ns at ss, so the
+first access may start 5 ns after the supplies are valid. From the DC
+operating point at full supply, where the access loop rests half on, recovery
+is slower, and a first write 5 ns later fails at fs, 1.08 V and -40 C. Q is
+undefined until the first read.
 
 Timing figures
 --------------

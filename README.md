@@ -73,7 +73,7 @@ Corners (from the locked limits): tt 1.2 V 27 C; ss 1.08 V 125 C; ff 1.32 V
 | read_access, CLK to Q, ns (read_access_stretch at tt) | 5.0 (2.5 at tt) | extracted slice, CI d809b84 | 1.022 | 1.634 | 0.675 | 1.289 | 1.317 |
 | SVNM mean - 4 sigma, 30 samples, V | at least 0.12 | schematic, CI d809b84 | 0.351 | 0.299 | 0.394 | 0.401 | 0.186 |
 | WTV mean - 4 sigma, 30 samples, V | at least 0.12 | schematic, CI d809b84 | 0.510 | 0.463 | 0.556 | 0.463 | 0.380 |
-| sense_offset_sigma, 30 samples, mV | 15 | schematic, CI d809b84 | 6.43 | 6.43 | 6.59 | 6.02 | 7.51 |
+| sense_offset_sigma, 30 samples, mV | 15 | schematic, no wire on SBL/SBLB, CI d809b84 | 6.43 | 6.43 | 6.59 | 6.02 | 7.51 |
 | supply_current, read and write alternating at 125 MHz, mA (supply_current_corners, printed, at the other corners) | 0.4 at tt | extracted slice, CI d809b84 | 0.229 | 0.201 | 0.260 | 0.202 | 0.211 |
 | standby_leakage, array, nA | 200 at ff, 27 C | schematic, CI d809b84 | - | - | 74.5 at 27 C | - | - |
 | array leakage at the corner's own temperature, nA (own, printed) | printed | schematic, CI d809b84 | 7.78 | 31.0 | 16.4 | 1.02 | 566 |
