@@ -131,7 +131,9 @@ figure.
 The datasheet column holds for input edges like the benches' (200 ohm and
 10 fF from 50 ps edges). CE drives the access flop's master directly, and a
 slower edge at CE needs more setup. With an sg13g2_buf_1 driving 30 fF on CE,
-accesses after an idle cycle fail at ss with CE 150 ps ahead of CLK.
+accesses after an idle cycle fail at ss with CE 150 ps ahead of CLK. This
+was seen in scratch runs with kit cells driving the pins, which the project
+does not keep and no bench repeats.
 
 Clock
 -----

@@ -58,7 +58,7 @@ Sense bench
 
 benches/sense.sp feeds the sense amplifier the way the array does, except
 that SBL and SBLB carry no wire capacitance. The macro's sense lines carry the
-wire of four columns, which raises the offset. Two 25 fF
+wire of four columns, which raises the offset (see Results). Two 25 fF
 bitlines are precharged, one is discharged by a cell current for 400 ps, and
 the split reaches SBL/SBLB through the column mux, with three idle mux
 columns on SBL. RSEL_N and SAE rise together through 1 kohm with 50 ps edges,
@@ -87,7 +87,11 @@ fs      7.51              -15.5 to 13.5     106 to 114
 ======  ================  ================  ===================
 
 Every corner meets the specification's 15 mV sigma, and the bench, without
-wire on SBL and SBLB, meets the 8 mV design target.
+wire on SBL and SBLB, meets the 8 mV design target. With 5 fF on each of SBL
+and SBLB, the same samples gave an offset sigma of 9.32 mV at tt, 9.19 mV at
+ss and 9.72 mV at ff, within the 15 mV but above the 8 mV design target
+(``signoff sim`` of a scratch copy of the bench with that load, run
+sense_wire_run on commit 3cd39f5, schematic, 30 samples, 9.2 CPU minutes).
 The decision meets 200 ps at ss, but at sf (1.08 V, -40 C) some samples take
 up to 220 ps.
 

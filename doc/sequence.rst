@@ -83,8 +83,9 @@ weak-cell benches start idle, and so do the macro's parts.
 After the powerup bench's 2 ns ramp, recovery takes about 3 ns at ss, so the
 first access may start 5 ns after the supplies are valid. From the DC
 operating point at full supply, where the access loop rests half on, recovery
-is slower, and a first write 5 ns later fails at fs, 1.08 V and -40 C. Q is
-undefined until the first read.
+is slower, and a first write 5 ns later fails at fs, 1.08 V and -40 C. This
+start was seen in scratch runs, which the project does not keep and no bench
+repeats. Q is undefined until the first read.
 
 Timing figures
 --------------
