@@ -64,7 +64,24 @@ def test_held_slots_run_the_decks_in_turn_after_the_own_lane(tmp_path):
 def test_one_free_slot_takes_the_first_deck(tmp_path):
     held = ExtraSlots(tmp_path).take()
     spans = {}
-    side_by_side(sleeper("own", spans), [sleeper("sense", spans), sleeper("access", spans)], tmp_path)
+    own_started, access_started = threading.Event(), threading.Event()
+
+    def own():
+        start = time.monotonic()
+        own_started.set()
+        # ends only once a lane has taken the second deck, so the order does not hang on timing
+        access_started.wait(timeout=10)
+        spans["own"] = (start, time.monotonic(), threading.get_ident())
+
+    def sense():
+        own_started.wait(timeout=10)
+        sleeper("sense", spans, 0.1)()
+
+    def access():
+        access_started.set()
+        sleeper("access", spans, 0.1)()
+
+    side_by_side(own, [sense, access], tmp_path)
     ExtraSlots.give(held)
     # the lane that holds the free slot runs both, one after the other, beside the own lane
     assert overlap(spans["own"], spans["sense"])
@@ -73,6 +90,8 @@ def test_one_free_slot_takes_the_first_deck(tmp_path):
 
 
 def test_an_error_beside_is_raised_once_the_own_lane_has_ended(tmp_path):
+    # one free slot, so the deck behind the broken one can only start after the error
+    held = ExtraSlots(tmp_path).take()
     spans = {}
 
     def broken():
@@ -80,6 +99,7 @@ def test_an_error_beside_is_raised_once_the_own_lane_has_ended(tmp_path):
 
     with pytest.raises(RuntimeError, match="model_sense"):
         side_by_side(sleeper("own", spans), [broken, sleeper("access", spans)], tmp_path)
+    ExtraSlots.give(held)
     # the own lane ends its deck; nothing starts after the error
     assert set(spans) == {"own"}
     handles = [ExtraSlots(tmp_path).take() for _ in range(2)]
